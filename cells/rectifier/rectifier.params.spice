@@ -1,0 +1,2 @@
+* Written by raigm from cells/rectifier/sizing.toml; do not edit.
+.param ibias=40n

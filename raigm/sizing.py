@@ -1,0 +1,67 @@
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    w: float
+    l: float
+    nf: int = 1
+
+
+@dataclass
+class Sizing:
+    cell: str
+    devices: dict = field(default_factory=dict)
+    bias: dict = field(default_factory=dict)
+    source: Path = None
+
+    def device(self, name):
+        try:
+            return self.devices[name]
+        except KeyError:
+            raise SizingError(f"{self.source}: no device {name}") from None
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"sizing file {path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+    if not isinstance(data.get("device"), dict) or not data["device"]:
+        raise SizingError(f"{path}: no [device.NAME] tables")
+    sizing = Sizing(path.parent.name, bias=dict(data.get("bias", {})), source=path)
+    for name, entry in data["device"].items():
+        try:
+            w, l, nf = float(entry["w"]), float(entry["l"]), int(entry.get("nf", 1))
+        except (KeyError, TypeError, ValueError):
+            raise SizingError(f"{path}: device {name} needs numbers w and l (um) and a whole nf") from None
+        if w <= 0 or l <= 0 or nf < 1:
+            raise SizingError(f"{path}: device {name} has w={w}, l={l}, nf={nf}")
+        sizing.devices[name] = Device(name, w, l, nf)
+    if "ibias_na" not in sizing.bias:
+        raise SizingError(f"{path}: [bias] needs ibias_na")
+    return sizing
+
+
+def tcl_text(sizing):
+    lines = [f"# Written by raigm from {sizing.source.name}; do not edit."]
+    for device in sizing.devices.values():
+        name = device.name
+        lines += [f"set ::raigm({name},w) {device.w:g}", f"set ::raigm({name},l) {device.l:g}", f"set ::raigm({name},nf) {device.nf}"]
+    return "\n".join(lines) + "\n"
+
+
+def params_text(sizing):
+    lines = [f"* Written by raigm from cells/{sizing.cell}/{sizing.source.name}; do not edit.",
+             f".param ibias={sizing.bias['ibias_na']:g}n"]
+    return "\n".join(lines) + "\n"

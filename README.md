@@ -1,0 +1,24 @@
+# raigm
+
+raigm sizes, draws and signs off low-supply current-mode blocks on SKY130 (sky130A under `$PDK_ROOT`). The first block is the current-mode full-wave rectifier of "A current mode feed-forward gain control system for a 0.8 V CMOS hearing aid", section 3.1.
+
+```
+pip install -e ".[test]" && make rectifier    # netlist and layout of the rectifier
+make check                                     # unit tests, then signoff run signoff/rectifier.toml
+```
+
+## Tools
+
+The project needs ngspice, xschem, Magic, Netgen, KLayout and the machine's sign-off command `signoff`, with sky130A under `$PDK_ROOT`. Sign-off is `signoff run signoff/rectifier.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `raigm/` | the Python package |
+| `cells/rectifier/` | xschem schematic, sizing file and the parameters the benches read |
+| `benches/rectifier/` | ngspice testbenches of the sign-off |
+| `signoff/` | sign-off configuration, the copied limits and the pending list |
+| `doc/` | design notes and `design_review.rst` |
+| `tests/` | pytest suites, with `tests/cases/` for our own inputs |
+| `build/` | everything generated, ignored by git |
