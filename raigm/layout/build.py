@@ -16,11 +16,11 @@ MATCHED = {
 }
 
 SEGMENT = 10.0         # longest straight resistor segment (um)
-ROW_GAP = 600          # between items of a row
-CHANNEL_MARGIN = 600   # row top to first track, last track to next row
-TRUNK_PITCH = 600
-COLUMN_MARGIN = 1000   # trunk column to the first row
-WELL_MARGIN = 1000     # n-well beyond the PMOS rings
+ROW_GAP = 400          # between items of a row
+CHANNEL_MARGIN = 200   # row top to first track, last track to next row
+TRUNK_PITCH = 500
+COLUMN_MARGIN = 500    # trunk column to the first row
+WELL_MARGIN = 500      # n-well beyond the PMOS rings
 
 
 def layout(cell, root=Path("."), build=Path("build")):

@@ -20,8 +20,8 @@ VIA2 = 200
 VIA3 = 200
 STUB = 300             # met2 width of stubs and trunks
 STUB_PITCH = 440       # met2 width plus spacing
-TRACK = 400            # met3 width of channel tracks
-TRACK_PITCH = 700
+TRACK = 340            # met3 width of channel tracks
+TRACK_PITCH = 640
 PATCH = (290, 350)     # met1 under a via1, across and along the metal it lands on
 
 
