@@ -16,6 +16,7 @@ MATCHED = {
 }
 
 SEGMENT = 10.0         # longest straight resistor segment (um)
+RESISTOR_WIDTH = 0.35
 ROW_GAP = 400          # between items of a row
 CHANNEL_MARGIN = 200   # row top to first track, last track to next row
 TRUNK_PITCH = 500
@@ -23,12 +24,12 @@ COLUMN_MARGIN = 500    # trunk column to the first row
 WELL_MARGIN = 500      # n-well beyond the PMOS rings
 
 
-def layout(cell, root=Path("."), build=Path("build")):
+def layout(cell, root=Path("."), build=Path("build"), matched=None):
     """Draw build/CELL/CELL.gds from the cell's netlist and sizing file."""
     root = Path(root)
     circuit = netlist.read(root / build / cell / f"{cell}.spice", cell)
     sizes = sizing.read(root / "cells" / cell / "sizing.toml")
-    plan = Plan(circuit, sizes, MATCHED.get(cell, ()))
+    plan = Plan(circuit, sizes, MATCHED.get(cell, ()) if matched is None else matched)
 
     folder = root / build / cell / "layout"
     paths = magic.generate(plan.generated(), folder / "cells")
@@ -96,6 +97,8 @@ class Plan:
                 self._mos(instance.name, instance, self.size(instance).nf)
             elif instance.kind == "res":
                 size = self.size(instance)
+                if abs(size.w - RESISTOR_WIDTH) > 1e-6:
+                    raise LayoutError(f"{instance.name}: {instance.model} is drawn {RESISTOR_WIDTH} um wide, not {size.w:g}")
                 count = resistor_segments(size.l)
                 self._add(Generated(self._name(instance.name), instance.model,
                                     {"w": size.w, "l": round(size.l / count, 4), "nx": count, "guard": 1}))
