@@ -8,6 +8,7 @@ from .magic import LayoutError
 GAP = 400              # between device cells inside a ring
 RING_EDGE = 595        # ring centre line to cell bbox is RING_EDGE - 210
 RING_LINE = 210        # outer implant edge to ring centre line
+STRAP = 600            # room beside a device whose gates are strapped
 TAB = 2400             # MIM top plate tab above the bottom plate
 MIM_CLEAR = 1000       # keep-out below and beside the bottom plate, added to the row and channel margins
 
@@ -101,7 +102,7 @@ class MosGroup:
 
     @property
     def width(self):
-        return 2 * RING_EDGE + sum(part.width for part, _, _ in self.members) + GAP * (len(self.members) - 1)
+        return 2 * RING_EDGE + sum(_width(member) for member in self.members) + GAP * (len(self.members) - 1)
 
     @property
     def height(self):
@@ -127,7 +128,7 @@ class MosGroup:
         for part, stripes, gates in self.members:
             dx, dy = cursor - part.box.left, y + RING_EDGE - part.box.bottom
             canvas.cell.insert(db.CellInstArray(part.cell.cell_index(), db.Trans(dx, dy)))
-            cursor += part.width + GAP
+            cursor += _width((part, stripes, gates)) + GAP
             if stripes is None:
                 self._tie(canvas, part, dx, dy, top)
                 continue
@@ -136,6 +137,15 @@ class MosGroup:
                 sy = stripe.top + dy - 175 if stripe.height() >= 350 else stripe.center().y + dy
                 canvas.via1(sx, sy)
                 stubs.append(Stub(net, sx, sy))
+
+            if _strapped(part):
+                pads = [gate.moved(dx, dy) for gate in part.gates]
+                gx = snap(max(stripe.center().x for stripe in part.stripes) + dx + STUB_PITCH + 60)
+                canvas.box("met1", pads[0].left, pads[0].bottom, gx + 175, pads[0].top)
+                canvas.box("met1", gx - 175, pads[0].bottom, gx + 175, pads[0].bottom + 290)
+                canvas.square("via1", gx, pads[0].bottom + 130, 150)
+                stubs.append(Stub(gates[0], gx, pads[0].bottom + 130))
+                continue
 
             # The patch grows upwards only, to keep 0.14 um from the stripes below.
             for gate, net in zip(part.gates, gates):
@@ -154,6 +164,16 @@ class MosGroup:
         canvas.box("met1", left, low, right, high)
         middle = snap((left + right) / 2)
         canvas.box("met1", middle - 150, low, middle + 150, ring_top)
+
+
+def _strapped(part):
+    """Gates too close to the stripes for a stub each are joined on met1 and reached beside the device."""
+    return any(abs(gate.center().x - stripe.center().x) < STUB_PITCH for gate in part.gates for stripe in part.stripes)
+
+
+def _width(member):
+    part, stripes, _ = member
+    return part.width + (STRAP if stripes is not None and _strapped(part) else 0)
 
 
 class Resistor:
