@@ -1,0 +1,58 @@
+rectifier half-cycle asymmetry
+.include ../../cells/rectifier/rectifier.params.spice
+.param iout_v=0 iout_top=0 amp=10m
+
+* Direct Newton iteration often needs more than the default 100 steps on this cell. The dynamic
+* gmin stepping that follows a failure can overflow the kit's resistor body model.
+.option itl1=500
+
+* SUPPLIES AND BIAS
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Ibias IBIAS 0 {ibias}
+Vout IOUT 0 {iout_v > 0 ? iout_v : (iout_top > 0 ? vdd - iout_top : vdd/2)}
+
+* INPUT
+* The tone starts at 0.5 ms, so the first 0.5 ms give the output at rest
+Vtone TONE 0 SIN(0 {amp} 1k 0.5m)
+Cin TONE VIN 10u
+
+Xdut VDD VSS VIN IBIAS IOUT rectifier
+
+.control
+* The coupling capacitor starts uncharged to the tone, which leaves a DC input of about 0.06%
+* of the peak current for the whole run and 0.2% of asymmetry. The tone is run in both
+* polarities and the charges are summed, so that offset cancels.
+let qpos_sum = 0
+let qneg_sum = 0
+foreach level 10m -10m
+  alterparam amp = $level
+  reset
+  tran 1u 3.55m 0 2u
+  let iout = -i(vout)
+  * Fail the run on a wrong operating point. One from the transient fallback leaves Cin charged,
+  * so the tone would ride on a DC input, and a false one can put X outside the supplies.
+  let offset = abs(v(vin)[0] - v(xdut.x)[0])
+  let level = v(xdut.x)[0]
+  if offset gt 1m or level le 0 or level ge v(vdd)[0]
+    echo "Error: X starts at $&level V and Cin is charged to $&offset V"
+  end
+  let iin = -i(vtone)
+  meas tran restint integ iout from=0.1m to=0.45m
+  let rest = restint / 0.35m
+
+  * CHARGE IN EACH HALF OF THE INPUT CURRENT
+  let excess = iout - rest
+  let positive = excess * (iin gt 0)
+  let negative = excess * (iin lt 0)
+  meas tran qpos integ positive from=1.5m to=3.5m
+  meas tran qneg integ negative from=1.5m to=3.5m
+  let const.qpos_sum = const.qpos_sum + qpos
+  let const.qneg_sum = const.qneg_sum + qneg
+  destroy all
+end
+
+let asymmetry = 100 * (qpos_sum - qneg_sum) / ((qpos_sum + qneg_sum) / 2)
+echo "asymmetry_pct = $&asymmetry"
+.endc
+.end

@@ -1,0 +1,60 @@
+rectifier transfer at low levels
+.include ../../cells/rectifier/rectifier.params.spice
+.param iout_v=0 iout_top=0 amp=1m
+
+* Direct Newton iteration often needs more than the default 100 steps on this cell. The dynamic
+* gmin stepping that follows a failure can overflow the kit's resistor body model.
+.option itl1=500
+
+* SUPPLIES AND BIAS
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Ibias IBIAS 0 {ibias}
+Vout IOUT 0 {iout_v > 0 ? iout_v : (iout_top > 0 ? vdd - iout_top : vdd/2)}
+
+* INPUT
+* The tone starts at 0.5 ms, so the first 0.5 ms give the output at rest
+Vtone TONE 0 SIN(0 {amp} 1k 0.5m)
+Cin TONE VIN 10u
+
+Xdut VDD VSS VIN IBIAS IOUT rectifier
+
+.control
+foreach level 0.3m 0.5m 1m
+  alterparam amp = $level
+  reset
+  tran 1u 3.55m 0 2u
+  let iout = -i(vout)
+  * Fail the run on a wrong operating point. One from the transient fallback leaves Cin charged,
+  * so the tone would ride on a DC input, and a false one can put X outside the supplies.
+  let offset = abs(v(vin)[0] - v(xdut.x)[0])
+  let level = v(xdut.x)[0]
+  if offset gt 1m or level le 0 or level ge v(vdd)[0]
+    echo "Error: X starts at $&level V and Cin is charged to $&offset V"
+  end
+  let iin = -i(vtone)
+  let drop = abs(v(vin) - v(xdut.x))
+  let size = abs(iin)
+
+  * REST AND MEAN OUTPUT
+  meas tran restint integ iout from=0.1m to=0.45m
+  meas tran outint integ iout from=1.5m to=3.5m
+  let rest = restint / 0.35m
+  let mean = outint / 2m
+
+  * INPUT RESISTANCE AND AMPLITUDE
+  meas tran dropint integ drop from=1.5m to=3.5m
+  meas tran sizeint integ size from=1.5m to=3.5m
+  meas tran top max v(vin) from=1.5m to=3.5m
+  meas tran bottom min v(vin) from=1.5m to=3.5m
+  let rin = dropint / sizeint
+  let peak = (top - bottom) / 2
+
+  * ERROR AGAINST 2 VPK / (PI RIN)
+  let expected = 2 * peak / (3.14159265358979 * rin)
+  let error = 100 * ((mean - rest) / expected - 1)
+  echo "error_pct = $&error"
+  destroy all
+end
+.endc
+.end
