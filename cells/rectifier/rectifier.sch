@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} 1780 200 0 0 {name=l95 lab=VBA}
 C {devices/lab_pin.sym} 1820 200 0 1 {name=l96 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 200 0 0 {name=M2 W="tcleval($::raigm(M2,w))" L="tcleval($::raigm(M2,l))" nf="tcleval($::raigm(M2,nf))" mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 170 0 1 {name=l97 lab=N2B}
-C {devices/lab_pin.sym} 2020 230 0 1 {name=l98 lab=VSS}
+C {devices/lab_pin.sym} 2020 230 0 1 {name=l98 lab=S2}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l99 lab=G2}
 C {devices/lab_pin.sym} 2020 200 0 1 {name=l100 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 200 0 0 {name=MC2 W="tcleval($::raigm(MC2,w))" L="tcleval($::raigm(MC2,l))" nf="tcleval($::raigm(MC2,nf))" mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 2180 200 0 0 {name=l103 lab=VBT}
 C {devices/lab_pin.sym} 2220 200 0 1 {name=l104 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 200 0 0 {name=M5 W="tcleval($::raigm(M5,w))" L="tcleval($::raigm(M5,l))" nf="tcleval($::raigm(M5,nf))" mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 170 0 1 {name=l105 lab=N5}
-C {devices/lab_pin.sym} 2420 230 0 1 {name=l106 lab=VSS}
+C {devices/lab_pin.sym} 2420 230 0 1 {name=l106 lab=S5}
 C {devices/lab_pin.sym} 2380 200 0 0 {name=l107 lab=G2}
 C {devices/lab_pin.sym} 2420 200 0 1 {name=l108 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 200 0 0 {name=MC5 W="tcleval($::raigm(MC5,w))" L="tcleval($::raigm(MC5,l))" nf="tcleval($::raigm(MC5,nf))" mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -164,3 +164,11 @@ C {devices/lab_pin.sym} 380 400 0 0 {name=l121 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 400 0 0 {name=CC W="tcleval($::raigm(CC,w))" L="tcleval($::raigm(CC,l))" MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 370 0 1 {name=l122 lab=G1}
 C {devices/lab_pin.sym} 600 430 0 1 {name=l123 lab=NC}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 400 0 0 {name=RS2 L="tcleval($::raigm(RS2,l))" model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 370 0 1 {name=l124 lab=S2}
+C {devices/lab_pin.sym} 800 430 0 1 {name=l125 lab=VSS}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l126 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 400 0 0 {name=RS5 L="tcleval($::raigm(RS5,l))" model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 370 0 1 {name=l127 lab=S5}
+C {devices/lab_pin.sym} 1000 430 0 1 {name=l128 lab=VSS}
+C {devices/lab_pin.sym} 980 400 0 0 {name=l129 lab=VSS}
