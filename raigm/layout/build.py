@@ -6,9 +6,9 @@ import klayout.db as db
 
 from .. import sizing
 from . import magic, netlist
-from .draw import STUB, TRACK, TRACK_PITCH, Canvas, snap
+from .draw import STUB, STUB_PITCH, TRACK, TRACK_PITCH, Canvas
 from .magic import Generated, LayoutError
-from .parts import Capacitor, MosGroup, Resistor, check_stubs, footprint
+from .parts import Capacitor, MosGroup, Resistor, Stub, check_stubs, footprint
 
 # Matched pairs of each cell, drawn in one ring with a dummy at each end.
 MATCHED = {
@@ -22,6 +22,9 @@ CHANNEL_MARGIN = 200   # row top to first track, last track to next row
 TRUNK_PITCH = 500
 COLUMN_MARGIN = 500    # trunk column to the first row
 WELL_MARGIN = 500      # n-well beyond the PMOS rings
+TRACK_LENGTH = 1200    # shortest track, room for a pin or label
+TRACK_SPACE = 300      # met3 spacing of two tracks on one level
+BACK_GAP = 1000        # between rows that stand back to back, enough for an n-well edge
 
 
 def layout(cell, root=Path("."), build=Path("build"), matched=None):
@@ -237,11 +240,46 @@ class Plan:
             rows += [(kind, row) for row in mine]
         return rows
 
+    def _stubs(self, item):
+        """Stubs of an item drawn at the origin, from a scratch cell."""
+        key = (type(item).__name__, item.label)
+        if key not in self._cache:
+            self._scratch.clear()
+            self._cache[key] = item.draw(Canvas(self._scratch.layout(), self._scratch), 0, 0)
+        return self._cache[key]
+
+    def _channels(self, rows):
+        """Track levels of the channel in each band, from the stubs' x alone."""
+        placed = []
+        for _, row in rows:
+            entries, x = [], 0
+            for item in row:
+                entries.append((x, self._stubs(item)))
+                x += item.width + ROW_GAP
+            placed.append(entries)
+        bands = _bands(len(rows))
+        sides = [[[Stub(stub.net, x + stub.x, 0) for x, stubs in placed[number] for stub in stubs] if number is not None else []
+                  for number in band] for band in bands]
+        seen = {}
+        for below, above in sides:
+            for net in {stub.net for stub in below + above}:
+                seen[net] = seen.get(net, 0) + 1
+        shared = {net for net, count in seen.items() if count > 1}
+        return bands, [_levels(below, above, shared) for below, above in sides]
+
     def _measure(self, rows):
-        nets = [set().union(*(item.nets() for item in row)) for _, row in rows]
-        trunks = _trunk_nets(nets, self.circuit.ports)
+        bands, levels = self._channels(rows)
+        heights = [max(item.height for item in row) for _, row in rows]
+        height = 0
+        for (lower, upper), level in zip(bands, levels):
+            height += heights[lower] + _channel(max(level.values()) + 1) + BACK_GAP
+            height += heights[upper] if upper is not None else 0
+        counts = {}
+        for level in levels:
+            for net, _ in level:
+                counts[net] = counts.get(net, 0) + 1
+        trunks = [net for net, count in counts.items() if count > 1]
         width = _column(trunks) + COLUMN_MARGIN + max(_row_width(row) for _, row in rows)
-        height = sum(max(item.height for item in row) + _channel(len(found)) for (_, row), found in zip(rows, nets))
         return width * height
 
     # ASSEMBLY
@@ -259,6 +297,7 @@ class Plan:
             parts[generated.cell] = footprint(layout, cell, kind)
 
         fixed, singles = self._items(parts)
+        self._scratch, self._cache = layout.create_cell("scratch"), {}
         narrowest = max(max((item.width for item in items), default=0) for items in fixed.values())
         for kind in singles:
             for member in singles[kind]:
@@ -272,6 +311,7 @@ class Plan:
             if best is None or area < best[0]:
                 best = (area, rows)
         rows = best[1]
+        layout.delete_cell(self._scratch.cell_index())
 
         canvas = Canvas(layout, top)
         self._draw(canvas, rows)
@@ -282,65 +322,187 @@ class Plan:
         return target
 
     def _draw(self, canvas, rows):
-        nets = [set().union(*(item.nets() for item in row)) for _, row in rows]
-        trunks = _trunk_nets(nets, self.circuit.ports)
-        trunk_x = {net: 500 + index * TRUNK_PITCH for index, net in enumerate(trunks)}
-        left = _column(trunks) + COLUMN_MARGIN
-        tracks = {}             # net -> [(y, xmin, xmax)]
-        well = None
-        y = 0
-        for (kind, row), found in zip(rows, nets):
-            x = left
-            stubs = []
-            for item in row:
-                stubs += item.draw(canvas, x, y)
+        layout = canvas.layout
+        drawn = []
+        for number, (kind, row) in enumerate(rows):
+            entries, x = [], 0
+            for index, item in enumerate(row):
+                cell = layout.create_cell(f"{self.circuit.name}_row{number}_{index}")
+                entries.append((cell, item, x, item.draw(Canvas(layout, cell), 0, 0)))
                 x += item.width + ROW_GAP
-            check_stubs(stubs, f"row of {', '.join(item.label for item in row)}")
-            height = max(item.height for item in row)
-            if kind == "pmos":
-                box = db.Box(left, y, x - ROW_GAP, y + height)
-                well = box if well is None else well + box
+            check_stubs([Stub(stub.net, x + stub.x, stub.y) for _, _, x, stubs in entries for stub in stubs],
+                        f"row of {', '.join(item.label for item in row)}")
+            drawn.append((kind, entries, max(item.height for item in row), x - ROW_GAP))
 
-            # CHANNEL
-            order = sorted(found, key=lambda net: (net not in (self.substrate, self.well), net))
-            base = y + height + CHANNEL_MARGIN + TRACK_PITCH // 2
-            level = {net: base + index * TRACK_PITCH for index, net in enumerate(order)}
-            for stub in stubs:
-                foot = 160 if stub.start == "via1" else 185
-                ty = level[stub.net]
-                canvas.box("met2", stub.x - STUB // 2, stub.y - foot, stub.x + STUB // 2, ty + 200)
-                canvas.via2(stub.x, ty)
-            for net in order:
-                xs = [stub.x for stub in stubs if stub.net == net]
-                if net in trunk_x:
-                    xs.append(trunk_x[net])
-                    canvas.via2(trunk_x[net], level[net])
-                low, high = min(xs) - 200, max(xs) + 200
-                if high - low < 1200:
-                    high = low + 1200
-                canvas.box("met3", low, level[net] - TRACK // 2, high, level[net] + TRACK // 2)
-                tracks.setdefault(net, []).append((level[net], low, high))
-            y = base + (len(order) - 1) * TRACK_PITCH + TRACK_PITCH // 2 + CHANNEL_MARGIN
+        # BANDS
+        # Rows start at x = 0 here and move right of the trunk column when drawn.
+        bands, channels = self._channels(rows)
+        instances, feet, tracks, wells = [], [], [], []
+        y = 0
+        for (lower, upper), levels in zip(bands, channels):
+            kind, entries, height, width = drawn[lower]
+            below, above = _place(entries, y, False, instances), []
+            if kind == "pmos":
+                wells.append(db.Box(0, y, width, y + height))
+            bottom = y + height + CHANNEL_MARGIN
+            top = bottom + (max(levels.values()) + 1) * TRACK_PITCH
+            y = top + CHANNEL_MARGIN
+            if upper is not None:
+                kind, entries, height, width = drawn[upper]
+                above = _place(entries, y, True, instances)
+                if kind == "pmos":
+                    wells.append(db.Box(0, y, width, y + height))
+                y += height
+            y += BACK_GAP
+
+            split = {net for net, side in levels if side != "both"}
+            where = {node: bottom + TRACK_PITCH // 2 + index * TRACK_PITCH for node, index in levels.items()}
+            xs = {node: [] for node in levels}
+            for stub in below + above:
+                node = (stub.net, ("upper" if stub.down else "lower") if stub.net in split else "both")
+                feet.append((stub, where[node]))
+                xs[node].append(stub.x)
+            tracks += [(node[0], where[node], xs[node]) for node in levels]
 
         # TRUNKS
+        counts = {}
+        for net, _, _ in tracks:
+            counts[net] = counts.get(net, 0) + 1
+        trunks = [net for net in list(self.circuit.ports) + sorted(counts) if counts.get(net, 0) > 1]
+        trunks = list(dict.fromkeys(trunks))
+        trunk_x = {net: 500 + index * TRUNK_PITCH for index, net in enumerate(trunks)}
+        left = _column(trunks) + COLUMN_MARGIN
         for net, x in trunk_x.items():
-            levels = [level for level, _, _ in tracks[net]]
+            levels = [track for name, track, _ in tracks if name == net]
             canvas.box("met2", x - STUB // 2, min(levels) - 200, x + STUB // 2, max(levels) + 200)
 
+        # DEVICES AND STUBS
+        for cell, trans in instances:
+            canvas.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(left, 0)) * trans))
+        for stub, track in feet:
+            foot = 160 if stub.start == "via1" else 185
+            x = stub.x + left
+            if stub.down:
+                canvas.box("met2", x - STUB // 2, track - 200, x + STUB // 2, stub.y + foot)
+            else:
+                canvas.box("met2", x - STUB // 2, stub.y - foot, x + STUB // 2, track + 200)
+            canvas.via2(x, track)
+
+        # TRACKS
+        ends = {}
+        for net, track, xs in tracks:
+            xs = [x + left for x in xs]
+            if net in trunk_x:
+                xs.append(trunk_x[net])
+                canvas.via2(trunk_x[net], track)
+            low, high = min(xs) - 200, max(xs) + 200
+            high = max(high, low + TRACK_LENGTH)
+            canvas.box("met3", low, track - TRACK // 2, high, track + TRACK // 2)
+            ends.setdefault(net, (track, low))
+
         # N-WELL
-        if well is not None:
-            canvas.box("nwell", well.left - WELL_MARGIN, well.bottom - WELL_MARGIN,
-                       well.right + WELL_MARGIN, well.top + WELL_MARGIN)
+        if wells:
+            well = wells[0]
+            for box in wells[1:]:
+                well += box
+            canvas.box("nwell", well.left + left - WELL_MARGIN, well.bottom - WELL_MARGIN,
+                       well.right + left + WELL_MARGIN, well.top + WELL_MARGIN)
 
         # LABELS
         for net in self.circuit.nets():
-            if net not in tracks:
+            if net not in ends:
                 raise LayoutError(f"net {net} reaches no device")
-            level, low, high = tracks[net][0]
+            track, low = ends[net]
             if net in self.circuit.ports:
-                canvas.pin("met3", net, low, level - TRACK // 2, low + 600, level + TRACK // 2)
+                canvas.pin("met3", net, low, track - TRACK // 2, low + 600, track + TRACK // 2)
             else:
-                canvas.text("met3", net, low + 300, level)
+                canvas.text("met3", net, low + 300, track)
+
+
+def _bands(count):
+    """Rows in pairs around one channel: the lower faces up, the upper is mirrored to face down."""
+    return [(index, index + 1 if index + 1 < count else None) for index in range(0, count, 2)]
+
+
+def _place(entries, y, down, instances):
+    stubs = []
+    for cell, item, x, local in entries:
+        if down:
+            instances.append((cell, db.Trans(db.Trans.M0, db.Vector(x, y + item.height))))
+            stubs += [Stub(stub.net, x + stub.x, y + item.height - stub.y, stub.start, True) for stub in local]
+        else:
+            instances.append((cell, db.Trans(db.Vector(x, y))))
+            stubs += [Stub(stub.net, x + stub.x, y + stub.y, stub.start) for stub in local]
+    return stubs
+
+
+def _levels(below, above, shared):
+    """Track level of each channel node (net, side), side being both, lower or upper.
+
+    A stub from above that passes within the met2 pitch of a stub from below
+    must end on a higher level. A net caught in a cycle of such constraints
+    gets a node for each side, and its trunk joins the two. Nodes whose
+    tracks do not overlap share a level; a node with a trunk reaches the
+    left edge."""
+    split = set()
+    while True:
+        def node(net, side):
+            return (net, side) if net in split else (net, "both")
+
+        nodes = {node(stub.net, "lower") for stub in below} | {node(stub.net, "upper") for stub in above}
+        under = {one: set() for one in nodes}          # node -> nodes that must lie below it
+        for high in above:
+            for low in below:
+                if abs(high.x - low.x) < STUB_PITCH and not (high.net == low.net and high.x == low.x):
+                    under[node(high.net, "upper")].add(node(low.net, "lower"))
+        cycle = _cycle(under)
+        if cycle is None:
+            break
+        split.add(max(cycle, key=lambda one: (len(under[one]), one[0]))[0])
+
+    spans = {}
+    for one in nodes:
+        xs = [stub.x for stub in below if node(stub.net, "lower") == one]
+        xs += [stub.x for stub in above if node(stub.net, "upper") == one]
+        left = -10 ** 9 if one[0] in shared or one[0] in split else min(xs) - 200
+        spans[one] = (left, max(max(xs) + 200, left + TRACK_LENGTH))
+
+    levels, level = {}, 0
+    while len(levels) < len(nodes):
+        ready = sorted((one for one in nodes if one not in levels and all(levels.get(other, level) < level for other in under[one])),
+                       key=lambda one: (spans[one][0], one[0]))
+        edge = None
+        for one in ready:
+            if edge is None or spans[one][0] >= edge + TRACK_SPACE:
+                levels[one] = level
+                edge = spans[one][1]
+        level += 1
+    return levels
+
+
+def _cycle(under):
+    state = {}
+
+    def visit(one, path):
+        state[one] = "open"
+        path.append(one)
+        for other in sorted(under[one]):
+            if state.get(other) == "open":
+                return path[path.index(other):]
+            if other not in state:
+                found = visit(other, path)
+                if found:
+                    return found
+        state[one] = "closed"
+        path.pop()
+        return None
+
+    for one in sorted(under):
+        if one not in state:
+            found = visit(one, [])
+            if found:
+                return found
+    return None
 
 
 def _chunk(kind, rail, members):
@@ -357,12 +519,3 @@ def _channel(count):
 
 def _column(trunks):
     return 500 + len(trunks) * TRUNK_PITCH
-
-
-def _trunk_nets(nets, ports):
-    counts = {}
-    for found in nets:
-        for net in found:
-            counts[net] = counts.get(net, 0) + 1
-    order = list(ports) + sorted(net for net in counts if net not in ports)
-    return [net for net in order if counts.get(net, 0) > 1]

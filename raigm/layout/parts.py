@@ -19,6 +19,7 @@ class Stub:
     x: int
     y: int
     start: str = "via1"    # the via under the stub's foot: via1 from met1, or via2 from met3
+    down: bool = False     # runs down to a channel below its row
 
     def __post_init__(self):
         self.x, self.y = snap(self.x), snap(self.y)
