@@ -134,5 +134,6 @@ def test_layout_draws_labelled_cell(tmp_path):
         texts[purpose] = {shape.text_string for shape in top.shapes(index).each() if shape.is_text()}
     assert texts[16] == {"VDD", "VSS", "IN", "OUT"}
     assert "MID" in texts[5]
-    children = {layout.cell(instance.cell_index).name for instance in top.each_inst()}
-    assert {"demo_MA_MB", "demo_MA_MB_dummy", "demo_MP", "demo_R1", "demo_C1"} <= children
+    cells = {cell.name for cell in layout.each_cell()}
+    assert {"demo_MA_MB", "demo_MA_MB_dummy", "demo_MP", "demo_R1", "demo_C1"} <= cells
+    assert "scratch" not in cells
