@@ -5,7 +5,7 @@ import pytest
 
 from raigm import sizing
 from raigm.layout import build, netlist
-from raigm.layout.magic import LayoutError
+from raigm.layout import LayoutError
 from raigm.schematic import NetlistError
 
 DECK = textwrap.dedent("""\
@@ -136,4 +136,4 @@ def test_layout_draws_labelled_cell(tmp_path):
     assert "MID" in texts[5]
     cells = {cell.name for cell in layout.each_cell()}
     assert {"demo_MA_MB", "demo_MA_MB_dummy", "demo_MP", "demo_R1", "demo_C1"} <= cells
-    assert "scratch" not in cells
+    assert "demo_scratch" not in cells

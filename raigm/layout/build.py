@@ -7,7 +7,8 @@ import klayout.db as db
 from .. import sizing
 from . import magic, netlist
 from .draw import STUB, STUB_PITCH, TRACK, TRACK_PITCH, Canvas
-from .magic import Generated, LayoutError
+from . import LayoutError
+from .magic import Generated
 from .parts import Capacitor, MosGroup, Resistor, Stub, check_stubs, footprint
 
 # Matched pairs of each cell, drawn in one ring with a dummy at each end.
@@ -35,7 +36,7 @@ def layout(cell, root=Path("."), build=Path("build"), matched=None):
     plan = Plan(circuit, sizes, MATCHED.get(cell, ()) if matched is None else matched)
 
     folder = root / build / cell / "layout"
-    paths = magic.generate(plan.generated(), folder / "cells")
+    paths = magic.generate(plan.cells, folder / "cells")
     target = root / build / cell / f"{cell}.gds"
     plan.assemble(paths, target)
     return target
@@ -54,9 +55,9 @@ def interdigitate(first, second):
         counts = [sum(len(group) for group, owner in zip(groups, owners) if owner == side) for side in (0, 1)]
         if counts != [first, second]:
             continue
-        centres = [sum(finger for group, owner in zip(groups, owners) if owner == side for finger in group) / counts[side]
+        centers = [sum(finger for group, owner in zip(groups, owners) if owner == side for finger in group) / counts[side]
                    for side in (0, 1)]
-        score = (abs(centres[0] - centres[1]), owners[0] != 0)
+        score = (abs(centers[0] - centers[1]), owners[0] != 0)
         if best is None or score < best[0]:
             best = (score, owners)
     return None if best is None else list(best[1])
@@ -82,7 +83,7 @@ class Plan:
         self._check_sizes()
         self.substrate, self.well = self._rails()
         self.cells = []          # Generated
-        self.pairs = []          # (first, second, merged cell or None, dummy cell)
+        self.pairs = []          # (first, second, merged cell or None, drain owners, dummy cell)
         self.singles = {"nmos": [], "pmos": []}
         self.passives = []       # ("res" | "cap", instance, cell)
         paired = set()
@@ -173,9 +174,6 @@ class Plan:
             self._mos(second.name, second, two.nf)
         dummy = self._mos(f"{first.name}_{second.name}_dummy", first, 1, finger)
         self.pairs.append((first, second, merged, owners, dummy))
-
-    def generated(self):
-        return self.cells
 
     # ROW ITEMS
     def _single_member(self, instance, part):
@@ -297,7 +295,7 @@ class Plan:
             parts[generated.cell] = footprint(layout, cell, kind)
 
         fixed, singles = self._items(parts)
-        self._scratch, self._cache = layout.create_cell("scratch"), {}
+        self._scratch, self._cache = layout.create_cell(f"{self.circuit.name}_scratch"), {}
         narrowest = max(max((item.width for item in items), default=0) for items in fixed.values())
         for kind in singles:
             for member in singles[kind]:

@@ -30,7 +30,7 @@ def snap(value):
 
 
 class Canvas:
-    """Shapes of the top cell, in nm."""
+    """Shapes of one cell, in nm."""
 
     def __init__(self, layout, cell):
         self.layout = layout
@@ -78,7 +78,7 @@ class Canvas:
 
     # RING
     def ring(self, left, bottom, right, top, implant):
-        """Closed tap ring on the centre line given, with li1, met1 and contacts all round."""
+        """Closed tap ring on the center line given, with li1, met1 and contacts all round."""
         half = CONTACT // 2
         for name, grow in (("tap", half), ("li", half), ("met1", 115), (implant, 210)):
             self.box(name, left - grow, top - grow, right + grow, top + grow)

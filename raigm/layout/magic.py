@@ -4,10 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
-
-
-class LayoutError(Exception):
-    pass
+from . import LayoutError
 
 
 @dataclass

@@ -3,11 +3,11 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from .draw import LAYERS, STUB_PITCH, snap
-from .magic import LayoutError
+from . import LayoutError
 
 GAP = 400              # between device cells inside a ring
-RING_EDGE = 595        # ring centre line to cell bbox is RING_EDGE - 210
-RING_LINE = 210        # outer implant edge to ring centre line
+RING_EDGE = 595        # ring center line to cell bbox is RING_EDGE - 210
+RING_LINE = 210        # outer implant edge to ring center line
 STRAP = 600            # room beside a device whose gates are strapped
 TAB = 2400             # MIM top plate tab above the bottom plate
 MIM_CLEAR = 1000       # keep-out below and beside the bottom plate, added to the row and channel margins
