@@ -137,3 +137,10 @@ def test_layout_draws_labelled_cell(tmp_path):
     cells = {cell.name for cell in layout.each_cell()}
     assert {"demo_MA_MB", "demo_MA_MB_dummy", "demo_MP", "demo_R1", "demo_C1"} <= cells
     assert "demo_scratch" not in cells
+
+
+def test_layout_is_repeatable(tmp_path):
+    root = project(tmp_path)
+    first = build.layout("demo", root=root, matched=(("MA", "MB"),)).read_bytes()
+    second = build.layout("demo", root=root, matched=(("MA", "MB"),)).read_bytes()
+    assert first == second

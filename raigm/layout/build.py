@@ -316,6 +316,7 @@ class Plan:
         target.parent.mkdir(parents=True, exist_ok=True)
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
+        options.gds2_write_timestamps = False
         layout.write(str(target), options)
         return target
 
