@@ -74,6 +74,7 @@ def test_missing_netlist_names_the_netlist_command(tmp_path):
     ("XMA IN IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4", "no generator"),
     ("XMA IN IN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2u W=four", "not a number"),
     ("R1 IN OUT 1k", "not a kit device"),
+    ("XMA IN IN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=2 m=2", "m=2; only 1 is drawn"),
 ])
 def test_garbled_instance_fails_clearly(line, message):
     deck = DECK.replace("XMA IN IN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=2 m=1", line)

@@ -112,8 +112,9 @@ def parse(text, cell, source=None):
                 values[key.lower()] = _number(value)
             except ValueError as error:
                 raise NetlistError(f"{where}: instance {words[0]}: {error}") from None
-        if values.get("m", 1) != 1:
-            raise NetlistError(f"{where}: instance {words[0]} has m={values['m']:g}; only m=1 is drawn")
+        for key in ("m", "mult"):
+            if values.get(key, 1) != 1:
+                raise NetlistError(f"{where}: instance {words[0]} has {key}={values[key]:g}; only 1 is drawn")
         circuit.instances.append(Instance(words[0][1:].upper(), model, dict(zip(roles, nets)), values))
     if circuit is None:
         raise NetlistError(f"{where}: no subcircuit {cell}")
