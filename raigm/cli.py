@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from . import kit, schematic, sizing
+from .layout import LayoutError
 
 
 def main(argv=None):
@@ -19,8 +20,9 @@ def main(argv=None):
             print(schematic.netlist(args.cell))
         elif args.command == "layout":
             from .layout import build
+
             print(build.layout(args.cell))
-    except (kit.KitError, sizing.SizingError, schematic.NetlistError) as error:
+    except (kit.KitError, sizing.SizingError, schematic.NetlistError, LayoutError) as error:
         print(f"raigm: {error}", file=sys.stderr)
         return 1
     return 0
