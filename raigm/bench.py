@@ -58,8 +58,8 @@ def header(corner="tt", temp=27, vdd=1.2, params=None, options=OPTIONS, seed=1, 
 def section(library, name):
     """The cards of one section of a model library, with whole paths.
 
-    The section is written out because ngspice reads every section of a .lib file it is given,
-    which costs about 3 s a run on sky130.lib.spice.
+    The cards are written out because a .lib card on sky130.lib.spice costs about 3.5 s of loading
+    a run, against 0.2 s for the same cards.
     """
     found = re.search(rf"(?ms)^\.lib\s+{re.escape(name)}\s*$(.*?)^\.endl\b", library.read_text())
     if not found:

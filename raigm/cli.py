@@ -1,6 +1,5 @@
 import argparse
 import sys
-from pathlib import Path
 
 from . import kit, schematic, sizing
 from .layout import LayoutError
