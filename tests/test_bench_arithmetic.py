@@ -106,3 +106,36 @@ def test_figure_lines_parse():
     text = ("rest                =  6.531506e-08 from=  1.000000e-04 to=  4.505600e-04\n"
             "error_pct = -22.9859\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\nerror_pct = 3\n")
     assert figures(text) == {"rest": [6.531506e-08], "error_pct": [-22.9859, 3.0]}
+
+
+# OPERATING POINT CHECKS
+def case(folder, hold=0.3, leak=None):
+    """An ideal full-wave rectifier with x at a given level, and a leak from VIN to VSS."""
+    lines = [".subckt rectifier VDD VSS VIN IBIAS IOUT", "Rin VIN x 25k", f"Vhold x VSS {hold}",
+             "Rbias VDD IBIAS 1meg", "Bout IOUT VSS I = 50n + abs(i(Vhold))"]
+    if leak:
+        lines.append(f"Rleak VIN VSS {leak}")
+    path = folder / "case.spice"
+    path.write_text("\n".join(["* generated case", *lines, ".ends"]) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("deck", ["halves", "quiescent", "step"])
+def test_input_node_just_above_ground_runs(run_bench, tmp_path, deck):
+    assert run_bench(deck, case(tmp_path, hold=0.001)).figures
+
+
+@pytest.mark.parametrize("deck", ["halves", "quiescent", "step"])
+def test_input_node_just_below_ground_fails(run_bench, tmp_path, deck):
+    with pytest.raises(BenchError, match="X (starts|rests) at"):
+        run_bench(deck, case(tmp_path, hold=-0.001))
+
+
+# The leak leaves 0.9 uV and then 1.1 uV across R_in at the operating point, against a limit of 1 uV
+def test_coupling_capacitor_charged_just_under_the_limit_runs(run_bench, tmp_path):
+    assert abs(run_bench("halves", case(tmp_path, leak="8.3333g")).only("asymmetry_pct")) < 1
+
+
+def test_coupling_capacitor_charged_just_past_the_limit_fails(run_bench, tmp_path):
+    with pytest.raises(BenchError, match="Cin is charged"):
+        run_bench("halves", case(tmp_path, leak="6.8182g"))

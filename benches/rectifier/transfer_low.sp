@@ -25,13 +25,16 @@ foreach level 0.3m 0.5m 1m
   reset
   tran 1u 3.55m 0 2u
   let iout = -i(vout)
+
   * Fail the run on a wrong operating point. One from the transient fallback leaves Cin charged,
-  * so the tone would ride on a DC input, and a false one can put X outside the supplies.
+  * so the tone would ride on a DC input, and a false one can put X outside the supplies. A right
+  * one leaves under 1e-14 V across R_in, and 1 uV already carries 40 pA.
   let offset = abs(v(vin)[0] - v(xdut.x)[0])
-  let level = v(xdut.x)[0]
-  if offset gt 1m or level le 0 or level ge v(vdd)[0]
-    echo "Error: X starts at $&level V and Cin is charged to $&offset V"
+  let start = v(xdut.x)[0]
+  if offset gt 1u or start le 0 or start ge v(vdd)[0]
+    echo "Error: X starts at $&start V and Cin is charged to $&offset V"
   end
+
   let iin = -i(vtone)
   let drop = abs(v(vin) - v(xdut.x))
   let size = abs(iin)
