@@ -9,7 +9,7 @@ The rectifier follows our reading of section 3.1 of "A current mode feed-forward
 | VDD | supply | 1.2 V nominal, 1.08 V lowest binding |
 | VSS | supply | ground, the substrate |
 | VIN | input | input voltage, through R_in to the node X, AC-coupled by the system |
-| IBIAS | input | 40 nA reference drawn out of the pin by the bias generator |
+| IBIAS | input | 40 nA reference drawn out of the pin by the bias generator, which must sink it down to 0.3 V (the pin sits one PMOS gate-source voltage below VDD) |
 | IOUT | output | rectified current sunk into the block, I_rest + \|I_in\|, for IOUT between 0.45 V and VDD - 0.15 V |
 
 The IOUT range is part of the interface. A load that lets IOUT fall below 0.45 V at the peak current (a narrow PMOS diode from VDD, for example) squeezes the output cascodes MC5 and MC6, and the block then loses current at the peaks. The sign-off runs the transfer and halves benches with IOUT held at both ends of the range as well as at vdd/2.
@@ -20,8 +20,8 @@ The IOUT range is part of the interface. A load that lets IOUT fall below 0.45 V
 - Av1 is a common-gate NMOS stage with its source at X. The CG device is cascoded (MA under MAT) and sits under a cascoded PMOS load (MPA, MPAC), so its gain is in the thousands. That gain is needed because the positive-half loop gain is only Av1 times V_in,min / (n UT), about Av1 / 34.
 - M6 copies M1 to IOUT through the cascode MC6.
 - Av2 is the inverting stage MN2 with its cascode MN2C under the PMOS load MPL2, MPL2C. MN2 shares G1 with M1, so at rest it would carry I_rest. MPL2 supplies about 2% less, so G2 rests low and M2 is cut off. The cascode on MN2 raises Av2 to several hundred. With a plain MN2 the finite gain alone moved G1 by about 5 mV at the hand-over, which cost M1 about 8 nA and the 2 mV tone 10%.
-- In the negative half, M2 (cascode MC2) draws current through M3, and M4 sources it into X. M3 and M4 form a low-voltage cascode mirror (MC3, MC4 with gates at VBPC), so that the drain of M4 follows that of M3. Without it the mirror drains sat 0.6 V apart and the negative half lost 12%.
-- M5 copies M2 to IOUT through MC5. MC2, MC5 and MC6 share the gate bias VBT, so the drains of M2, M5 and M6 sit at the same level.
+- In the negative half, M2 (cascode MC2, source degeneration RS2) draws current through M3, and M4 sources it into X. M3 and M4 form a low-voltage cascode mirror (MC3, MC4 with gates at VBPC), so that the drain of M4 follows that of M3. Without it the mirror drains sat 0.6 V apart and the negative half lost 12%.
+- M5 copies M2 to IOUT through MC5, with RS5 matching RS2. The degeneration caps the gain of M2 at microamp currents, where the negative-half loop would otherwise ring, and does nothing at nanoamp currents. MC2, MC5 and MC6 share the gate bias VBT, so the drains of M2, M5 and M6 sit at the same level.
 - CC with RZ from G2 back to G1 compensates the negative-half loop, which has high-impedance nodes at G1 and G2.
 
 ## Bias
@@ -32,6 +32,7 @@ The reference enters the PMOS diode MPB. MPX and MPT copy it into the NMOS diode
 
 These come from transient runs of the schematic at 1 kHz.
 
-- At -40 C the negative-half loop rings at input currents of a few uA, so the 100 mV tone reads about 30% high. The non-dominant pole gm(MN2) / C(G2) is low while the loop gain grows with the current of M2.
-- The 2 mV tone loses about 5% at tt and up to 16% at ff, 85 C, 1.08 V, mostly in the hand-over of the negative half.
+- The 2 mV tone loses about 5% at tt and up to 17% at ff, 85 C, 1.08 V. The trip offset is the difference of two PMOS currents that do not track over corners (row 19 of the design review).
+- The positive-half loop rings on small steps at -40 C (row 23).
+- ngspice holds the xhigh_po resistors constant over temperature (row 22), so no temperature row sees RX and RIN move.
 - The Monte Carlo row needs mirror areas that slow the Av1 loop (G1 capacitance), so the sizing must trade the two.
