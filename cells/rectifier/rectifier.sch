@@ -172,3 +172,23 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 400 0 0 {name=RS5 L="tcleval($::raig
 C {devices/lab_pin.sym} 1000 370 0 1 {name=l127 lab=S5}
 C {devices/lab_pin.sym} 1000 430 0 1 {name=l128 lab=VSS}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l129 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MPL2B W="tcleval($::raigm(MPL2B,w))" L="tcleval($::raigm(MPL2B,l))" nf="tcleval($::raigm(MPL2B,nf))" mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l130 lab=VDD}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l131 lab=NL2}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l132 lab=IBIAS}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l133 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 600 0 0 {name=MN2X W="tcleval($::raigm(MN2X,w))" L="tcleval($::raigm(MN2X,l))" nf="tcleval($::raigm(MN2X,nf))" mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 570 0 1 {name=l134 lab=N2}
+C {devices/lab_pin.sym} 1420 630 0 1 {name=l135 lab=VSS}
+C {devices/lab_pin.sym} 1380 600 0 0 {name=l136 lab=G1}
+C {devices/lab_pin.sym} 1420 600 0 1 {name=l137 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 600 0 0 {name=M4D W="tcleval($::raigm(M4D,w))" L="tcleval($::raigm(M4D,l))" nf="tcleval($::raigm(M4D,nf))" mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 570 0 1 {name=l138 lab=VDD}
+C {devices/lab_pin.sym} 1620 630 0 1 {name=l139 lab=N4D}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l140 lab=VDD}
+C {devices/lab_pin.sym} 1620 600 0 1 {name=l141 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 600 0 0 {name=MC4D W="tcleval($::raigm(MC4D,w))" L="tcleval($::raigm(MC4D,l))" nf="tcleval($::raigm(MC4D,nf))" mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 570 0 1 {name=l142 lab=N4D}
+C {devices/lab_pin.sym} 1820 630 0 1 {name=l143 lab=G2}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l144 lab=VBPC}
+C {devices/lab_pin.sym} 1820 600 0 1 {name=l145 lab=VDD}
