@@ -4,7 +4,9 @@ rectifier half-cycle asymmetry
 
 * Direct Newton iteration often needs more than the default 100 steps on this cell. The dynamic
 * gmin stepping that follows a failure can overflow the kit's resistor body model.
-.option itl1=500
+* Gear integration is used because trapezoidal steps shrank without end at rest in some Monte
+* Carlo samples, and a run then took over 30 minutes.
+.option itl1=500 method=gear
 
 * SUPPLIES AND BIAS
 Vdd VDD 0 {vdd}

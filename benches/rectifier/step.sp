@@ -1,7 +1,7 @@
 rectifier step response
 .include ../../cells/rectifier/rectifier.params.spice
 .param iout_v=0 iout_top=0
-.param idc=20n rnom=25k rest=0.14 rdrive=1t
+.param idc=20n rnom=25k rest=0.14 rdrive=1t span=300u
 .param dv={0.1*idc*rnom}
 
 * Direct Newton iteration often needs more than the default 100 steps on this cell. The dynamic
@@ -15,16 +15,19 @@ Ibias IBIAS 0 {ibias}
 Vout IOUT 0 {iout_v > 0 ? iout_v : (iout_top > 0 ? vdd - iout_top : vdd/2)}
 
 * INPUT
-* The operating point is found at zero input and the DC input is ramped in during the run. An
-* operating point solved with the DC input applied can land far outside the supplies on this cell.
-Vbase BASE 0 PWL(0 {rest} 100u {rest + idc*rnom})
-Vstep DRIVE BASE PWL(0 0 500u 0 500.1u {dv} 800u {dv} 800.1u 0 1100u 0 1100.1u {-dv} 1400u {-dv} 1400.1u 0)
+* The operating point is found at zero input and the DC input is ramped in over a third of a span.
+* An operating point solved with the DC input applied can land far outside the supplies on this cell.
+* Each level is then held for one span, +10% and back, then -10% and back, from 5/3 spans on.
+Vbase BASE 0 PWL(0 {rest} {span/3} {rest + idc*rnom})
+Vstep DRIVE BASE PWL(0 0 {5*span/3} 0 {5*span/3 + 0.1n} {dv} {8*span/3} {dv} {8*span/3 + 0.1n} 0
++ {11*span/3} 0 {11*span/3 + 0.1n} {-dv} {14*span/3} {-dv} {14*span/3 + 0.1n} 0)
 Rdrive DRIVE VIN {rdrive}
 
 Xdut VDD VSS VIN IBIAS IOUT rectifier
 
 .control
-* Vectors kept across runs must be made in the constant plot, before the first analysis
+* Vectors used across analyses are made in the constant plot, because a vector of another plot
+* is not found once a new analysis has run
 let first = 0
 
 * REST LEVEL OF X
@@ -37,16 +40,23 @@ alterparam rest = $&level
 alterparam rdrive = 1
 
 * STEPS AROUND EACH OPERATING POINT
+* The loop is faster at higher currents, so the span and the time step shrink with the current
 foreach current 20n -20n 200n -200n 2u -2u
+  setplot const
+  let span = 300u * sqrt(20n / abs($current))
+  let tmax = span / 300
+  let tstop = 17 * span / 3 + tmax
   alterparam idc = $current
+  alterparam span = $&span
   reset
-  tran 0.1u 1.71m 0 1u
+  tran $&tmax $&tstop 0 $&tmax
   let iout = -i(vout)
-  foreach edge 500u 800u 1100u 1400u
-    let start = $edge
-    let hold = start - 20u
-    let settle = start + 250u
-    let stop = start + 300u
+  * The windows stop short of the next edge, so that its first point is not taken as a peak
+  foreach edge 5 8 11 14
+    let start = $edge * span / 3
+    let hold = start - span / 15
+    let settle = start + 0.8 * span
+    let stop = start + 0.98 * span
     meas tran before avg iout from=$&hold to=$&start
     meas tran after avg iout from=$&settle to=$&stop
     meas tran high max iout from=$&start to=$&stop
@@ -56,10 +66,10 @@ foreach current 20n -20n 200n -200n 2u -2u
 
     * Fail the run when the output had not settled before the first step, because that step would
     * then read large. The output after the second step is back at the same input.
-    if start eq 500u
+    if $edge eq 5
       let const.first = before
     end
-    if start eq 800u
+    if $edge eq 8
       if abs(after - const.first) gt 0.1 * expected
         echo "Error: the output at $current had not settled before the first step"
       end

@@ -1,0 +1,34 @@
+# Rectifier testbenches
+
+Every bench holds VDD at `{vdd}`, draws the reference `{ibias}` out of IBIAS with a current source to ground, and holds IOUT with a voltage source whose current is the output. IOUT sits at `iout_v` when that is set, at VDD - `iout_top` when that is set, and at vdd/2 otherwise. The tone benches drive VIN from a 1 kHz source through a 10 uF capacitor (Cin), so X keeps its own level.
+
+| bench | figure | what is printed |
+|---|---|---|
+| transfer | `error_pct` | one value for each tone of 2, 3, 5, 10, 20, 50 and 100 mV |
+| transfer_low | `error_pct` | one value for each tone of 0.3, 0.5 and 1 mV |
+| halves | `asymmetry_pct` | one value for the 10 mV tone |
+| quiescent | `supply_ua` | current from VDD with no input |
+| step | `overshoot_pct` | one value for each of 4 edges at 6 operating points |
+
+## Measurements
+
+Each tone starts at 0.5 ms. The output between 0.1 and 0.45 ms is the rest output of the same run, the first cycle of the tone is left to settle, and the next two cycles are measured. Averages are integrals over the window divided by its length, because `meas avg` runs past the end of its window.
+
+- The transfer error compares the mean output less the rest output with 2 Vpk / (pi R_in). Vpk is half the peak-to-peak of V(VIN), and R_in is the ratio of the integrals of |V(VIN) - V(X)| and |I_in| over the measured cycles. We do not divide by the measured input current, because the current lost when X moves would then go uncounted.
+- The halves bench splits the output charge less its rest value by the sign of the current in Cin and prints (Q+ - Q-) / ((Q+ + Q-) / 2). Cin starts uncharged to the tone, which leaves a DC input of about 0.06% of the peak and 0.2% of asymmetry, so the tone is run in both polarities and the charges are summed.
+- The quiescent figure is the current from VDD alone. The reference drawn out of IBIAS already comes from VDD through MPB.
+- The step bench drives VIN from a voltage source at the rest level of X plus `idc` times 25 kOhm, for `idc` of +-20 nA, +-200 nA and +-2 uA. It steps the input by +10% and back, then by -10% and back, holding each level for one span. The span is 300 us at 20 nA and shrinks as 1/sqrt(idc), with the time step at 1/300 of it, because the loop is faster at higher currents and a 1 us step overstated the overshoot at 2 uA by 2 points. The overshoot is the excursion past the final output, relative to the output step.
+
+## Guards
+
+The cell is hard for ngspice to bias, and a bad operating point does not always raise an error. The benches therefore fail a run in these cases:
+
+- X outside the supplies at the operating point.
+- More than 1 uV across R_in at the start of a tone, which means the operating point came from the transient fallback and Cin is charged.
+- In the step bench, an output that has not settled before the first step, or that moves by less than half the input step. A loop in a limit cycle fails this way.
+
+Every deck sets `itl1=500`. With the default 100 iterations the direct Newton solve often fails, and the dynamic gmin stepping that follows overflowed the resistor body model in one Monte Carlo sample. The tone benches integrate with Gear, because trapezoidal steps shrank without end at rest in two Monte Carlo samples of the halves bench. Their figures move by less than 0.01 points with it. The step bench keeps trapezoidal integration, which does not damp ringing. It finds its operating point at zero input and ramps the DC input in over a third of a span, because an operating point solved at -2 uA landed with X at -5.7 V at ss.
+
+## Running outside signoff
+
+`python3 -m raigm.bench benches/rectifier/transfer.sp --corner ss --temp -40 --vdd 1.08` runs one deck on `build/rectifier/rectifier.spice` in its own folder under `build/benches/` and prints every figure. It loads the corner's section of `sky130.lib.spice` with nominal resistors and capacitors, whereas signoff pairs ss and ff with the high and low passive corners. The tests in `tests/test_bench_*.py` run the decks on the behavioural rectifiers in `tests/cases/`.
