@@ -109,10 +109,10 @@ def test_figure_lines_parse():
 
 
 # OPERATING POINT CHECKS
-def case(folder, hold=0.3, leak=None):
+def case(folder, hold=0.3, leak=None, rest="50n"):
     """An ideal full-wave rectifier with x at a given level, and a leak from VIN to VSS."""
     lines = [".subckt rectifier VDD VSS VIN IBIAS IOUT", "Rin VIN x 25k", f"Vhold x VSS {hold}",
-             "Rbias VDD IBIAS 1meg", "Bout IOUT VSS I = 50n + abs(i(Vhold))"]
+             "Rbias VDD IBIAS 1meg", f"Bout IOUT VSS I = {rest} + abs(i(Vhold))"]
     if leak:
         lines.append(f"Rleak VIN VSS {leak}")
     path = folder / "case.spice"
@@ -139,3 +139,16 @@ def test_coupling_capacitor_charged_just_under_the_limit_runs(run_bench, tmp_pat
 def test_coupling_capacitor_charged_just_past_the_limit_fails(run_bench, tmp_path):
     with pytest.raises(BenchError, match="Cin is charged"):
         run_bench("halves", case(tmp_path, leak="6.8182g"))
+
+
+@pytest.mark.parametrize("deck", ["transfer_low", "quiescent", "step"])
+@pytest.mark.parametrize("rest", ["1.01n", "0.99u"])
+def test_rest_output_just_inside_the_limits_runs(run_bench, tmp_path, deck, rest):
+    assert run_bench(deck, case(tmp_path, rest=rest)).figures
+
+
+@pytest.mark.parametrize("deck", ["transfer_low", "quiescent", "step"])
+@pytest.mark.parametrize("rest", ["0.99n", "1.01u"])
+def test_rest_output_just_outside_the_limits_fails(run_bench, tmp_path, deck, rest):
+    with pytest.raises(BenchError, match="the output at"):
+        run_bench(deck, case(tmp_path, rest=rest))

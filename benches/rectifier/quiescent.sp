@@ -2,9 +2,10 @@ rectifier quiescent supply current
 .include ../../cells/rectifier/rectifier.params.spice
 .param iout_v=0 iout_top=0
 
-* Direct Newton iteration often needs more than the default 100 steps on this cell. The dynamic
-* gmin stepping that follows a failure can overflow the kit's resistor body model.
-.option itl1=500
+* When direct Newton iteration fails on this cell, source stepping is used in place of gmin
+* stepping. Dynamic gmin stepping can overflow the kit's resistor body model, and a longer Newton
+* run found a false operating point with GP3 above VDD in one Monte Carlo sample.
+.option gminsteps=0
 
 * SUPPLIES AND BIAS
 Vdd VDD 0 {vdd}
@@ -19,9 +20,12 @@ Xdut VDD VSS VIN IBIAS IOUT rectifier
 
 .control
 op
+
+* A false operating point can put X outside the supplies or the output far from I_rest
 let level = v(xdut.x)
-if level le 0 or level ge v(vdd)
-  echo "Error: X rests at $&level V, outside the supplies"
+let idle = -i(vout)
+if level le 0 or level ge v(vdd) or idle lt 1n or idle gt 1u
+  echo "Error: X rests at $&level V and the output at $&idle A"
 end
 
 * The reference drawn out of IBIAS comes from VDD through the bias diode, so it is already in i(vdd)

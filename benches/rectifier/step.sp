@@ -4,9 +4,10 @@ rectifier step response
 .param idc=20n rnom=25k rest=0.14 rdrive=1t span=300u
 .param dv={0.1*idc*rnom}
 
-* Direct Newton iteration often needs more than the default 100 steps on this cell. The dynamic
-* gmin stepping that follows a failure can overflow the kit's resistor body model.
-.option itl1=500
+* When direct Newton iteration fails on this cell, source stepping is used in place of gmin
+* stepping. Dynamic gmin stepping can overflow the kit's resistor body model, and a longer Newton
+* run found a false operating point with GP3 above VDD in one Monte Carlo sample.
+.option gminsteps=0
 
 * SUPPLIES AND BIAS
 Vdd VDD 0 {vdd}
@@ -33,8 +34,9 @@ let first = 0
 * REST LEVEL OF X
 op
 let level = v(xdut.x)
-if level le 0 or level ge v(vdd)
-  echo "Error: X rests at $&level V, outside the supplies"
+let idle = -i(vout)
+if level le 0 or level ge v(vdd) or idle lt 1n or idle gt 1u
+  echo "Error: X rests at $&level V and the output at $&idle A"
 end
 alterparam rest = $&level
 alterparam rdrive = 1

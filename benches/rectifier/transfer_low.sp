@@ -2,11 +2,12 @@ rectifier transfer at low levels
 .include ../../cells/rectifier/rectifier.params.spice
 .param iout_v=0 iout_top=0 amp=1m
 
-* Direct Newton iteration often needs more than the default 100 steps on this cell. The dynamic
-* gmin stepping that follows a failure can overflow the kit's resistor body model.
+* When direct Newton iteration fails on this cell, source stepping is used in place of gmin
+* stepping. Dynamic gmin stepping can overflow the kit's resistor body model, and a longer Newton
+* run found a false operating point with GP3 above VDD in one Monte Carlo sample.
 * Gear integration is used because trapezoidal steps shrank without end at rest in some Monte
 * Carlo samples, and a run then took over 30 minutes.
-.option itl1=500 method=gear
+.option gminsteps=0 method=gear
 
 * SUPPLIES AND BIAS
 Vdd VDD 0 {vdd}
@@ -29,12 +30,13 @@ foreach level 0.3m 0.5m 1m
   let iout = -i(vout)
 
   * Fail the run on a wrong operating point. One from the transient fallback leaves Cin charged,
-  * so the tone would ride on a DC input, and a false one can put X outside the supplies. A right
-  * one leaves under 1e-14 V across R_in, and 1 uV already carries 40 pA.
+  * so the tone would ride on a DC input, and a false one can put X outside the supplies or the
+  * output far from I_rest. A right one leaves under 1e-14 V across R_in, and 1 uV carries 40 pA.
   let offset = abs(v(vin)[0] - v(xdut.x)[0])
   let start = v(xdut.x)[0]
-  if offset gt 1u or start le 0 or start ge v(vdd)[0]
-    echo "Error: X starts at $&start V and Cin is charged to $&offset V"
+  let idle = iout[0]
+  if offset gt 1u or start le 0 or start ge v(vdd)[0] or idle lt 1n or idle gt 1u
+    echo "Error: X starts at $&start V, the output at $&idle A and Cin is charged to $&offset V"
   end
 
   let iin = -i(vtone)

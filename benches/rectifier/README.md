@@ -23,11 +23,11 @@ Each tone starts at 0.5 ms. The output between 0.1 and 0.45 ms is the rest outpu
 
 The cell is hard for ngspice to bias, and a bad operating point does not always raise an error. The benches therefore fail a run in these cases:
 
-- X outside the supplies at the operating point.
+- X outside the supplies, or an output at rest below 1 nA or above 1 uA, at the operating point.
 - More than 1 uV across R_in at the start of a tone, which means the operating point came from the transient fallback and Cin is charged.
 - In the step bench, an output that has not settled before the first step, or that moves by less than half the input step. A loop in a limit cycle fails this way.
 
-Every deck sets `itl1=500`. With the default 100 iterations the direct Newton solve often fails, and the dynamic gmin stepping that follows overflowed the resistor body model in one Monte Carlo sample. The tone benches integrate with Gear, because trapezoidal steps shrank without end at rest in two Monte Carlo samples of the halves bench. Their figures move by less than 0.01 points with it. The step bench keeps trapezoidal integration, which does not damp ringing. It finds its operating point at zero input and ramps the DC input in over a third of a span, because an operating point solved at -2 uA landed with X at -5.7 V at ss.
+Every deck sets `gminsteps=0`, so that source stepping follows a failed Newton solve. Dynamic gmin stepping overflowed the resistor body model in Monte Carlo samples, and a Newton run of 500 iterations found a false operating point with GP3 above VDD in one. With source stepping all 240 samples at tt solved cleanly. The tone benches integrate with Gear, because trapezoidal steps shrank without end at rest in two Monte Carlo samples of the halves bench. Their figures move by less than 0.01 points with it. The step bench keeps trapezoidal integration, which does not damp ringing. It finds its operating point at zero input and ramps the DC input in over a third of a span, because an operating point solved at -2 uA landed with X at -5.7 V at ss.
 
 ## Running outside signoff
 
