@@ -5,8 +5,8 @@ rectifier transfer
 * When direct Newton iteration fails on this cell, source stepping is used in place of gmin
 * stepping. Dynamic gmin stepping can overflow the kit's resistor body model, and a longer Newton
 * run found a false operating point with GP3 above VDD in one Monte Carlo sample.
-* Gear integration is used because trapezoidal steps shrank without end at rest in some Monte
-* Carlo samples, and a run then took over 30 minutes.
+* Gear integration is used because trapezoidal time steps collapsed at rest in some Monte Carlo
+* samples, and a run then took over 30 minutes.
 .option gminsteps=0 method=gear
 
 * SUPPLIES AND BIAS
