@@ -1,15 +1,17 @@
+import re
+
 import pytest
 
 from conftest import ROOT
 from raigm import sizing
 
-BOUND = 0.10  # relative; a factor of two or a lost 40 nA branch falls outside
+BOUND = 0.05  # relative; a factor of two or a lost 24 nA branch falls outside
 NARROW_GAIN = 1.2  # W = 1 um devices carry about 20% more than their W ratio
 
 # Branches from VDD at rest. The IBIAS mirrors copy the reference diode MPB. MPBC is fed by
 # MNS, which copies MBA and so the current of MPX. The diode M3 carries the negative half,
-# which is off at rest.
-IBIAS_MIRRORS = ("MPX", "MPT", "MPIB", "MPA", "MPL2")
+# which is off at rest, and M4D has its gate at VDD.
+IBIAS_MIRRORS = ("MPX", "MPT", "MPIB", "MPA", "MPL2", "MPL2B")
 
 
 def ratio(device):
@@ -34,8 +36,14 @@ def test_quiescent_bench_matches_the_bias_branches(run_bench, rectifier_netlist)
     assert agrees(simulated, hand), f"quiescent bench {simulated:.4f} uA against {hand:.4f} uA by hand"
 
 
+def test_every_ibias_mirror_is_in_the_hand_sum(rectifier_netlist):
+    gates = re.findall(r"(?im)^x(\w+) \S+ (\S+) \S+ \S+ sky130_fd_pr__pfet", rectifier_netlist.read_text())
+    mirrors = {name.upper() for name, gate in gates if gate.upper() == "IBIAS"}
+    assert mirrors == {"MPB", *IBIAS_MIRRORS}
+
+
 # HAND CALCULATION
-@pytest.mark.parametrize("simulated, expected", [(1.099, True), (1.101, False), (0.901, True), (0.899, False),
+@pytest.mark.parametrize("simulated, expected", [(1.049, True), (1.051, False), (0.951, True), (0.949, False),
                                                   (2.0, False), (0.5, False)])
 def test_bound_just_past_each_side(simulated, expected):
     assert agrees(simulated, 1.0) is expected
@@ -44,11 +52,11 @@ def test_bound_just_past_each_side(simulated, expected):
 def test_hand_sum_of_a_known_sizing(tmp_path):
     text = "[bias]\nibias_na = 40.0\n"
     for name, w, l in [("MPB", 2, 8), ("MPX", 2, 8), ("MPT", 4, 8), ("MPIB", 1, 8), ("MPA", 2, 8),
-                       ("MPL2", 2, 4), ("MBA", 8, 4), ("MNS", 8, 4)]:
+                       ("MPL2", 2, 4), ("MPL2B", 1, 8), ("MBA", 8, 4), ("MNS", 8, 4)]:
         text += f"[device.{name}]\nw = {w}\nl = {l}\n"
     (tmp_path / "sizing.toml").write_text(text)
     hand = hand_supply_ua(sizing.read(tmp_path / "sizing.toml"))
-    assert hand == pytest.approx(0.040 * (1 + 1 + 2 + 0.6 + 1 + 2 + 1))
+    assert hand == pytest.approx(0.040 * (1 + 1 + 2 + 0.6 + 1 + 2 + 0.6 + 1))
 
 
 def test_sizing_without_a_branch_fails(tmp_path):
