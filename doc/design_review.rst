@@ -105,13 +105,13 @@ The table holds every fault found in the plan of the rectifier and in its circui
    * - 19
      - The trip offset delta is the difference of two PMOS currents of different widths, drain voltages and leakage. MPL2 / (MPA + MPIB) is 0.946 at ff and 1.016 at ss, and M4 leaks 4.7 nA into X at ff, 85 C. At ff, 85 C, 1.08 V the negative half loses about 15 nA and the 2 mV tone reads -13.6 to -16.8%. At ss, -40 C the offset turns negative and M2 conducts at rest.
      - blocks a release
-     - Build the Av2 load and the rest current from identical unit fingers at matched drain voltages, so that the load is a set fraction of I_rest, and keep the leakage of M4 small.
-     - ``rectified_error`` at ff, 85 C, 1.08 V, listed in ``signoff/pending`` while it fails.
+     - MPL2 and MPL2B are device-for-device copies of MPA and MPIB, the narrow MN2X beside MN2 sets the trip offset at 1 to 2% of I_rest, and the off copy M4D, MC4D cancels the leakage of M4 at the trip point. The 2 mV tone reads -3.0% at ff, 85 C, 1.08 V on the schematic.
+     - ``rectified_error`` at ff, 85 C, 1.08 V and at ss, -40 C.
    * - 20
      - MC6 at VBT puts the drain of M6 at 0.28 to 0.36 V against X at 0.11 to 0.16 V, so the positive half gains 2.6 to 4.3%. With row 19 the halves bench reads +9.0% at ff, 85 C, 1.08 V and +5.6% at ff, 27 C, 1.2 V.
      - blocks a release
-     - Bias MC6 so that the drain of M6 follows X, and keep VBT for MC2 and MC5 only.
-     - ``asymmetry`` at ff, listed in ``signoff/pending`` while it fails.
+     - Partly. With row 19 mended the asymmetry is 3.7% at ff, 85 C, 1.08 V on the schematic. Biasing MC6 from VBA mends the pair but costs 13 to 29% on the 100 mV tone, so the drain of M6 needs its own bias, left to the sizing issue.
+     - ``asymmetry`` at ff.
    * - 21
      - At ff, 85 C, 1.08 V X is only 0.114 V, and at the positive peak of the 100 mV tone M1 leaves saturation. The positive half reads +14% and the asymmetry at 100 mV +17%, while the mean still passes at +5.3%.
      - costs a row

@@ -19,7 +19,8 @@ The IOUT range is part of the interface. A load that lets IOUT fall below 0.45 V
 - R_in turns the input voltage into the input current at X. M1 sinks current from X and rests at I_rest = I_B + I_A, where I_B comes from MPIB and I_A is the bias of Av1.
 - Av1 is a common-gate NMOS stage with its source at X. The CG device is cascoded (MA under MAT) and sits under a cascoded PMOS load (MPA, MPAC), so its gain is in the thousands. That gain is needed because the positive-half loop gain is only Av1 times V_in,min / (n UT), about Av1 / 34.
 - M6 copies M1 to IOUT through the cascode MC6.
-- Av2 is the inverting stage MN2 with its cascode MN2C under the PMOS load MPL2, MPL2C. MN2 shares G1 with M1, so at rest it would carry I_rest. MPL2 supplies about 2% less, so G2 rests low and M2 is cut off. The cascode on MN2 raises Av2 to several hundred. With a plain MN2 the finite gain alone moved G1 by about 5 mV at the hand-over, which cost M1 about 8 nA and the 2 mV tone 10%.
+- Av2 is the inverting stage MN2 with its cascode MN2C under the PMOS load MPL2, MPL2B, MPL2C. MN2 shares G1 with M1, so at rest it carries I_rest. MPL2 and MPL2B are device-for-device copies of MPA and MPIB, so the load equals I_rest at every corner (narrow-width effects and finger counts made a single scaled device drift by 5% between ss and ff). The long, narrow MN2X beside MN2 adds 1 to 2% to the pull-down side, which sets the trip offset, so G2 rests low and M2 is cut off.
+- M4D and MC4D are an off copy of M4 and MC4 that feeds G2. Their leakage cancels that of M4 into X (4.7 nA at ff, 85 C), which would otherwise lift the rest current of M1 above the trip point. The cascode on MN2 raises Av2 to several hundred. With a plain MN2 the finite gain alone moved G1 by about 5 mV at the hand-over, which cost M1 about 8 nA and the 2 mV tone 10%.
 - In the negative half, M2 (cascode MC2, source degeneration RS2) draws current through M3, and M4 sources it into X. M3 and M4 form a low-voltage cascode mirror (MC3, MC4 with gates at VBPC), so that the drain of M4 follows that of M3. Without it the mirror drains sat 0.6 V apart and the negative half lost 12%.
 - M5 copies M2 to IOUT through MC5, with RS5 matching RS2. The degeneration caps the gain of M2 at microamp currents, where the negative-half loop would otherwise ring, and does nothing at nanoamp currents. MC2, MC5 and MC6 share the gate bias VBT, so the drains of M2, M5 and M6 sit at the same level.
 - CC with RZ from G2 back to G1 compensates the negative-half loop, which has high-impedance nodes at G1 and G2.
@@ -32,7 +33,9 @@ The reference enters the PMOS diode MPB. MPX and MPT copy it into the NMOS diode
 
 These come from transient runs of the schematic at 1 kHz.
 
-- The 2 mV tone loses about 5% at tt and up to 17% at ff, 85 C, 1.08 V. The trip offset is the difference of two PMOS currents that do not track over corners (row 19 of the design review).
+- The 2 mV tone loses 3 to 5%, mostly in the hand-over at each zero crossing, where X moves by about 0.6 mV while G2 swings 0.35 V.
+- Tones of 1 mV and below (the stretch row) lose 6 to 36%.
+- The mirrors are 16 um2 (NMOS) and 72 um2 (PMOS), so the mismatch row misses by a factor of two to three.
 - The positive-half loop rings on small steps at -40 C (row 23).
 - ngspice holds the xhigh_po resistors constant over temperature (row 22), so no temperature row sees RX and RIN move.
 - The Monte Carlo row needs mirror areas that slow the Av1 loop (G1 capacitance), so the sizing must trade the two.
