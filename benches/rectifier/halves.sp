@@ -21,6 +21,7 @@ Vtone TONE 0 SIN(0 {amp} 1k 0.5m)
 Cin TONE VIN 10u
 
 Xdut VDD VSS VIN IBIAS IOUT rectifier
+.include nodeset.spice
 
 .control
 * The coupling capacitor starts uncharged to the tone, which leaves a DC input of about 0.06%
@@ -31,7 +32,7 @@ let qneg_sum = 0
 foreach level 10m -10m
   alterparam amp = $level
   reset
-  tran 1u 3.55m 0 2u
+  tran 5u 2.55m 0 5u
   let iout = -i(vout)
 
   * Fail the run on a wrong operating point. One from the transient fallback leaves Cin charged,
@@ -52,8 +53,8 @@ foreach level 10m -10m
   let excess = iout - rest
   let positive = excess * (iin gt 0)
   let negative = excess * (iin lt 0)
-  meas tran qpos integ positive from=1.5m to=3.5m
-  meas tran qneg integ negative from=1.5m to=3.5m
+  meas tran qpos integ positive from=1.5m to=2.5m
+  meas tran qneg integ negative from=1.5m to=2.5m
   let const.qpos_sum = const.qpos_sum + qpos
   let const.qneg_sum = const.qneg_sum + qneg
   destroy all

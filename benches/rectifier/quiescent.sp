@@ -17,6 +17,7 @@ Vout IOUT 0 {iout_v > 0 ? iout_v : (iout_top > 0 ? vdd - iout_top : vdd/2)}
 Cin VIN 0 10u
 
 Xdut VDD VSS VIN IBIAS IOUT rectifier
+.include nodeset.spice
 
 .control
 op

@@ -25,6 +25,7 @@ Vstep DRIVE BASE PWL(0 0 {5*span/3} 0 {5*span/3 + 0.1n} {dv} {8*span/3} {dv} {8*
 Rdrive DRIVE VIN {rdrive}
 
 Xdut VDD VSS VIN IBIAS IOUT rectifier
+.include nodeset.spice
 
 .control
 * Vectors used across analyses are made in the constant plot, because a vector of another plot

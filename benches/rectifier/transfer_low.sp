@@ -21,12 +21,13 @@ Vtone TONE 0 SIN(0 {amp} 1k 0.5m)
 Cin TONE VIN 10u
 
 Xdut VDD VSS VIN IBIAS IOUT rectifier
+.include nodeset.spice
 
 .control
 foreach level 0.3m 0.5m 1m
   alterparam amp = $level
   reset
-  tran 1u 3.55m 0 2u
+  tran 5u 2.55m 0 5u
   let iout = -i(vout)
 
   * Fail the run on a wrong operating point. One from the transient fallback leaves Cin charged,
@@ -45,15 +46,15 @@ foreach level 0.3m 0.5m 1m
 
   * REST AND MEAN OUTPUT
   meas tran restint integ iout from=0.1m to=0.45m
-  meas tran outint integ iout from=1.5m to=3.5m
+  meas tran outint integ iout from=1.5m to=2.5m
   let rest = restint / 0.35m
-  let mean = outint / 2m
+  let mean = outint / 1m
 
   * INPUT RESISTANCE AND AMPLITUDE
-  meas tran dropint integ drop from=1.5m to=3.5m
-  meas tran sizeint integ size from=1.5m to=3.5m
-  meas tran top max v(vin) from=1.5m to=3.5m
-  meas tran bottom min v(vin) from=1.5m to=3.5m
+  meas tran dropint integ drop from=1.5m to=2.5m
+  meas tran sizeint integ size from=1.5m to=2.5m
+  meas tran top max v(vin) from=1.5m to=2.5m
+  meas tran bottom min v(vin) from=1.5m to=2.5m
   let rin = dropint / sizeint
   let peak = (top - bottom) / 2
 

@@ -12,9 +12,9 @@ Every bench holds VDD at `{vdd}`, draws the reference `{ibias}` out of IBIAS wit
 
 ## Measurements
 
-Each tone starts at 0.5 ms. The output between 0.1 and 0.45 ms is the rest output of the same run, the first cycle of the tone is left to settle, and the next two cycles are measured. Averages are integrals over the window divided by its length, because `meas avg` runs past the end of its window.
+Each tone starts at 0.5 ms. The output between 0.1 and 0.45 ms is the rest output of the same run, the first cycle of the tone is left to settle, and the next cycle is measured, with time steps of at most 5 us. Against two measured cycles at 2 us steps this moved no figure by more than 0.01 points at ff, 27 C, 1.2 V on the extracted netlist, and it cut a halves run from 7.0 to 2.7 CPU seconds. Averages are integrals over the window divided by its length, because `meas avg` runs past the end of its window.
 
-- The transfer error compares the mean output less the rest output with 2 Vpk / (pi R_in). Vpk is half the peak-to-peak of V(VIN), and R_in is the ratio of the integrals of |V(VIN) - V(X)| and |I_in| over the measured cycles. We do not divide by the measured input current, because the current lost when X moves would then go uncounted.
+- The transfer error compares the mean output less the rest output with 2 Vpk / (pi R_in). Vpk is half the peak-to-peak of V(VIN), and R_in is the ratio of the integrals of |V(VIN) - V(X)| and |I_in| over the measured cycle. We do not divide by the measured input current, because the current lost when X moves would then go uncounted.
 - The halves bench splits the output charge less its rest value by the sign of the current in Cin and prints (Q+ - Q-) / ((Q+ + Q-) / 2). Cin starts uncharged to the tone, which leaves a DC input of about 0.06% of the peak and 0.2% of asymmetry, so the tone is run in both polarities and the charges are summed.
 - The quiescent figure is the current from VDD alone. The reference drawn out of IBIAS already comes from VDD through MPB.
 - The step bench drives VIN from a voltage source at the rest level of X plus `idc` times 25 kOhm, for `idc` of +-20 nA, +-200 nA and +-2 uA. It steps the input by +10% and back, then by -10% and back, holding each level for one span. The span is 300 us at 20 nA and shrinks as 1/sqrt(idc), with the time step at 1/300 of it, because the loop is faster at higher currents and a 1 us step overstated the overshoot at +-2 uA by up to 4 points. The overshoot is the excursion past the final output, relative to the output step.
@@ -27,7 +27,7 @@ The cell is hard for ngspice to bias, and a bad operating point does not always 
 - More than 1 uV across R_in at the start of a tone, which means the operating point came from the transient fallback and Cin is charged.
 - In the step bench, an output that has not settled before the first step, or that moves by less than half the input step. A loop in a limit cycle fails this way.
 
-Every deck sets `gminsteps=0`, so that source stepping follows a failed Newton solve. Dynamic gmin stepping overflowed the resistor body model in Monte Carlo samples, and a Newton run of 500 iterations found a false operating point with GP3 above VDD in one. With source stepping all 240 samples at tt solved cleanly. The tone benches integrate with Gear, because trapezoidal time steps collapsed at rest in two Monte Carlo samples of the halves bench, and one of those runs did not finish in 30 minutes. Their figures move by less than 0.01 points with it. The step bench keeps trapezoidal integration, which does not damp ringing. It finds its operating point at zero input and ramps the DC input in over a third of a span, because an operating point solved at -2 uA landed with X at -5.7 V at ss.
+Every deck includes `nodeset.spice`, a starting guess near the rest point for the inner nets, and sets `gminsteps=0`, so that source stepping follows a failed Newton solve. Without the guess, 52 of 720 Monte Carlo runs and every bench at ff, 27 C, 1.2 V aborted in the kit's resistor model during the operating point on the extracted netlist. Dynamic gmin stepping overflowed the resistor body model in Monte Carlo samples, and a Newton run of 500 iterations found a false operating point with GP3 above VDD in one. With source stepping all 240 samples at tt solved cleanly. The tone benches integrate with Gear, because trapezoidal time steps collapsed at rest in two Monte Carlo samples of the halves bench, and one of those runs did not finish in 30 minutes. Their figures move by less than 0.01 points with it. The step bench keeps trapezoidal integration, which does not damp ringing. It finds its operating point at zero input and ramps the DC input in over a third of a span, because an operating point solved at -2 uA landed with X at -5.7 V at ss.
 
 ## Running outside signoff
 
