@@ -1,7 +1,7 @@
 Design review of the rectifier
 ==============================
 
-The table holds every fault found in the plan of the rectifier and in its circuit, with the case that shows it. Rows 1 to 12 come from the review of the plan before any design was run. Rows 13 and 14 are the cases of the second review of the plan. Rows 15 to 18 were found in transient and operating-point runs of the schematic while the first sizing was made. Rows 19 to 26 come from a review of the changed circuit, made with the benches of this repository and DC operating points on the schematic. A row whose fix is not built yet names the issue part that will build it, and a row whose figure is still unmet stands in ``signoff/pending``.
+The table holds every fault found in the plan of the rectifier and in its circuit, with the case that shows it. Rows 1 to 12 come from the review of the plan before any design was run. Rows 13 and 14 are the cases of the second review of the plan. Rows 15 to 18 were found in transient and operating-point runs of the schematic while the first sizing was made. Rows 19 to 26 come from a review of the changed circuit, made with the benches of this repository and DC operating points on the schematic. Row 27 was found in the first whole sign-off runs on the extracted netlist. A row whose fix is not built yet names the issue part that will build it, and a row whose figure is still unmet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,8 @@ The table holds every fault found in the plan of the rectifier and in its circui
      - costs effort
      - The port table states it, so that the bias generator's sink complies down to 0.3 V.
      - the port table of ``doc/rectifier/design.md``.
+   * - 27
+     - The cell has a second state far from rest. On the extracted netlist at ss, -40 C, 1.2 V, a transient of the 20 mV tone with 5 us time steps left the rest state and the output read +5972%. Operating points started from ngspice's own guess aborted in the resistor model or landed outside the supplies in 52 of 720 Monte Carlo runs and at every bench at ff, 27 C, 1.2 V. With 2 us steps and a starting guess near rest every run settles normally.
+     - blocks a release
+     - The benches use 2 us steps and a starting guess (``benches/rectifier/nodeset.spice``). Whether a real disturbance can throw the cell into the second state is not known, and must be settled by a start-up and large-signal analysis, with a start-up device if the state is real.
+     - the whole sign-off (every run must settle and pass its guards); the large-signal analysis comes with the check issue.

@@ -32,7 +32,7 @@ let qneg_sum = 0
 foreach level 10m -10m
   alterparam amp = $level
   reset
-  tran 5u 2.55m 0 5u
+  tran 2u 2.55m 0 2u
   let iout = -i(vout)
 
   * Fail the run on a wrong operating point. One from the transient fallback leaves Cin charged,

@@ -27,7 +27,7 @@ Xdut VDD VSS VIN IBIAS IOUT rectifier
 foreach level 2m 3m 5m 10m 20m 50m 100m
   alterparam amp = $level
   reset
-  tran 5u 2.55m 0 5u
+  tran 2u 2.55m 0 2u
   let iout = -i(vout)
 
   * Fail the run on a wrong operating point. One from the transient fallback leaves Cin charged,

@@ -12,7 +12,7 @@ Every bench holds VDD at `{vdd}`, draws the reference `{ibias}` out of IBIAS wit
 
 ## Measurements
 
-Each tone starts at 0.5 ms. The output between 0.1 and 0.45 ms is the rest output of the same run, the first cycle of the tone is left to settle, and the next cycle is measured, with time steps of at most 5 us. Against two measured cycles at 2 us steps this moved no figure by more than 0.01 points at ff, 27 C, 1.2 V on the extracted netlist, and it cut a halves run from 7.0 to 2.7 CPU seconds. Averages are integrals over the window divided by its length, because `meas avg` runs past the end of its window.
+Each tone starts at 0.5 ms. The output between 0.1 and 0.45 ms is the rest output of the same run, the first cycle of the tone is left to settle, and the next cycle is measured, with time steps of at most 2 us. Against two measured cycles this moved no figure by more than 0.01 points at ff, 27 C, 1.2 V on the extracted netlist, and it cut a halves run there from 7.0 to 4.6 CPU seconds. Note that a 5 us limit is not safe: at ss, -40 C, 1.2 V the 20 mV tone then left the rest state and read +5972%. Averages are integrals over the window divided by its length, because `meas avg` runs past the end of its window.
 
 - The transfer error compares the mean output less the rest output with 2 Vpk / (pi R_in). Vpk is half the peak-to-peak of V(VIN), and R_in is the ratio of the integrals of |V(VIN) - V(X)| and |I_in| over the measured cycle. We do not divide by the measured input current, because the current lost when X moves would then go uncounted.
 - The halves bench splits the output charge less its rest value by the sign of the current in Cin and prints (Q+ - Q-) / ((Q+ + Q-) / 2). Cin starts uncharged to the tone, which leaves a DC input of about 0.06% of the peak and 0.2% of asymmetry, so the tone is run in both polarities and the charges are summed.
