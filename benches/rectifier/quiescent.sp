@@ -2,10 +2,11 @@ rectifier quiescent supply current
 .include ../../cells/rectifier/rectifier.params.spice
 .param iout_v=0 iout_top=0
 
-* When direct Newton iteration fails on this cell, source stepping is used in place of gmin
-* stepping. Dynamic gmin stepping can overflow the kit's resistor body model, and a longer Newton
-* run found a false operating point with GP3 above VDD in one Monte Carlo sample.
-.option gminsteps=0
+* The operating point skips direct Newton iteration and goes straight to source stepping. Direct
+* Newton overflowed the kit's resistor body model in some corners and samples, which prints an
+* error even where source stepping then succeeds, dynamic gmin stepping overflows it the same way,
+* and a longer Newton run found a false operating point with GP3 above VDD in one sample.
+.option gminsteps=0 noopiter
 
 * SUPPLIES AND BIAS
 Vdd VDD 0 {vdd}

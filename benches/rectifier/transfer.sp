@@ -2,12 +2,13 @@ rectifier transfer
 .include ../../cells/rectifier/rectifier.params.spice
 .param iout_v=0 iout_top=0 amp=10m
 
-* When direct Newton iteration fails on this cell, source stepping is used in place of gmin
-* stepping. Dynamic gmin stepping can overflow the kit's resistor body model, and a longer Newton
-* run found a false operating point with GP3 above VDD in one Monte Carlo sample.
+* The operating point skips direct Newton iteration and goes straight to source stepping. Direct
+* Newton overflowed the kit's resistor body model in some corners and samples, which prints an
+* error even where source stepping then succeeds, dynamic gmin stepping overflows it the same way,
+* and a longer Newton run found a false operating point with GP3 above VDD in one sample.
 * Gear integration is used because trapezoidal time steps collapsed at rest in some Monte Carlo
 * samples, and a run then took over 30 minutes.
-.option gminsteps=0 method=gear
+.option gminsteps=0 noopiter method=gear
 
 * SUPPLIES AND BIAS
 Vdd VDD 0 {vdd}

@@ -27,7 +27,7 @@ The cell is hard for ngspice to bias, and a bad operating point does not always 
 - More than 1 uV across R_in at the start of a tone, which means the operating point came from the transient fallback and Cin is charged.
 - In the step bench, an output that has not settled before the first step, or that moves by less than half the input step. A loop in a limit cycle fails this way.
 
-Every deck includes `nodeset.spice`, a starting guess near the rest point for the inner nets, and sets `gminsteps=0`, so that source stepping follows a failed Newton solve. Without the guess, 52 of 720 Monte Carlo runs and every bench at ff, 27 C, 1.2 V aborted in the kit's resistor model during the operating point on the extracted netlist. Dynamic gmin stepping overflowed the resistor body model in Monte Carlo samples, and a Newton run of 500 iterations found a false operating point with GP3 above VDD in one. With source stepping all 240 samples at tt solved cleanly. The tone benches integrate with Gear, because trapezoidal time steps collapsed at rest in two Monte Carlo samples of the halves bench, and one of those runs did not finish in 30 minutes. Their figures move by less than 0.01 points with it. The step bench keeps trapezoidal integration, which does not damp ringing. It finds its operating point at zero input and ramps the DC input in over a third of a span, because an operating point solved at -2 uA landed with X at -5.7 V at ss.
+Every deck includes `nodeset.spice`, a starting guess near the rest point for the inner nets, and sets `gminsteps=0 noopiter`, so that the operating point is found by source stepping alone. Direct Newton iteration overflowed the resistor body model at ss, 27 C, 1.08 V and in 13 of 720 Monte Carlo runs even with the guess, and ngspice prints that as an error although source stepping then finds the right point. Without the guess, 52 of 720 Monte Carlo runs and every bench at ff, 27 C, 1.2 V aborted in the kit's resistor model during the operating point on the extracted netlist. Dynamic gmin stepping overflowed the resistor body model in Monte Carlo samples, and a Newton run of 500 iterations found a false operating point with GP3 above VDD in one. With source stepping all 240 samples at tt solved cleanly. The tone benches integrate with Gear, because trapezoidal time steps collapsed at rest in two Monte Carlo samples of the halves bench, and one of those runs did not finish in 30 minutes. Their figures move by less than 0.01 points with it. The step bench keeps trapezoidal integration, which does not damp ringing. It finds its operating point at zero input and ramps the DC input in over a third of a span, because an operating point solved at -2 uA landed with X at -5.7 V at ss.
 
 ## Running outside signoff
 
