@@ -143,7 +143,7 @@ The table holds every fault found in the plan of the rectifier and in its circui
      - The port table states it, so that the bias generator's sink complies down to 0.3 V.
      - the port table of ``doc/rectifier/design.md``.
    * - 27
-     - The cell has a second state far from rest. On the extracted netlist at ss, -40 C, 1.2 V, a transient of the 20 mV tone with 5 us time steps left the rest state and the output read +5972%. Operating points started from ngspice's own guess aborted in the resistor model or landed outside the supplies in 52 of 720 Monte Carlo runs and at every bench at ff, 27 C, 1.2 V. With 2 us steps and a starting guess near rest every run settles normally.
+     - The cell has a second state far from rest. On the extracted netlist at ss, -40 C, 1.2 V, a transient of the 20 mV tone with 5 us time steps left the rest state and the output read +5972%. Operating points started from ngspice's own guess aborted in the resistor model or landed outside the supplies in 52 of 720 Monte Carlo runs and at every bench at ff, 27 C, 1.2 V. With 2 us steps, a starting guess near rest and source stepping alone most runs settle normally, but in the last whole run one run at ff, -40 C, 1.08 V with IOUT at 0.45 V still overflowed the resistor model, and 24 of 720 Monte Carlo runs stopped at the first time point.
      - blocks a release
      - The benches use 2 us steps and a starting guess (``benches/rectifier/nodeset.spice``). Whether a real disturbance can throw the cell into the second state is not known, and must be settled by a start-up and large-signal analysis, with a start-up device if the state is real.
-     - the whole sign-off (every run must settle and pass its guards); the large-signal analysis comes with the check issue.
+     - the whole sign-off (every run must settle and pass its guards); the rows whose runs still abort stand in ``signoff/pending``; the large-signal analysis comes with the check issue.
