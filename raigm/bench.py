@@ -1,4 +1,5 @@
 import argparse
+import functools
 import os
 import re
 import subprocess
@@ -55,12 +56,17 @@ def header(corner="tt", temp=27, vdd=1.2, params=None, options=OPTIONS, seed=1, 
     return "\n".join(lines + parameter_lines(dict(vdd=vdd, **(params or {})))) + "\n"
 
 
+@functools.lru_cache(maxsize=None)
 def section(library, name):
-    """The cards of one section of a model library, with whole paths.
+    """The cards of one section of a model library, with whole paths, read once a process.
 
     The cards are written out because a .lib card on sky130.lib.spice costs about 3.5 s of loading
     a run, against 0.2 s for the same cards.
     """
+    return tuple(_section_cards(library, name))
+
+
+def _section_cards(library, name):
     found = re.search(rf"(?ms)^\.lib\s+{re.escape(name)}\s*$(.*?)^\.endl\b", library.read_text())
     if not found:
         raise BenchError(f"{library} has no section {name}")
