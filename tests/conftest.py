@@ -1,24 +1,82 @@
+import re
+import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
-from raigm import bench, schematic
+from raigm import schematic
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches" / "rectifier"
 CASES = ROOT / "tests" / "cases"
-RUNS = ROOT / "build" / "benches"
+BEHAVIOURAL = CASES / "behavioural.toml"
+RECTIFIER = ROOT / "signoff" / "rectifier.toml"
+
+# One line a bench and corner, as "BENCH CORNER [at]: name=value, name=least..greatest"
+SUMMARY = re.compile(r"^(\w+) (\w+)[^:]*: (.*)$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^(\w+)=({NUMBER})(?:\.\.({NUMBER}))?$")
+
+
+@dataclass
+class Simulation:
+    status: int
+    text: str
+    figures: dict
+
+    def span(self, bench, name):
+        """Least and greatest value that a bench printed under a name."""
+        try:
+            return self.figures[bench][name]
+        except KeyError:
+            raise AssertionError(f"{bench} printed no {name}:\n{self.text}") from None
+
+    def only(self, bench, name):
+        least, greatest = self.span(bench, name)
+        assert least == greatest, f"{bench} printed {name} from {least} to {greatest}"
+        return least
+
+
+def summary(text):
+    figures = {}
+    for line in text.split("\n"):
+        found = SUMMARY.match(line)
+        if not found or found[1] in ("row", "Not"):
+            continue
+        items = {}
+        for item in found[3].split(", "):
+            figure = FIGURE.match(item.strip())
+            if not figure:
+                items = None
+                break
+            items[figure[1]] = (float(figure[2]), float(figure[3] or figure[2]))
+        if items:
+            figures[found[1]] = items
+    return figures
+
+
+@pytest.fixture
+def simulate(tmp_path):
+    """Run benches through signoff sim, each call in a folder of its own."""
+    calls = iter(range(1000))
+
+    def run(benches, config=BEHAVIOURAL, case=None, corner=None, at=(), schematic=False):
+        command = ["signoff", "sim", str(config), *benches.split(), "--out", str(tmp_path / f"sim{next(calls)}")]
+        if case is not None:
+            command += ["-D", f"schematic={Path(case).resolve()}"]
+        if corner:
+            command += ["--corner", corner]
+        for setting in at:
+            command += ["--at", setting]
+        if schematic:
+            command.append("--schematic")
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        text = done.stdout + done.stderr
+        return Simulation(done.returncode, text, summary(text))
+    return run
 
 
 @pytest.fixture(scope="session")
 def rectifier_netlist():
     """The schematic netlist of the real cell, written afresh once a session."""
     return schematic.netlist("rectifier", root=ROOT)
-
-
-@pytest.fixture(scope="session")
-def run_bench():
-    def run(name, netlist, **settings):
-        deck = name if Path(name).suffix else BENCHES / f"{name}.sp"
-        return bench.run(deck, netlist, root=RUNS, **settings)
-    return run

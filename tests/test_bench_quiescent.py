@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from conftest import ROOT
+from conftest import RECTIFIER, ROOT
 from raigm import sizing
 
 BOUND = 0.05  # relative; a factor of two or a lost 24 nA branch falls outside
@@ -30,9 +30,10 @@ def agrees(simulated, hand, bound=BOUND):
     return abs(simulated / hand - 1) <= bound
 
 
-def test_quiescent_bench_matches_the_bias_branches(run_bench, rectifier_netlist):
+def test_quiescent_bench_matches_the_bias_branches(simulate, rectifier_netlist):
     hand = hand_supply_ua(sizing.read(ROOT / "cells" / "rectifier" / "sizing.toml"))
-    simulated = run_bench("quiescent", rectifier_netlist, corner="tt", temp=27, vdd=1.2).only("supply_ua")
+    done = simulate("quiescent", config=RECTIFIER, corner="tt", at=("temp=27", "vdd=1.2"), schematic=True)
+    simulated = done.only("quiescent", "supply_ua")
     assert agrees(simulated, hand), f"quiescent bench {simulated:.4f} uA against {hand:.4f} uA by hand"
 
 

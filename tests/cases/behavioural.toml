@@ -1,0 +1,42 @@
+# Runs the rectifier benches on a behavioural cell: signoff sim tests/cases/behavioural.toml BENCH -D schematic=FILE
+kind = "analog"
+kit = "sky130"
+name = "behavioural"
+
+[vars]
+schematic = "tests/cases/full_wave.spice"
+
+[library]
+cells = ["rectifier"]
+layout = ""
+schematic = "$schematic"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[spice]
+options = "reltol=1e-4 abstol=1e-14"
+
+# BENCHES
+[[bench]]
+name = "transfer"
+deck = "benches/rectifier/transfer.sp"
+
+[[bench]]
+name = "transfer_low"
+deck = "benches/rectifier/transfer_low.sp"
+
+[[bench]]
+name = "halves"
+deck = "benches/rectifier/halves.sp"
+
+[[bench]]
+name = "quiescent"
+deck = "benches/rectifier/quiescent.sp"
+
+[[bench]]
+name = "step"
+deck = "benches/rectifier/step.sp"

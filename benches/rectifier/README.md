@@ -29,6 +29,13 @@ The cell is hard for ngspice to bias, and a bad operating point does not always 
 
 Every deck includes `nodeset.spice`, a starting guess near the rest point for the inner nets, and sets `gminsteps=0 noopiter`, so that the operating point is found by source stepping alone. Direct Newton iteration overflowed the resistor body model at ss, 27 C, 1.08 V and in 13 of 720 Monte Carlo runs even with the guess, and ngspice prints that as an error although source stepping then finds the right point. Without the guess, 52 of 720 Monte Carlo runs and every bench at ff, 27 C, 1.2 V aborted in the kit's resistor model during the operating point on the extracted netlist. Dynamic gmin stepping overflowed the resistor body model in Monte Carlo samples, and a Newton run of 500 iterations found a false operating point with GP3 above VDD in one. With source stepping all 240 samples at tt solved cleanly. The tone benches integrate with Gear, because trapezoidal time steps collapsed at rest in two Monte Carlo samples of the halves bench, and one of those runs did not finish in 30 minutes. Their figures move by less than 0.01 points with it. The step bench keeps trapezoidal integration, which does not damp ringing. It finds its operating point at zero input and ramps the DC input in over a third of a span, because an operating point solved at -2 uA landed with X at -5.7 V at ss.
 
-## Running outside signoff
+## Running
 
-`python3 -m raigm.bench benches/rectifier/transfer.sp --corner ss --temp -40 --vdd 1.08` runs one deck on `build/rectifier/rectifier.spice` in its own folder under `build/benches/` and prints every figure. It loads the corner's section of `sky130.lib.spice` with nominal resistors and capacitors, whereas signoff pairs ss and ff with the high and low passive corners. The tests in `tests/test_bench_*.py` run the decks on the behavioural rectifiers in `tests/cases/`.
+Every bench runs through the sign-off, which supplies the models, corners, temperature, seed and cell netlist:
+
+```
+signoff sim signoff/rectifier.toml transfer --schematic --corner ss --at temp=-40 --at vdd=1.08
+signoff sim signoff/rectifier.toml halves --corner tt --at temp=27 --at vdd=1.2 --samples 0
+```
+
+The first runs the schematic, and the second the extracted netlist with the Monte Carlo rows left out. The tests in `tests/test_bench_arithmetic.py` run the decks the same way on the behavioural rectifiers in `tests/cases/`, through `tests/cases/behavioural.toml`.
