@@ -21,11 +21,11 @@ build/$(CELL)/$(CELL).gds: build/$(CELL)/$(CELL).spice cells/$(CELL)/sizing.toml
 test:
 	$(PYTHON) -m pytest -q
 
-signoff: rectifier
-	signoff run signoff/$(CELL).toml
+signoff:
+	$(RAIGM) signoff $(CELL)
 
-check: rectifier test
-	signoff run signoff/$(CELL).toml
+check: test
+	$(RAIGM) signoff $(CELL)
 
 clean:
 	rm -rf build

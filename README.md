@@ -9,7 +9,9 @@ make check                                     # unit tests, then signoff run si
 
 ## Tools
 
-The project needs ngspice, xschem, Magic, Netgen, KLayout and the machine's sign-off command `signoff`, with sky130A under `$PDK_ROOT`. Sign-off is `signoff run signoff/rectifier.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
+The project needs ngspice, xschem, Magic, Netgen, KLayout and the machine's sign-off command `signoff`, with sky130A under `$PDK_ROOT`. Sign-off is `signoff run signoff/rectifier.toml`, and `raigm signoff rectifier` makes what is stale and then runs that same command, ending with its last line and exit status (`--rc` extracts wire resistance as well as capacitance). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
+
+Benches are run through the sign-off while designing, for example `signoff sim signoff/rectifier.toml halves --schematic --corner ss --at temp=-40 --at vdd=1.08`.
 
 ## Layout of the repository
 
