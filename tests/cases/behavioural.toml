@@ -40,3 +40,12 @@ deck = "benches/rectifier/quiescent.sp"
 [[bench]]
 name = "step"
 deck = "benches/rectifier/step.sp"
+
+[[bench]]
+name = "resistor"
+deck = "tests/cases/resistor.sp"
+
+[[bench]]
+name = "resistor_rtc"
+command = "python3 -m raigm.rtc tests/cases/resistor.sp"
+cell = "rectifier"

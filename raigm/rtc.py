@@ -1,0 +1,121 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+SHEET = "sw_sky130_fd_pr__res_xhigh_po_rs"
+TC1_BASE = -1.47e-3
+TC1_PER_OHM = -5e-7
+TC2 = 2.7e-6
+TNOM = 25.0
+
+FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*\S+\s*$")
+TROUBLE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no simulations run",
+                     re.IGNORECASE | re.MULTILINE)
+
+
+class RtcError(Exception):
+    pass
+
+
+def factor(temp, sheet):
+    """Body resistance at temp against TNOM, for a sheet resistance in ohms per square."""
+    tc1 = TC1_BASE + TC1_PER_OHM * sheet
+    delta = temp - TNOM
+    return 1 + tc1 * delta + TC2 * delta * delta
+
+
+def sheet_expression(header):
+    """The right-hand side of the kit's sheet-resistance card for the res corner of a run header."""
+    header = Path(header)
+    if not header.is_file():
+        raise RtcError(f"run header {header} does not exist")
+    files = re.findall(r"(?im)^\.include\s+(\S*parameters_res_\w+\.spice)\s*$", header.read_text())
+    if len(files) != 1:
+        raise RtcError(f"{header} includes {len(files)} res parameter files, not one")
+    path = Path(files[0].strip("\"'"))
+    if not path.is_file():
+        raise RtcError(f"res parameter file {path} does not exist")
+    cards = re.findall(rf"(?im)^\.param\s+{SHEET}\s*=\s*(.+?)\s*$", path.read_text())
+    if len(cards) != 1:
+        raise RtcError(f"{path} sets {SHEET} {len(cards)} times, not once")
+    return cards[0]
+
+
+def coefficient_cards(header, temp):
+    """The card that follows the run header and scales the sheet resistance to temp.
+
+    ngspice drops tc1 and tc2 on the kit's xhigh_po body, which is a voltage-dependent expression,
+    so the coefficients are applied to the sheet resistance instead. ngspice keeps the last
+    definition of a parameter and can't refer back to the one it replaces, so the kit's expression
+    is repeated inside the new one.
+    """
+    sheet = f"({sheet_expression(header)})"
+    delta = f"({float(temp):g} - {TNOM:g})"
+    tc1 = f"({TC1_BASE:g} + {TC1_PER_OHM:g} * {sheet})"
+    return f".param {SHEET} = {{{sheet} * (1 + {tc1} * {delta} + {TC2:g} * {delta} * {delta})}}\n"
+
+
+def deck_text(deck, header, netlist, temp):
+    deck = Path(deck)
+    if not deck.is_file():
+        raise RtcError(f"deck {deck} does not exist")
+    title, *cards = deck.read_text().split("\n")
+    if not title.strip() or title.startswith("."):
+        raise RtcError(f"{deck} has no title line")
+
+    # Relative includes are made whole, because the run folder is elsewhere
+    body = []
+    for card in cards:
+        words = card.split()
+        if len(words) == 2 and words[0].lower() in (".include", ".inc") and not Path(words[1].strip("\"'")).is_absolute():
+            card = f".include {(deck.parent / words[1].strip(chr(34) + chr(39))).resolve()}"
+        body.append(card)
+    return "\n".join([title, f".include {header}", coefficient_cards(header, temp).rstrip(),
+                      f".include {netlist}", *body]) + "\n"
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise RtcError(f"{name} is not set: run this bench from signoff")
+    return value
+
+
+def run(deck):
+    folder = Path(environment("SIGNOFF_DIR"))
+    text = deck_text(deck, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), environment("SIGNOFF_TEMP"))
+    (folder / "rtc.sp").write_text(text)
+    with open(folder / "rtc.log", "w") as log:
+        try:
+            done = subprocess.run(["ngspice", "-b", "rtc.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                  stdin=subprocess.DEVNULL)
+        except FileNotFoundError:
+            raise RtcError("ngspice is not on the PATH") from None
+    output = (folder / "rtc.log").read_text(errors="replace")
+    if done.returncode != 0 or TROUBLE.search(output):
+        trouble = [line.strip() for line in output.split("\n") if TROUBLE.search(line)]
+        raise RtcError(f"ngspice failed on {folder}/rtc.sp (exit {done.returncode}): {'; '.join(trouble[:3])}")
+    figures = [line.strip() for line in output.split("\n") if FIGURE.match(line)]
+    if not figures:
+        raise RtcError(f"{folder}/rtc.sp printed no figures")
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m raigm.rtc DECK", file=sys.stderr)
+        return 2
+    try:
+        figures = run(argv[0])
+    except RtcError as error:
+        print(f"rtc: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(figures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

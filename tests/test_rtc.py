@@ -1,0 +1,159 @@
+import subprocess
+
+import pytest
+
+from conftest import BEHAVIOURAL, CASES, ROOT, summary
+from raigm import rtc
+from raigm.rtc import RtcError
+
+# Kit coefficients at a sheet resistance of 2000 ohm: tc1 = -1.47e-3 - 5e-7 * 2000 = -2.47e-3,
+# tc2 = 2.7e-6, tnom = 25 C. By hand, 1 - 2.47e-3 * 60 + 2.7e-6 * 3600 = 0.8615 at 85 C and
+# 1 + 2.47e-3 * 65 + 2.7e-6 * 4225 = 1.1720 at -40 C.
+HOT = 0.8615
+COLD = 1.1720
+
+
+# ONE RESISTOR THROUGH THE BENCH
+@pytest.fixture(scope="module")
+def drops(tmp_path_factory):
+    found = {}
+    for temp in (-40, 25, 85):
+        out = tmp_path_factory.mktemp(f"resistor{temp}")
+        done = subprocess.run(["signoff", "sim", str(BEHAVIOURAL), "resistor", "resistor_rtc", "--out", str(out),
+                               "-D", f"schematic={CASES / 'resistor.spice'}", "--at", f"temp={temp}"],
+                              cwd=ROOT, capture_output=True, text=True)
+        figures = summary(done.stdout)
+        assert done.returncode == 0 and {"resistor", "resistor_rtc"} <= set(figures), done.stdout + done.stderr
+        found[temp] = {bench: figures[bench]["drop_mv"][0] for bench in ("resistor", "resistor_rtc")}
+    return found
+
+
+def test_combined_models_hold_the_resistor_still(drops):
+    assert drops[85]["resistor"] == pytest.approx(drops[25]["resistor"], rel=1e-3)
+    assert drops[-40]["resistor"] == pytest.approx(drops[25]["resistor"], rel=1e-3)
+
+
+def test_coefficient_leaves_the_resistor_alone_at_tnom(drops):
+    assert drops[25]["resistor_rtc"] == pytest.approx(drops[25]["resistor"], rel=1e-3)
+
+
+def test_coefficient_lowers_the_resistor_when_hot(drops):
+    assert drops[85]["resistor_rtc"] / drops[25]["resistor"] == pytest.approx(HOT, rel=0.01)
+
+
+def test_coefficient_raises_the_resistor_when_cold(drops):
+    assert drops[-40]["resistor_rtc"] / drops[25]["resistor"] == pytest.approx(COLD, rel=0.01)
+
+
+# FACTOR
+def test_factor_by_hand():
+    assert rtc.factor(25, 2000) == 1
+    assert rtc.factor(85, 2000) == pytest.approx(HOT, abs=1e-4)
+    assert rtc.factor(-40, 2000) == pytest.approx(COLD, abs=1e-4)
+
+
+# RUN HEADER
+def kit_files(folder, cards=(".param sw_sky130_fd_pr__res_xhigh_po_rs = 2000",), includes=1):
+    parameters = folder / "parameters_res_nom.spice"
+    parameters.write_text("\n".join(cards) + "\n")
+    header = folder / "header.spice"
+    header.write_text("* tt\n" + f".include {parameters}\n" * includes + ".temp 85\n")
+    return header
+
+
+def test_cards_repeat_the_kit_expression(tmp_path):
+    cards = rtc.coefficient_cards(kit_files(tmp_path), 85)
+    assert cards.startswith(".param sw_sky130_fd_pr__res_xhigh_po_rs = {(2000) * (1 + (-0.00147 + -5e-07 * (2000))")
+    assert "(85 - 25)" in cards
+
+
+@pytest.mark.parametrize("includes, cards, message", [
+    (0, (".param sw_sky130_fd_pr__res_xhigh_po_rs = 2000",), "0 res parameter files"),
+    (2, (".param sw_sky130_fd_pr__res_xhigh_po_rs = 2000",), "2 res parameter files"),
+    (1, (".param sw_sky130_fd_pr__res_high_po_rs = 325",), "0 times"),
+    (1, (".param sw_sky130_fd_pr__res_xhigh_po_rs = 2000", ".param sw_sky130_fd_pr__res_xhigh_po_rs = 2300"), "2 times"),
+])
+def test_header_that_does_not_name_one_sheet_resistance_fails(tmp_path, includes, cards, message):
+    with pytest.raises(RtcError, match=message):
+        rtc.coefficient_cards(kit_files(tmp_path, cards, includes), 85)
+
+
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(RtcError, match="does not exist"):
+        rtc.coefficient_cards(tmp_path / "absent.spice", 85)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {tmp_path / 'parameters_res_low.spice'}\n")
+    with pytest.raises(RtcError, match="does not exist"):
+        rtc.coefficient_cards(header, 85)
+
+
+# DECKS
+def test_relative_includes_are_made_whole(tmp_path):
+    (tmp_path / "deck").mkdir()
+    deck = tmp_path / "deck" / "bench.sp"
+    deck.write_text("bench\n.include ../params.spice\n.include /abs/nodeset.spice\n.end\n")
+    text = rtc.deck_text(deck, kit_files(tmp_path), tmp_path / "cells.spice", 85)
+    lines = text.split("\n")
+    assert lines[0] == "bench" and lines[1].startswith(".include ") and lines[2].startswith(".param")
+    assert f".include {tmp_path / 'params.spice'}" in lines and ".include /abs/nodeset.spice" in lines
+
+
+@pytest.mark.parametrize("text", ["", ".include x.spice\n.end\n"])
+def test_deck_without_a_title_fails(tmp_path, text):
+    deck = tmp_path / "bench.sp"
+    deck.write_text(text)
+    with pytest.raises(RtcError, match="no title"):
+        rtc.deck_text(deck, kit_files(tmp_path), tmp_path / "cells.spice", 85)
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(RtcError, match="does not exist"):
+        rtc.deck_text(tmp_path / "absent.sp", kit_files(tmp_path), tmp_path / "cells.spice", 85)
+
+
+# RUNS
+@pytest.fixture
+def signoff_run(tmp_path, monkeypatch):
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(kit_files(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "85.0")
+
+    def deck(control):
+        path = tmp_path / "bench.sp"
+        path.write_text(f"bench\nR1 a 0 {{sw_sky130_fd_pr__res_xhigh_po_rs}}\nI1 0 a 1\n.control\nop\n{control}\n.endc\n.end\n")
+        return path
+    return deck
+
+
+def test_run_prints_the_figures_with_the_coefficient(signoff_run, capsys):
+    assert rtc.main([str(signoff_run('let drop = v(a)\necho "drop_v = $&drop"'))]) == 0
+    name, value = capsys.readouterr().out.strip().split(" = ")
+    assert name == "drop_v" and float(value) == pytest.approx(2000 * HOT, rel=1e-4)
+
+
+@pytest.mark.parametrize("control, message", [
+    ('echo "Error: X rests at 0 V"', "Error: X rests"),
+    ('echo "a plain line"', "printed no figures"),
+    ("meas op never find v(b)", "ngspice failed"),
+])
+def test_run_that_fails_or_prints_nothing_exits_non_zero(signoff_run, capsys, control, message):
+    assert rtc.main([str(signoff_run(control))]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_run_outside_signoff_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert rtc.main([str(CASES / "resistor.sp")]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_missing_ngspice_fails(signoff_run, monkeypatch, tmp_path, capsys):
+    deck = signoff_run('echo "drop_v = 1"')
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert rtc.main([str(deck)]) == 1
+    assert "ngspice is not on the PATH" in capsys.readouterr().err

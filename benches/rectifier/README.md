@@ -39,3 +39,7 @@ signoff sim signoff/rectifier.toml halves --corner tt --at temp=27 --at vdd=1.2 
 ```
 
 The first runs the schematic, and the second the extracted netlist with the Monte Carlo rows left out. The tests in `tests/test_bench_arithmetic.py` run the decks the same way on the behavioural rectifiers in `tests/cases/`, through `tests/cases/behavioural.toml`.
+
+## Resistor temperature coefficient
+
+The kit's combined models write the res_xhigh_po body as a voltage-dependent expression, so ngspice drops the tc1 and tc2 of its model card and RIN, RX, RZ, RS2 and RS5 hold their value from -40 to 85 C. The benches `transfer_rtc` and `halves_rtc` run `transfer.sp` and `halves.sp` through `python3 -m raigm.rtc`, a command bench that places one card after the run header. It redefines the sheet resistance of the run's res corner as the kit's own expression times 1 + tc1 (T - 25) + tc2 (T - 25)^2, with tc1 = -1.47e-3 - 5e-7 x sheet resistance and tc2 = 2.7e-6, as the kit's model card gives them. At 2000 ohm per square that is -13.9% at 85 C and +17.2% at -40 C. The rows `rectified_error_rtc` and `asymmetry_rtc` hold these benches at -40 and 85 C.
