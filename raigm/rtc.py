@@ -69,8 +69,10 @@ def deck_text(deck, header, netlist, temp):
     body = []
     for card in cards:
         words = card.split()
-        if len(words) == 2 and words[0].lower() in (".include", ".inc") and not Path(words[1].strip("\"'")).is_absolute():
-            card = f".include {(deck.parent / words[1].strip(chr(34) + chr(39))).resolve()}"
+        if len(words) == 2 and words[0].lower() in (".include", ".inc"):
+            path = Path(words[1].strip("\"'"))
+            if not path.is_absolute():
+                card = f".include {(deck.parent / path).resolve()}"
         body.append(card)
     return "\n".join([title, f".include {header}", coefficient_cards(header, temp).rstrip(),
                       f".include {netlist}", *body]) + "\n"
