@@ -120,7 +120,7 @@ The table holds every fault found in the plan of the rectifier and in its circui
    * - 22
      - ngspice ignores the temperature coefficient of res_xhigh_po, because the kit writes the body resistance as a voltage-dependent expression. A 20 um resistor reads 147.3 mV at 1 uA at -40, 27 and 85 C alike, where tc1 of -2.47e-3 per K gives +17% and -14%. RX, RIN and RZ therefore do not move with temperature in any bench, so X and R_in are too steady in every temperature row. With the coefficient applied by hand at ff, 85 C X falls from 0.114 to 0.097 V and the asymmetry at 10 mV rises from +9.4 to +11.5%.
      - blocks a release
-     - None in the kit. The project rows ``rectified_error_rtc`` and ``asymmetry_rtc`` run the transfer and halves benches through ``raigm.rtc``, which redefines the sheet resistance of the run's res corner with the kit's tc1 and tc2 at the run temperature. On the extracted netlist ``rectified_error_rtc`` is met (worst +8.87% at ff, 85 C, 1.08 V) and ``asymmetry_rtc`` misses at ff, 85 C (6.58% at 1.08 V, 6.38% at 1.2 V), so it stands in ``signoff/pending`` until the circuit is mended.
+     - None in the kit. The project rows ``rectified_error_rtc`` and ``asymmetry_rtc`` run the transfer and halves benches through ``raigm.rtc``, which redefines the sheet resistance of the run's res corner with the kit's tc1 and tc2 at the run temperature. In a whole ``signoff run`` on a clean clone, on the extracted netlist, ``rectified_error_rtc`` is met (worst +8.87% at ff, 85 C, 1.08 V) and ``asymmetry_rtc`` misses at ff, 85 C (6.58% at 1.08 V, 6.38% at 1.2 V), so it stands in ``signoff/pending`` until the circuit is mended.
      - rows ``rectified_error_rtc`` and ``asymmetry_rtc`` at -40 and 85 C, both supplies, every corner; the test that one 20 um resistor reads 13.9% lower at 85 C and 17.2% higher at -40 C than at 25 C under the same bench.
    * - 23
      - The positive-half loop (X, Av1, G1, M1) rings at small currents. The step bench reads 30 to 41% overshoot at +20 nA at -40 C, with a period near 28 us, through coupling into the bias nodes VBA and VBT.
