@@ -37,5 +37,5 @@ These come from transient runs of the schematic at 1 kHz.
 - Tones of 1 mV and below (the stretch row) lose 6 to 36%.
 - The mirrors are 16 um2 (NMOS) and 72 um2 (PMOS), so the mismatch row misses by a factor of two to three.
 - The positive-half loop rings on small steps at -40 C (row 23).
-- ngspice holds the xhigh_po resistors constant over temperature with the kit's combined models (row 22). With the kit's coefficient applied by the `_rtc` rows, X falls at 85 C and the asymmetry at ff, 85 C reads 6.4 to 6.6% against 5%.
+- ngspice holds the xhigh_po resistors constant over temperature with the kit's combined models (row 22). With the kit's coefficient applied by the `_rtc` rows, the asymmetry at ff, 85 C reads 6.4 to 6.6% against 5% on the extracted netlist.
 - The Monte Carlo row needs mirror areas that slow the Av1 loop (G1 capacitance), so the sizing must trade the two.
