@@ -19,13 +19,6 @@ class RtcError(Exception):
     pass
 
 
-def factor(temp, sheet):
-    """Body resistance at temp against TNOM, for a sheet resistance in ohms per square."""
-    tc1 = TC1_BASE + TC1_PER_OHM * sheet
-    delta = temp - TNOM
-    return 1 + tc1 * delta + TC2 * delta * delta
-
-
 def sheet_expression(header):
     """The right-hand side of the kit's sheet-resistance card for the res corner of a run header."""
     header = Path(header)
@@ -43,7 +36,7 @@ def sheet_expression(header):
     return cards[0]
 
 
-def coefficient_cards(header, temp):
+def coefficient_card(header, temp):
     """The card that follows the run header and scales the sheet resistance to temp.
 
     ngspice drops tc1 and tc2 on the kit's xhigh_po body, which is a voltage-dependent expression,
@@ -54,7 +47,7 @@ def coefficient_cards(header, temp):
     sheet = f"({sheet_expression(header)})"
     delta = f"({float(temp):g} - {TNOM:g})"
     tc1 = f"({TC1_BASE:g} + {TC1_PER_OHM:g} * {sheet})"
-    return f".param {SHEET} = {{{sheet} * (1 + {tc1} * {delta} + {TC2:g} * {delta} * {delta})}}\n"
+    return f".param {SHEET} = {{{sheet} * (1 + {tc1} * {delta} + {TC2:g} * {delta} * {delta})}}"
 
 
 def deck_text(deck, header, netlist, temp):
@@ -74,7 +67,7 @@ def deck_text(deck, header, netlist, temp):
             if not path.is_absolute():
                 card = f".include {(deck.parent / path).resolve()}"
         body.append(card)
-    return "\n".join([title, f".include {header}", coefficient_cards(header, temp).rstrip(),
+    return "\n".join([title, f".include {header}", coefficient_card(header, temp),
                       f".include {netlist}", *body]) + "\n"
 
 

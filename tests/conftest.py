@@ -55,25 +55,27 @@ def summary(text):
     return figures
 
 
+def signoff_sim(out, benches, config=BEHAVIOURAL, case=None, corner=None, at=(), schematic=False):
+    """Run benches through signoff sim into the folder out."""
+    command = ["signoff", "sim", str(config), *benches.split(), "--out", str(out)]
+    if case is not None:
+        command += ["-D", f"schematic={Path(case).resolve()}"]
+    if corner:
+        command += ["--corner", corner]
+    for setting in at:
+        command += ["--at", setting]
+    if schematic:
+        command.append("--schematic")
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    return Simulation(done.returncode, text, summary(text))
+
+
 @pytest.fixture
 def simulate(tmp_path):
-    """Run benches through signoff sim, each call in a folder of its own."""
+    """signoff_sim with each call in a folder of its own."""
     calls = iter(range(1000))
-
-    def run(benches, config=BEHAVIOURAL, case=None, corner=None, at=(), schematic=False):
-        command = ["signoff", "sim", str(config), *benches.split(), "--out", str(tmp_path / f"sim{next(calls)}")]
-        if case is not None:
-            command += ["-D", f"schematic={Path(case).resolve()}"]
-        if corner:
-            command += ["--corner", corner]
-        for setting in at:
-            command += ["--at", setting]
-        if schematic:
-            command.append("--schematic")
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        text = done.stdout + done.stderr
-        return Simulation(done.returncode, text, summary(text))
-    return run
+    return lambda benches, **settings: signoff_sim(tmp_path / f"sim{next(calls)}", benches, **settings)
 
 
 @pytest.fixture(scope="session")

@@ -1,8 +1,6 @@
-import subprocess
-
 import pytest
 
-from conftest import BEHAVIOURAL, CASES, ROOT, summary
+from conftest import CASES, signoff_sim
 from raigm import rtc
 from raigm.rtc import RtcError
 
@@ -18,13 +16,10 @@ COLD = 1.1720
 def drops(tmp_path_factory):
     found = {}
     for temp in (-40, 25, 85):
-        out = tmp_path_factory.mktemp(f"resistor{temp}")
-        done = subprocess.run(["signoff", "sim", str(BEHAVIOURAL), "resistor", "resistor_rtc", "--out", str(out),
-                               "-D", f"schematic={CASES / 'resistor.spice'}", "--at", f"temp={temp}"],
-                              cwd=ROOT, capture_output=True, text=True)
-        figures = summary(done.stdout)
-        assert done.returncode == 0 and {"resistor", "resistor_rtc"} <= set(figures), done.stdout + done.stderr
-        found[temp] = {bench: figures[bench]["drop_mv"][0] for bench in ("resistor", "resistor_rtc")}
+        done = signoff_sim(tmp_path_factory.mktemp(f"resistor{temp}"), "resistor resistor_rtc",
+                           case=CASES / "resistor.spice", at=(f"temp={temp}",))
+        assert done.status == 0, done.text
+        found[temp] = {bench: done.only(bench, "drop_mv") for bench in ("resistor", "resistor_rtc")}
     return found
 
 
@@ -45,13 +40,6 @@ def test_coefficient_raises_the_resistor_when_cold(drops):
     assert drops[-40]["resistor_rtc"] / drops[25]["resistor"] == pytest.approx(COLD, rel=0.01)
 
 
-# FACTOR
-def test_factor_by_hand():
-    assert rtc.factor(25, 2000) == 1
-    assert rtc.factor(85, 2000) == pytest.approx(HOT, abs=1e-4)
-    assert rtc.factor(-40, 2000) == pytest.approx(COLD, abs=1e-4)
-
-
 # RUN HEADER
 def kit_files(folder, cards=(".param sw_sky130_fd_pr__res_xhigh_po_rs = 2000",), includes=1):
     parameters = folder / "parameters_res_nom.spice"
@@ -62,7 +50,7 @@ def kit_files(folder, cards=(".param sw_sky130_fd_pr__res_xhigh_po_rs = 2000",),
 
 
 def test_cards_repeat_the_kit_expression(tmp_path):
-    cards = rtc.coefficient_cards(kit_files(tmp_path), 85)
+    cards = rtc.coefficient_card(kit_files(tmp_path), 85)
     assert cards.startswith(".param sw_sky130_fd_pr__res_xhigh_po_rs = {(2000) * (1 + (-0.00147 + -5e-07 * (2000))")
     assert "(85 - 25)" in cards
 
@@ -75,19 +63,19 @@ def test_cards_repeat_the_kit_expression(tmp_path):
 ])
 def test_header_that_does_not_name_one_sheet_resistance_fails(tmp_path, includes, cards, message):
     with pytest.raises(RtcError, match=message):
-        rtc.coefficient_cards(kit_files(tmp_path, cards, includes), 85)
+        rtc.coefficient_card(kit_files(tmp_path, cards, includes), 85)
 
 
 def test_missing_header_fails(tmp_path):
     with pytest.raises(RtcError, match="does not exist"):
-        rtc.coefficient_cards(tmp_path / "absent.spice", 85)
+        rtc.coefficient_card(tmp_path / "absent.spice", 85)
 
 
 def test_missing_parameter_file_fails(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(f".include {tmp_path / 'parameters_res_low.spice'}\n")
     with pytest.raises(RtcError, match="does not exist"):
-        rtc.coefficient_cards(header, 85)
+        rtc.coefficient_card(header, 85)
 
 
 # DECKS
