@@ -42,7 +42,10 @@ def coefficient_card(header, temp):
     ngspice drops tc1 and tc2 on the kit's xhigh_po body, which is a voltage-dependent expression,
     so the coefficients are applied to the sheet resistance instead. ngspice keeps the last
     definition of a parameter and can't refer back to the one it replaces, so the kit's expression
-    is repeated inside the new one.
+    is repeated inside the new one. A helper parameter holding the kit's expression once was
+    tried and ngspice then kept the kit's value, so the repeat stays. In a Monte Carlo section the
+    two copies would draw apart, so tc1 would not follow the drawn sheet resistance; no
+    Monte Carlo row runs this bench.
     """
     sheet = f"({sheet_expression(header)})"
     delta = f"({float(temp):g} - {TNOM:g})"

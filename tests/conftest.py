@@ -23,6 +23,7 @@ class Simulation:
     status: int
     text: str
     figures: dict
+    out: Path
 
     def span(self, bench, name):
         """Least and greatest value that a bench printed under a name."""
@@ -30,6 +31,13 @@ class Simulation:
             return self.figures[bench][name]
         except KeyError:
             raise AssertionError(f"{bench} printed no {name}:\n{self.text}") from None
+
+    def count(self, bench, name):
+        """How many values of a name the bench printed, read from the run logs signoff sim leaves."""
+        logs = sorted((self.out / "spec" / bench).glob("*/run.log"))
+        assert logs, f"signoff sim left no run log of {bench} in {self.out}"
+        line = re.compile(rf"^{name}\s*=\s*{NUMBER}\s*$", re.MULTILINE)
+        return sum(len(line.findall(log.read_text(errors="replace"))) for log in logs)
 
     def only(self, bench, name):
         least, greatest = self.span(bench, name)
@@ -68,7 +76,7 @@ def signoff_sim(out, benches, config=BEHAVIOURAL, case=None, corner=None, at=(),
         command.append("--schematic")
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
-    return Simulation(done.returncode, text, summary(text))
+    return Simulation(done.returncode, text, summary(text), Path(out))
 
 
 @pytest.fixture

@@ -2,6 +2,9 @@ import pytest
 
 from conftest import CASES
 
+TONES = 7
+LOW_TONES = 3
+STEP_EDGES = 24
 
 def within(span, expected, bound=1):
     least, greatest = span
@@ -15,12 +18,15 @@ def test_full_wave_has_no_error(simulate):
     assert within(done.span("transfer", "error_pct"), 0)
     assert within(done.span("transfer_low", "error_pct"), 0)
     assert within(done.span("halves", "asymmetry_pct"), 0)
+    assert done.count("transfer", "error_pct") == TONES
+    assert done.count("transfer_low", "error_pct") == LOW_TONES
 
 
 # HALF-WAVE RECTIFIERS
 def test_half_wave_loses_half_the_transfer(simulate):
     done = simulate("transfer", case=CASES / "half_wave.spice")
     assert within(done.span("transfer", "error_pct"), -50), done.text
+    assert done.count("transfer", "error_pct") == TONES
 
 
 @pytest.mark.parametrize("case, expected", [("half_wave", 200), ("half_wave_inverted", -200)])
@@ -40,11 +46,14 @@ def test_current_lost_at_a_moving_input_counts_as_error(simulate):
 def test_overshoot_of_a_second_order_output(simulate):
     done = simulate("step", case=CASES / "ringing.spice")
     assert within(done.span("step", "overshoot_pct"), 25), done.text
+    assert done.count("step", "overshoot_pct") == STEP_EDGES
 
 
 def test_ideal_output_has_no_overshoot(simulate):
-    least, greatest = simulate("step", case=CASES / "full_wave.spice").span("step", "overshoot_pct")
+    done = simulate("step", case=CASES / "full_wave.spice")
+    least, greatest = done.span("step", "overshoot_pct")
     assert 0 <= least <= greatest < 1
+    assert done.count("step", "overshoot_pct") == STEP_EDGES
 
 
 @pytest.mark.parametrize("case, message", [("dead_output", "output moved by 0"), ("slow_output", "had not settled")])
