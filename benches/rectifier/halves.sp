@@ -3,12 +3,14 @@ rectifier half-cycle asymmetry
 .param iout_v=0 iout_top=0 amp=10m
 
 * The operating point skips direct Newton iteration and goes straight to source stepping. Direct
-* Newton overflowed the kit's resistor body model in some corners and samples, which prints an
-* error even where source stepping then succeeds, dynamic gmin stepping overflows it the same way,
-* and a longer Newton run found a false operating point with GP3 above VDD in one sample.
+* Newton overflowed the kit's resistor body model in some corners and samples, and dynamic gmin
+* stepping overflows it the same way.
+* The shunt of 1e15 ohm from every node to ground (1.2 fA at 1.2 V) keeps a node between two
+* resistor segments of the extracted netlist from running off to 1e15 V, where Newton took a
+* false operating point in Monte Carlo samples.
 * Gear integration is used because trapezoidal time steps collapsed at rest in some Monte Carlo
 * samples, and a run then took over 30 minutes.
-.option gminsteps=0 noopiter method=gear
+.option gminsteps=0 noopiter rshunt=1e15 method=gear klu
 
 * SUPPLIES AND BIAS
 Vdd VDD 0 {vdd}
@@ -17,51 +19,42 @@ Ibias IBIAS 0 {ibias}
 Vout IOUT 0 {iout_v > 0 ? iout_v : (iout_top > 0 ? vdd - iout_top : vdd/2)}
 
 * INPUT
-* The tone starts at 0.5 ms, so the first 0.5 ms give the output at rest
-Vtone TONE 0 SIN(0 {amp} 1k 0.5m)
+* The tone starts at 0.25 ms with its first half cycle at half amplitude, so the charge that it
+* leaves on Cin has no mean and no DC input rides on the tone. The full cycle after that first
+* half is measured.
+Benv ENV 0 V = time < 0.25m ? 0 : (time < 0.75m ? 0.5 : 1)
+Btone SOURCE 0 V = {amp} * v(env) * sin(6.283185307179586e3 * (time - 0.25m))
+Vtone SOURCE TONE 0
 Cin TONE VIN 10u
 
 Xdut VDD VSS VIN IBIAS IOUT rectifier
 .include nodeset.spice
 
 .control
-* The coupling capacitor starts uncharged to the tone, which leaves a DC input of about 0.06%
-* of the peak current for the whole run and 0.2% of asymmetry. The tone is run in both
-* polarities and the charges are summed, so that offset cancels.
-let qpos_sum = 0
-let qneg_sum = 0
-foreach level 10m -10m
-  alterparam amp = $level
-  reset
-  tran 2u 2.55m 0 2u
-  let iout = -i(vout)
+tran 2u 1.8m 0 2u
+let iout = -i(vout)
 
-  * Fail the run on a wrong operating point. One from the transient fallback leaves Cin charged,
-  * so the tone would ride on a DC input, and a false one can put X outside the supplies or the
-  * output far from I_rest. A right one leaves under 1e-14 V across R_in, and 1 uV carries 40 pA.
-  let offset = abs(v(vin)[0] - v(xdut.x)[0])
-  let start = v(xdut.x)[0]
-  let idle = iout[0]
-  if offset gt 1u or start le 0 or start ge v(vdd)[0] or idle lt 1n or idle gt 1u
-    echo "Error: X starts at $&start V, the output at $&idle A and Cin is charged to $&offset V"
-  end
-
-  let iin = -i(vtone)
-  meas tran restint integ iout from=0.1m to=0.45m
-  let rest = restint / 0.35m
-
-  * CHARGE IN EACH HALF OF THE INPUT CURRENT
-  let excess = iout - rest
-  let positive = excess * (iin gt 0)
-  let negative = excess * (iin lt 0)
-  meas tran qpos integ positive from=1.5m to=2.5m
-  meas tran qneg integ negative from=1.5m to=2.5m
-  let const.qpos_sum = const.qpos_sum + qpos
-  let const.qneg_sum = const.qneg_sum + qneg
-  destroy all
+* Fail the run on a wrong operating point. One from the transient fallback leaves Cin charged,
+* so the tone would ride on a DC input, and a false one can put X outside the supplies or the
+* output far from I_rest. A right one leaves under 1e-14 V across R_in, and 1 uV carries 40 pA.
+let offset = abs(v(vin)[0] - v(xdut.x)[0])
+let start = v(xdut.x)[0]
+let idle = iout[0]
+if offset gt 1u or start le 0 or start ge v(vdd)[0] or idle lt 1n or idle gt 1u
+  echo "Error: X starts at $&start V, the output at $&idle A and Cin is charged to $&offset V"
 end
 
-let asymmetry = 100 * (qpos_sum - qneg_sum) / ((qpos_sum + qneg_sum) / 2)
+let iin = i(vtone)
+meas tran restint integ iout from=0.05m to=0.2m
+let rest = restint / 0.15m
+
+* CHARGE IN EACH HALF OF THE INPUT CURRENT
+let excess = iout - rest
+let positive = excess * (iin gt 0)
+let negative = excess * (iin lt 0)
+meas tran qpos integ positive from=0.75m to=1.75m
+meas tran qneg integ negative from=0.75m to=1.75m
+let asymmetry = 100 * (qpos - qneg) / ((qpos + qneg) / 2)
 echo "asymmetry_pct = $&asymmetry"
 .endc
 .end

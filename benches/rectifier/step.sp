@@ -8,7 +8,7 @@ rectifier step response
 * Newton overflowed the kit's resistor body model in some corners and samples, which prints an
 * error even where source stepping then succeeds, dynamic gmin stepping overflows it the same way,
 * and a longer Newton run found a false operating point with GP3 above VDD in one sample.
-.option gminsteps=0 noopiter
+.option gminsteps=0 noopiter rshunt=1e15 klu
 
 * SUPPLIES AND BIAS
 Vdd VDD 0 {vdd}

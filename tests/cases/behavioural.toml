@@ -42,6 +42,11 @@ name = "step"
 deck = "benches/rectifier/step.sp"
 
 [[bench]]
+name = "equilibria"
+deck = "benches/rectifier/equilibria.sp"
+post = "python3 -m raigm.equilibria"
+
+[[bench]]
 name = "resistor"
 deck = "tests/cases/resistor.sp"
 

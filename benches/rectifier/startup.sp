@@ -1,0 +1,96 @@
+rectifier start-up from a cold supply
+.include ../../cells/rectifier/rectifier.params.spice
+.param iout_v=0 iout_top=0
+.param ramp=1u bias_on=0 bias_ramp=1u release=1m coupling=1p
+
+* No starting guess is given. Every transient starts with all nodes at 0 V (uic).
+.option rshunt=1e15 method=gear klu
+
+* SUPPLIES
+* VDD rises from 20 us on
+Vdd VDD 0 PWL(0 0 20u 0 {20u + ramp} {vdd})
+Vss VSS 0 0
+Eout LOAD 0 VDD 0 0.5
+Vout LOAD IOUT 0
+
+* BIAS GENERATOR
+* The sink loses its current below about 50 mV across it, as a transistor sink would, so it can
+* be switched on while VDD is still at 0 V
+Venable ENABLE 0 PWL(0 0 {bias_on} 0 {bias_on + bias_ramp} 1)
+Bbias IBIAS 0 I = {ibias} * v(enable) * tanh(max(v(ibias), 0) / 0.05)
+
+* INPUT
+* Cin stands for the system's coupling capacitor, already charged. Until the release an ideal
+* copy of X holds VIN, so no DC flows in R_in while the cell wakes up.
+Cin VIN 0 {coupling}
+Ecopy COPY 0 xdut.x 0 1
+Shold COPY VIN HOLD 0 hold
+Vhold HOLD 0 PWL(0 1 {release} 1 {release + 1u} 0)
+.model hold sw vt=0.5 vh=0.1 ron=1 roff=1e15
+
+Xdut VDD VSS VIN IBIAS IOUT rectifier
+
+.control
+* REST
+* With VIN held at X for the whole run, and Cin at 1 pF so that VIN does not lag, no current flows
+* in R_in, so the cell settles where it draws nothing from its input. That is its one DC equilibrium (the equilibria bench), and its
+* output is the rest current.
+let rest = 0
+let case = 0
+compose ramps values 1e-6 1e-6 1e-6 1e-6 1e-3 1e-3 1e-3
+compose starts values 20e-6 0 20e-6 121e-6 0 20e-6 1.12e-3
+compose lengths values 1e-6 1e-6 1e-6 1e-6 1e-6 1e-3 1e-6
+
+* START-UP CASES
+* Supply ramps of 1 us and 1 ms, with IBIAS switched on before the supply, with it, and 100 us
+* after it. VIN is let go 200 us after both are up, and the last 0.5 ms of the 1 ms after that
+* are measured.
+repeat 7
+  setplot const
+  let supply = ramps[case]
+  let bias = starts[case]
+  let rise = lengths[case]
+  let awake = 20u + supply
+  if bias + rise gt awake
+    let awake = bias + rise
+  end
+  let free = awake + 200u
+  let stop = free + 1m
+  let from = stop - 0.5m
+  let load = 10u
+  if case eq 0
+    let free = stop + 1m
+    let load = 1p
+  end
+  alterparam ramp = $&supply
+  alterparam bias_on = $&bias
+  alterparam bias_ramp = $&rise
+  alterparam release = $&free
+  alterparam coupling = $&load
+  reset
+  tran 5u $&stop 0 5u uic
+  let iout = i(vout)
+  meas tran least min iout from=$&from to=$&stop
+  meas tran most max iout from=$&from to=$&stop
+  meas tran level avg v(xdut.x) from=$&from to=$&stop
+
+  * Fail the run where the cell ends far from rest (dead, latched, or X off the supplies)
+  if const.case eq 0
+    let const.rest = (least + most) / 2
+    let spread = 100 * (most - least) / const.rest
+    echo "rest: output $&const.rest A, spread $&spread %, X at $&level V"
+    if spread gt 0.5 or const.rest lt 1n or const.rest gt 1u or level le 0 or level ge vecmax(v(vdd))
+      echo "Error: with VIN held at X the output ends between $&least and $&most A"
+    end
+  else
+    let error = 100 * max(abs(most - const.rest), abs(least - const.rest)) / const.rest
+    echo "settle_error_pct = $&error"
+    if error gt 50 or level le 0 or level ge vecmax(v(vdd))
+      echo "Error: in case $&const.case the output ends between $&least and $&most A, at rest $&const.rest A"
+    end
+  end
+  let const.case = const.case + 1
+  destroy all
+end
+.endc
+.end
