@@ -1,7 +1,7 @@
 Design review of the rectifier
 ==============================
 
-The table holds every fault found in the plan of the rectifier and in its circuit, with the case that shows it. Rows 1 to 12 come from the review of the plan before any design was run. Rows 13 and 14 are the cases of the second review of the plan. Rows 15 to 18 were found in transient and operating-point runs of the schematic while the first sizing was made. Rows 19 to 26 come from a review of the changed circuit, made with the benches of this repository and DC operating points on the schematic. Row 27 was found in the first whole sign-off runs on the extracted netlist. A row whose fix is not built yet names the issue part that will build it, and a row whose figure is still unmet stands in ``signoff/pending``.
+The table holds every fault found in the plan of the rectifier and in its circuit, with the case that shows it. Rows 1 to 12 come from the review of the plan before any design was run. Rows 13 and 14 are the cases of the second review of the plan. Rows 15 to 18 were found in transient and operating-point runs of the schematic while the first sizing was made. Rows 19 to 26 come from a review of the changed circuit, made with the benches of this repository and DC operating points on the schematic. Row 27 was found in the first whole sign-off runs on the extracted netlist. Rows 28 and 29 come from the start-up analysis that settled row 27. A row whose fix is not built yet names the issue part that will build it, and a row whose figure is still unmet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -145,5 +145,15 @@ The table holds every fault found in the plan of the rectifier and in its circui
    * - 27
      - The cell has a second state far from rest. On the extracted netlist at ss, -40 C, 1.2 V, a transient of the 20 mV tone with 5 us time steps left the rest state and the output read +5972%. Operating points started from ngspice's own guess aborted in the resistor model or landed outside the supplies in 52 of 720 Monte Carlo runs and at every bench at ff, 27 C, 1.2 V. With 2 us steps, a starting guess near rest and source stepping alone most runs settle normally, but in the last whole run one run at ff, -40 C, 1.08 V with IOUT at 0.45 V still overflowed the resistor model, and 24 of 720 Monte Carlo runs stopped at the first time point.
      - blocks a release
-     - The benches use 2 us steps and a starting guess (``benches/rectifier/nodeset.spice``). Whether a real disturbance can throw the cell into the second state is not known, and must be settled by a start-up and large-signal analysis, with a start-up device if the state is real.
-     - the whole sign-off (every run must settle and pass its guards); the rows whose runs still abort stand in ``signoff/pending``; the large-signal analysis comes with the check issue.
+     - Settled by the start-up analysis (Start-up and states of the rectifier). There is one DC state at every corner, so no start-up device is drawn. The aborts were false operating points (row 29), and the second state is an oscillation at rest (row 28).
+     - project rows ``startup_states`` (one stable DC state at every corner, temperature and supply), ``startup`` and ``startup_mc``; the whole sign-off, in which no run aborts.
+   * - 28
+     - With VIN on a charged coupling capacitor the cell oscillates at rest with a period of 0.1 to 1 ms. The swing of G2 and N2 couples into VBA through the gate of MN2C, X follows VBA through MA, and R_in turns the change into 40 nA per mV, which Av2 amplifies back onto G2. After a cold start the output ends up to 41.6% from its rest current at tt, -40 C, 1.2 V on the extracted netlist (start-up bench), and started from the operating point the extracted netlist at tt, 27 C, 1.2 V moves by about 1.3% at rest.
+     - blocks a release
+     - Not mended. Moving the gate of MN2C to VBT or VBPC, or shrinking MN2C to 1 x 1 um, removes the oscillation in 98 of 98 power-ups, but the 2 mV tone then reads -10.4% to -100% because the hand-over relies on the same feedback. Decoupling VBA and VBT, and G1, leaves 1 to 6 oscillating runs. The mend belongs with the sizing of the hand-over and the G1 and G2 poles (``raigm size``).
+     - ``startup`` at every corner, temperature and supply, and ``startup_mc`` at tt, -40 C, 1.2 V, both listed in ``signoff/pending`` with their figures.
+   * - 29
+     - In Monte Carlo sample 24 at tt, -40 C, 1.08 V source stepping reported an operating point with the node between the two segments of RS5 at 2.4e15 V, where the kit's xhigh_po body has a negative resistance and the relative tolerance exceeds any Newton step. The first time point then failed. The same kind of runaway overflowed the resistor model at ff, -40 C, 1.08 V with IOUT at 0.45 V and in the step run at ss, -40 C, 1.08 V.
+     - blocks a release
+     - Every deck sets ``rshunt=1e15`` (1.2 fA at 1.2 V on every node). All the runs that aborted now complete. With the shunt alone the halves figure at tt, 27 C, 1.2 V on the extracted netlist moved from 3.148 to 3.150%.
+     - the whole sign-off, in which no run may abort; ``rectified_error_iout_low`` and ``asymmetry_iout_low`` are measured and met.

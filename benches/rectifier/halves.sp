@@ -31,7 +31,7 @@ Xdut VDD VSS VIN IBIAS IOUT rectifier
 .include nodeset.spice
 
 .control
-tran 2u 1.8m 0 2u
+tran 3u 1.8m 0 3u
 let iout = -i(vout)
 
 * Fail the run on a wrong operating point. One from the transient fallback leaves Cin charged,

@@ -1,7 +1,7 @@
 rectifier start-up from a cold supply
 .include ../../cells/rectifier/rectifier.params.spice
 .param iout_v=0 iout_top=0
-.param ramp=1u bias_on=0 bias_ramp=1u release=1m coupling=1p
+.param ramp=1u bias_on=0 bias_ramp=1u release=1m coupling=1p small=0
 
 * No starting guess is given. Every transient starts with all nodes at 0 V (uic).
 .option rshunt=1e15 method=gear klu
@@ -28,6 +28,10 @@ Shold COPY VIN HOLD 0 hold
 Vhold HOLD 0 PWL(0 1 {release} 1 {release + 1u} 0)
 .model hold sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
+* With small = 1 the six starts become one, with VIN on 10 pF as an on-chip coupling capacitor
+* would leave it, a supply ramp of 100 us with IBIAS and VIN let go at once
+Vsmall SMALL 0 {small}
+
 Xdut VDD VSS VIN IBIAS IOUT rectifier
 
 .control
@@ -45,11 +49,24 @@ compose lengths values 1e-6 1e-6 1e-6 1e-6 1e-6 1e-3 1e-6
 * Supply ramps of 1 us and 1 ms, with IBIAS switched on before the supply, with it, and 100 us
 * after it. VIN is let go 200 us after both are up, and the last 0.5 ms of the 1 ms after that
 * are measured.
-repeat 7
+let cases = 7
+let coupled = 10u
+let small = 0
+if @vsmall[dc] gt 0.5
+  let const.cases = 2
+  let const.coupled = 10p
+  let const.small = 1
+end
+repeat $&cases
   setplot const
   let supply = ramps[case]
   let bias = starts[case]
   let rise = lengths[case]
+  if small eq 1 and case eq 1
+    let supply = 100u
+    let bias = 20u
+    let rise = 100u
+  end
   let awake = 20u + supply
   if bias + rise gt awake
     let awake = bias + rise
@@ -57,15 +74,19 @@ repeat 7
   let free = awake + 200u
   let stop = free + 1m
   let from = stop - 0.5m
-  let load = 10u
+  let load = coupled
+  let letgo = free
   if case eq 0
-    let free = stop + 1m
+    let letgo = stop + 1m
     let load = 1p
+  end
+  if small eq 1 and case eq 1
+    let letgo = 1u
   end
   alterparam ramp = $&supply
   alterparam bias_on = $&bias
   alterparam bias_ramp = $&rise
-  alterparam release = $&free
+  alterparam release = $&letgo
   alterparam coupling = $&load
   reset
   tran 5u $&stop 0 5u uic
@@ -73,8 +94,11 @@ repeat 7
   meas tran least min iout from=$&from to=$&stop
   meas tran most max iout from=$&from to=$&stop
   meas tran level avg v(xdut.x) from=$&from to=$&stop
+  meas tran charge integ iout from=$&from to=$&stop
+  let mean = charge / 0.5m
 
-  * Fail the run where the cell ends far from rest (dead, latched, or X off the supplies)
+  * Fail the run where the cell ends far from rest on average (dead, latched, or X off the
+  * supplies). An oscillation about rest is left to the figure.
   if const.case eq 0
     let const.rest = (least + most) / 2
     let spread = 100 * (most - least) / const.rest
@@ -85,8 +109,8 @@ repeat 7
   else
     let error = 100 * max(abs(most - const.rest), abs(least - const.rest)) / const.rest
     echo "settle_error_pct = $&error"
-    if error gt 50 or level le 0 or level ge vecmax(v(vdd))
-      echo "Error: in case $&const.case the output ends between $&least and $&most A, at rest $&const.rest A"
+    if abs(mean - const.rest) gt 0.5 * const.rest or level le 0 or level ge vecmax(v(vdd))
+      echo "Error: in case $&const.case the output ends at $&mean A on average, at rest $&const.rest A"
     end
   end
   let const.case = const.case + 1

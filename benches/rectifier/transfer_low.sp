@@ -1,6 +1,6 @@
 rectifier transfer at low levels
 .include ../../cells/rectifier/rectifier.params.spice
-.param iout_v=0 iout_top=0
+.param iout_v=0 iout_top=0 amp=1m
 
 * The operating point skips direct Newton iteration and goes straight to source stepping. Direct
 * Newton overflowed the kit's resistor body model in some corners and samples, and dynamic gmin
@@ -10,6 +10,8 @@ rectifier transfer at low levels
 * false operating point in Monte Carlo samples.
 * Gear integration is used because trapezoidal time steps collapsed at rest in some Monte Carlo
 * samples, and a run then took over 30 minutes.
+* The tones get a run each, unlike the transfer bench, because the output at rest moves by about
+* 1% on the extracted netlist, and a 0.3 mV tone read 0.8 points apart with a different phase.
 .option gminsteps=0 noopiter rshunt=1e15 method=gear klu
 
 * SUPPLIES AND BIAS
@@ -19,50 +21,45 @@ Ibias IBIAS 0 {ibias}
 Vout IOUT 0 {iout_v > 0 ? iout_v : (iout_top > 0 ? vdd - iout_top : vdd/2)}
 
 * INPUT
-* Three tones of 0.3, 0.5 and 1 mV follow each other in one run, from 0.5 ms on, 1.5 ms each. The first
-* half cycle of each runs at the mean of the old and new amplitude, which leaves the charge on Cin
-* without a mean, and the full cycle after it is measured.
-Venv ENV 0 PWL(0m 0 0.5m 0 0.5001m 0.15m 1m 0.15m 1.0001m 0.3m 2m 0.3m 2.0001m 0.4m 2.5m 0.4m
-+ 2.5001m 0.5m 3.5m 0.5m 3.5001m 0.75m 4m 0.75m 4.0001m 1m 5m 1m)
-Btone SOURCE 0 V = v(env) * sin(6.283185307179586e3 * (time - 0.5m))
-Vtone SOURCE TONE 0
+* The tone starts at 0.5 ms, so the first 0.5 ms give the output at rest
+Vtone TONE 0 SIN(0 {amp} 1k 0.5m)
 Cin TONE VIN 10u
 
 Xdut VDD VSS VIN IBIAS IOUT rectifier
 .include nodeset.spice
 
 .control
-tran 2u 5.0m 0 2u
-let iout = -i(vout)
+foreach level 0.3m 0.5m 1m
+  alterparam amp = $level
+  reset
+  tran 2u 2.55m 0 2u
+  let iout = -i(vout)
 
-* Fail the run on a wrong operating point. One from the transient fallback leaves Cin charged,
-* so the tone would ride on a DC input, and a false one can put X outside the supplies or the
-* output far from I_rest. A right one leaves under 1e-14 V across R_in, and 1 uV carries 40 pA.
-let offset = abs(v(vin)[0] - v(xdut.x)[0])
-let start = v(xdut.x)[0]
-let idle = iout[0]
-if offset gt 1u or start le 0 or start ge v(vdd)[0] or idle lt 1n or idle gt 1u
-  echo "Error: X starts at $&start V, the output at $&idle A and Cin is charged to $&offset V"
-end
+  * Fail the run on a wrong operating point. One from the transient fallback leaves Cin charged,
+  * so the tone would ride on a DC input, and a false one can put X outside the supplies or the
+  * output far from I_rest. A right one leaves under 1e-14 V across R_in, and 1 uV carries 40 pA.
+  let offset = abs(v(vin)[0] - v(xdut.x)[0])
+  let start = v(xdut.x)[0]
+  let idle = iout[0]
+  if offset gt 1u or start le 0 or start ge v(vdd)[0] or idle lt 1n or idle gt 1u
+    echo "Error: X starts at $&start V, the output at $&idle A and Cin is charged to $&offset V"
+  end
 
-let iin = i(vtone)
-let drop = abs(v(vin) - v(xdut.x))
-let size = abs(iin)
+  let iin = -i(vtone)
+  let drop = abs(v(vin) - v(xdut.x))
+  let size = abs(iin)
 
-* REST OUTPUT
-meas tran restint integ iout from=0.1m to=0.45m
-let rest = restint / 0.35m
-
-* MEASURED CYCLE OF EACH TONE
-let begin = 1m
-repeat 3
-  let finish = begin + 1m
-  meas tran outint integ iout from=$&begin to=$&finish
-  meas tran dropint integ drop from=$&begin to=$&finish
-  meas tran sizeint integ size from=$&begin to=$&finish
-  meas tran top max v(vin) from=$&begin to=$&finish
-  meas tran bottom min v(vin) from=$&begin to=$&finish
+  * REST AND MEAN OUTPUT
+  meas tran restint integ iout from=0.1m to=0.45m
+  meas tran outint integ iout from=1.5m to=2.5m
+  let rest = restint / 0.35m
   let mean = outint / 1m
+
+  * INPUT RESISTANCE AND AMPLITUDE
+  meas tran dropint integ drop from=1.5m to=2.5m
+  meas tran sizeint integ size from=1.5m to=2.5m
+  meas tran top max v(vin) from=1.5m to=2.5m
+  meas tran bottom min v(vin) from=1.5m to=2.5m
   let rin = dropint / sizeint
   let peak = (top - bottom) / 2
 
@@ -70,7 +67,7 @@ repeat 3
   let expected = 2 * peak / (3.14159265358979 * rin)
   let error = 100 * ((mean - rest) / expected - 1)
   echo "error_pct = $&error"
-  let begin = begin + 1.5m
+  destroy all
 end
 .endc
 .end

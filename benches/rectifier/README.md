@@ -9,14 +9,18 @@ Every bench holds VDD at `{vdd}`, draws the reference `{ibias}` out of IBIAS wit
 | halves | `asymmetry_pct` | one value for the 10 mV tone |
 | quiescent | `supply_ua` | current from VDD with no input |
 | step | `overshoot_pct` | one value for each of 4 edges at 6 operating points |
+| startup | `settle_error_pct` | one value for each of 6 cold starts |
+| equilibria | `states`, `equilibria` | stable and all DC states with the loop broken at X (from `raigm.equilibria`) |
 
 ## Measurements
 
-Each tone starts at 0.5 ms. The output between 0.1 and 0.45 ms is the rest output of the same run, the first cycle of the tone is left to settle, and the next cycle is measured, with time steps of at most 2 us. Against two measured cycles this moved no figure by more than 0.01 points at ff, 27 C, 1.2 V on the extracted netlist, and it cut a halves run there from 7.0 to 4.6 CPU seconds. Note that a 5 us limit is not safe: at ss, -40 C, 1.2 V the 20 mV tone then left the rest state and read +5972%. Averages are integrals over the window divided by its length, because `meas avg` runs past the end of its window.
+The output between 0.1 and 0.45 ms (0.05 and 0.2 ms in the halves bench) is the rest output of the same run. The tones follow it at 1 kHz with time steps of at most 3 us (2 us in the transfer_low bench). The first half cycle of each tone runs at the mean of the amplitude before and after it (half the amplitude for the first tone), so the charge that the tone leaves on Cin has no mean and no DC input rides on it. The full cycle after that half cycle is measured. The transfer bench runs its seven tones one after the other in a single run, 1.5 ms each, and the halves bench runs its one tone from 0.25 ms. Against the earlier benches, which ran each tone, and each polarity of the halves tone, from its own operating point and measured the second cycle, this moved no figure by more than 0.06 points at tt, 27 C, 1.2 V on the extracted netlist. Steps of 3 us instead of 2 us moved no figure by more than 0.03 points at tt, 27 C, 1.2 V, ss, -40 C, 1.2 V and ff, -40 C, 1.08 V, nor the halves figure at five more points and samples. Together they cut a halves run from 6.2 to 1.8 CPU seconds and a transfer run from 20.5 to 9.3 at tt, 27 C, 1.2 V. The transfer_low bench still runs each tone from its own operating point, because the output at rest moves by about 1% on the extracted netlist (Start-up and states of the rectifier) and a 0.3 mV tone read 0.8 points apart when it followed another tone. Note that a 5 us limit is not safe: at ss, -40 C, 1.2 V the 20 mV tone then left the rest state and read +5972%. Averages are integrals over the window divided by its length, because `meas avg` runs past the end of its window.
 
 - The transfer error compares the mean output less the rest output with 2 Vpk / (pi R_in). Vpk is half the peak-to-peak of V(VIN), and R_in is the ratio of the integrals of |V(VIN) - V(X)| and |I_in| over the measured cycle. We do not divide by the measured input current, because the current lost when X moves would then go uncounted.
-- The halves bench splits the output charge less its rest value by the sign of the current in Cin and prints (Q+ - Q-) / ((Q+ + Q-) / 2). Cin starts uncharged to the tone, which leaves a DC input of about 0.06% of the peak and 0.2% of asymmetry, so the tone is run in both polarities and the charges are summed.
+- The halves bench splits the output charge less its rest value by the sign of the current in Cin and prints (Q+ - Q-) / ((Q+ + Q-) / 2). A tone started at full amplitude would leave a DC input of about 0.06% of the peak and 0.2% of asymmetry, which the half-amplitude first half cycle avoids.
 - The quiescent figure is the current from VDD alone. The reference drawn out of IBIAS already comes from VDD through MPB.
+- The start-up bench powers the cell from 0 V with no starting guess, for supply ramps of 1 us and 1 ms and IBIAS on 20 us before, with, or 100 us after the supply. VIN sits on 10 uF, held at X by an ideal copy until 200 us after both are up, and the last 0.5 ms of the next 1 ms are compared with a reference run whose VIN stays at X. `settle_error_pct` is the largest distance from that rest current, in percent of it.
+- The equilibria bench holds X with a voltage source, sweeps it from -0.3 to 1.5 V in 20 mV steps with VIN open, and writes the current into the cell to `sweep_x.txt`. `python3 -m raigm.equilibria`, run by the sign-off after the deck, counts the sign changes of that current and calls one stable where the current rises with X.
 - The step bench drives VIN from a voltage source at the rest level of X plus `idc` times 25 kOhm, for `idc` of +-20 nA, +-200 nA and +-2 uA. It steps the input by +10% and back, then by -10% and back, holding each level for one span. The span is 300 us at 20 nA and shrinks as 1/sqrt(idc), with the time step at 1/300 of it, because the loop is faster at higher currents and a 1 us step overstated the overshoot at +-2 uA by up to 4 points. The overshoot is the excursion past the final output, relative to the output step.
 
 ## Guards
@@ -26,8 +30,10 @@ The cell is hard for ngspice to bias, and a bad operating point does not always 
 - X outside the supplies, or an output at rest below 1 nA or above 1 uA, at the operating point.
 - More than 1 uV across R_in at the start of a tone, which means the operating point came from the transient fallback and Cin is charged.
 - In the step bench, an output that has not settled before the first step, or that moves by less than half the input step. A loop in a limit cycle fails this way.
+- In the start-up bench, a reference run whose output moves by more than 0.5% or lies outside 1 nA to 1 uA, and a start whose output ends more than 50% from rest or with X outside the supplies.
+- In the equilibria bench, a sweep that is missing or garbled, or in which the current never changes sign.
 
-Every deck includes `nodeset.spice`, a starting guess near the rest point for the inner nets, and sets `gminsteps=0 noopiter`, so that the operating point is found by source stepping alone. Direct Newton iteration overflowed the resistor body model at ss, 27 C, 1.08 V and in 13 of 720 Monte Carlo runs even with the guess, and ngspice prints that as an error although source stepping then finds the right point. Without the guess, 52 of 720 Monte Carlo runs and every bench at ff, 27 C, 1.2 V aborted in the kit's resistor model during the operating point on the extracted netlist. Dynamic gmin stepping overflowed the resistor body model in Monte Carlo samples, and a Newton run of 500 iterations found a false operating point with GP3 above VDD in one. With source stepping all 240 samples at tt solved cleanly. The tone benches integrate with Gear, because trapezoidal time steps collapsed at rest in two Monte Carlo samples of the halves bench, and one of those runs did not finish in 30 minutes. Their figures move by less than 0.01 points with it. The step bench keeps trapezoidal integration, which does not damp ringing. It finds its operating point at zero input and ramps the DC input in over a third of a span, because an operating point solved at -2 uA landed with X at -5.7 V at ss.
+Every tone and step deck includes `nodeset.spice`, a starting guess near the rest point for the inner nets, and sets `gminsteps=0 noopiter`, so that the operating point is found by source stepping alone. Direct Newton iteration overflowed the resistor body model at ss, 27 C, 1.08 V and in 13 of 720 Monte Carlo runs even with the guess. Without the guess, 52 of 720 Monte Carlo runs and every bench at ff, 27 C, 1.2 V aborted in the kit's resistor model during the operating point on the extracted netlist. Every deck also sets `rshunt=1e15`, which puts 1e15 ohm from every node to ground. Without it, source stepping reported false operating points in which a node between two segments of one resistor sat at 2.4e15 V, and the runs then stopped at their first time point (design review row 29). The shunt carries 1.2 fA at 1.2 V and moved the halves figure at tt, 27 C, 1.2 V from 3.148 to 3.150%. The decks use the KLU solver, which took 14% less time than the default solver in one halves run on the extracted netlist. The tone benches integrate with Gear, because trapezoidal time steps collapsed at rest in two Monte Carlo samples of the halves bench, and one of those runs did not finish in 30 minutes. Their figures move by less than 0.01 points with it. The step bench keeps trapezoidal integration, which does not damp ringing. It finds its operating point at zero input and ramps the DC input in over a third of a span, because an operating point solved at -2 uA landed with X at -5.7 V at ss. The start-up bench starts every run from all nodes at 0 V (uic), and the tone benches therefore rely on the start-up bench to show that a cold supply reaches the same rest point.
 
 ## Running
 

@@ -39,3 +39,4 @@ These come from transient runs of the schematic at 1 kHz.
 - The positive-half loop rings on small steps at -40 C (row 23).
 - ngspice holds the xhigh_po resistors constant over temperature with the kit's combined models (row 22). With the kit's coefficient applied by the `_rtc` rows, the asymmetry at ff, 85 C reads 6.4 to 6.6% against 5% on the extracted netlist.
 - The Monte Carlo row needs mirror areas that slow the Av1 loop (G1 capacitance), so the sizing must trade the two.
+- With VIN on a charged coupling capacitor the cell oscillates slowly at rest, through the gate of MN2C into VBA (design review row 28). After a cold start the output ends up to 42% from its rest current at tt, -40 C (Start-up and states of the rectifier). The cell has one DC state at every corner, so it needs no start-up device.

@@ -4,7 +4,7 @@ The sign-off simulates the layout with capacitance only (`parasitics = "c"` in t
 
 ## Commands
 
-Both runs were made from the same sources, on the layout built by `make rectifier`, at tt, 27 C and 1.2 V with the Monte Carlo rows left out:
+Both runs were made from the same sources, on the layout built by `make rectifier`, at tt, 27 C and 1.2 V with the Monte Carlo rows left out. They used the benches as they stood before the one-transient halves and transfer benches, which read within 0.04 points of these C figures (Rectifier testbenches, Measurements):
 
 ```
 signoff sim signoff/rectifier.toml transfer halves --corner tt --at temp=27 --at vdd=1.2 --samples 0 -j 2

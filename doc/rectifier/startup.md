@@ -1,0 +1,60 @@
+# Start-up and states of the rectifier
+
+The rectifier has one DC state at every corner, temperature and supply, so it needs no start-up circuit. It does have a second state that a DC analysis cannot see. With VIN held by a charged coupling capacitor, as in the system, the cell can fall into a slow oscillation at rest, and after a cold start it usually does. That oscillation is the second state of design review row 27, and row 28 holds its mechanism. It is not mended yet, so the rows `startup` and `startup_mc` stand in `signoff/pending` with their figures.
+
+## DC states
+
+X is on every DC loop of the cell. The positive half closes through MA, G1 and M1, and the negative half through G1, G2, M2, M3 and M4. The Miller path from G2 to G1 is a capacitor, and the bias has no loop of its own. With X held by a voltage source, every other node therefore has one solution, and the cell is at rest wherever it draws no current from that source. The bench `benches/rectifier/equilibria.sp` does this with VIN open at DC, as an AC-coupled input is. It sweeps X from -0.3 to 1.5 V in 20 mV steps, and `raigm.equilibria` counts the sign changes of the current into the cell. An equilibrium is stable in the DC sense where that current rises with X. A positive conductance does not prove stability at AC, which the transient benches cover. The sweep is coarse because each point takes about 50 Newton iterations under the kit's HSPICE compatibility mode. The crossing is therefore found only to within a step (the current jumps from about -3.7 uA to +20 uA across it), and the voltage printed is a chord interpolation, not the rest level.
+
+```
+signoff sim signoff/rectifier.toml equilibria --schematic -j 4
+signoff sim signoff/rectifier.toml equilibria -j 4
+```
+
+Both runs found exactly one equilibrium, stable, at each of the 18 points (tt, ss and ff, at -40, 27 and 85 C, and at 1.08 and 1.2 V), on the schematic and on the extracted netlist. The project row `startup_states` holds that count to 1. A sweep of the schematic in 2 mV steps, made by hand from the same deck before the bench was written, also found one crossing everywhere. It lay between 0.108 and 0.110 V at ff, between 0.130 and 0.134 V at tt, and between 0.150 and 0.156 V at ss. Below the crossing M2 is fully on and the cell sources about 3.7 uA into X. Above it M1 is fully on and sinks 20 to 67 uA.
+
+## The oscillation at rest
+
+The start-up bench `benches/rectifier/startup.sp` powers the cell from 0 V with no starting guess (every transient starts from all nodes at 0 V). VDD ramps in 1 us and in 1 ms, and IBIAS comes on 20 us before the supply, with it, or 100 us after it. IBIAS comes from a sink that loses its current below 50 mV, as a transistor sink would. VIN sits on a 10 uF capacitor, which an ideal copy of X holds until 200 us after both are up. That stands for a coupling capacitor that has charged. The output is then measured over the last 0.5 ms of the next 1 ms. The reference is a seventh run in which VIN stays held at X and Cin is 1 pF, so no current ever flows in R_in. It settles at the one DC state, and its output is the rest current. `settle_error_pct` is the largest distance of the output from that rest current in the measured window.
+
+On the extracted netlist at tt (`signoff sim signoff/rectifier.toml startup --corner tt --samples 0 -j 6`) the figures, in the order 1 us ramp with IBIAS before, with and after, then 1 ms ramp with IBIAS before, with and after, are:
+
+| temp, VDD | rest current | settle_error_pct |
+|---|---|---|
+| -40 C, 1.08 V | 64.34 nA | 31.81, 31.56, 31.37, 0.42, 35.88, 31.15 |
+| -40 C, 1.2 V | 64.45 nA | 41.05, 41.42, 41.43, 0.08, 41.64, 41.42 |
+| 27 C, 1.08 V | 65.35 nA | 11.70, 11.73, 11.71, 10.92, 13.78, 11.73 |
+| 27 C, 1.2 V | 65.42 nA | 14.76, 14.69, 14.50, 13.86, 16.82, 14.81 |
+| 85 C, 1.08 V | 67.60 nA | 3.90, 3.83, 3.93, 0.77, 3.75, 4.23 |
+| 85 C, 1.2 V | 67.65 nA | 3.19, 3.13, 3.16, 0.53, 2.75, 3.89 |
+
+The whole sign-off gives the same figures at ss and ff (Results below). In every case the cell does come up, with X and the mean output near rest. It then oscillates with a period of about 0.1 to 1 ms. In Monte Carlo sample 36 at tt, -40 C, 1.2 V on the schematic, X swings by 1.2 mV, G1 by 20 mV and G2 from 0.02 to 0.25 V, while the drop across RS2 stays under 3.3 uV, so M2 carries under 0.1 nA. The negative half is therefore not involved. With VIN open (1 pF) the same power-up settles at rest on the schematic at tt, 27 C, 1.2 V, and the reference runs of the start-up bench, whose VIN follows X, settle to within 0.014% at every point of the table above. Started from the operating point, the schematic at tt, 27 C, 1.2 V stays at rest, while the extracted netlist drifts into a smaller oscillation of about 1.3% of the output. The benches that start from the operating point therefore see a rest output that moves by about 1% on the extracted netlist.
+
+The loop that oscillates runs through the gate of MN2C. G2 and N2 swing by 0.1 to 0.2 V at rest, where MN2C leaves and re-enters saturation, and its gate capacitance (4 x 4 um) couples that swing into VBA. X follows VBA one for one through the common-gate stage MA, and with VIN held the change in X drives a current through R_in of 40 nA per mV. That current moves G1, and Av2 turns a millivolt on G1 into a large swing of G2, which closes the loop with positive feedback. The same feedback speeds up the hand-over between the halves, so the 2 mV tone depends on it today.
+
+## Attempts at a mend
+
+Each change below was run as the power-up of the start-up bench on the schematic, at the 18 corner points and at 80 Monte Carlo samples, except where the table says fewer (40 at tt, -40 C, 1.2 V and 40 at tt, 27 C, 1.08 V). Those runs and the transfer runs beside them were made by hand from edited netlists and are not part of the repository. A run counts as oscillating where the output moves by more than 1% in the last 2 ms of a 4 ms run.
+
+| change | runs that oscillate | worst swing | 2 mV tone, worst of the corners run |
+|---|---|---|---|
+| none | 19 of 80 samples, 9 of 18 corners | 73% | -5.2% at ss, 85 C, 1.2 V (6 corners) |
+| MOS capacitors of 10 x 20 um on VBA and VBT | 6 of 80 samples | 31% | not run |
+| the same, and a PMOS capacitor of 10 x 20 um on G1 | 1 of 98 | 5.2% | -5.5% at ss, -40 C, 1.08 V (4 corners) |
+| gate of MN2C on VBT | 0 of 98 | 0.1% | -10.4% at ss, -40 C, 1.08 V (6 corners) |
+| MN2C of 1 x 1 um | 0 of 98 | 0.15% | -15.3% at ff, 85 C, 1.08 V (6 corners) |
+| gate of MN2C on VBPC | 0 of 98 | 0.14% | -100% at ss, -40 C, 1.08 V (6 corners) |
+
+Moving or shrinking the gate of MN2C removes the oscillation in every run, which confirms the mechanism, but it also takes away the feedback that the hand-over relies on, and the 2 mV tone then misses its row. Decoupling only reduces the loop gain. The mend needs a hand-over that is fast without that feedback, for example a stiff bias for MN2C together with a larger Av1 bandwidth at rest, and that belongs with the sizing of the mirrors and the G1 and G2 poles (`raigm size`). A start-up circuit cannot help, because the cell already comes up at its one DC state.
+
+## Operating points and aborted runs
+
+The runs that aborted in the last sign-off were false operating points, not a second DC state. In a Monte Carlo sample at tt, -40 C, 1.08 V source stepping "converged" with the node between the two 3 um segments of RS5 at 2.4e15 V. That node joins only two resistor segments, and at that voltage the relative tolerance is larger than any step Newton takes, while the body resistance of the kit's xhigh_po model turns negative at some tens of volts across a segment. Every deck now sets `rshunt=1e15`, which puts 1e15 ohm from every node to ground (1.2 fA at 1.2 V, below the junction leakage of any device in the cell). With it, the runs that aborted all complete:
+
+- transfer and halves at ff, -40 C, 1.08 V with IOUT at 0.45 V: -6.72 to +0.71% and 3.49%, so both IOUT-low rows are met there;
+- step at ss, -40 C, 1.08 V: overshoot up to 30.9%, which still misses the `overshoot` row;
+- all 40 halves samples at tt, -40 C, 1.08 V: 3 sigma of 25.2%, which still misses `asymmetry_mc`.
+
+The tone and step benches keep their starting guess (`nodeset.spice`) and source stepping. The start-up bench does not use them, and its reference run reaches the same rest point from a cold supply (X within 0.1 mV of the operating point of the quiescent bench at tt, 27 C, 1.2 V). With VIN held by a charged coupling capacitor the cell does not stay there, as the table above shows.
+
+## Results
