@@ -1,7 +1,7 @@
 Design review of the rectifier
 ==============================
 
-The table holds every fault found in the plan of the rectifier and in its circuit, with the case that shows it. Rows 1 to 12 come from the review of the plan before any design was run. Rows 13 and 14 are the cases of the second review of the plan. Rows 15 to 18 were found in transient and operating-point runs of the schematic while the first sizing was made. Rows 19 to 26 come from a review of the changed circuit, made with the benches of this repository and DC operating points on the schematic. Row 27 was found in the first whole sign-off runs on the extracted netlist. Rows 28 and 29 come from the start-up analysis that settled row 27. A row whose fix is not built yet names the issue part that will build it, and a row whose figure is still unmet stands in ``signoff/pending``.
+The table holds every fault found in the plan of the rectifier and in its circuit, with the case that shows it. Rows 1 to 12 come from the review of the plan before any design was run. Rows 13 and 14 are the cases of the second review of the plan. Rows 15 to 18 were found in transient and operating-point runs of the schematic while the first sizing was made. Rows 19 to 26 come from a review of the changed circuit, made with the benches of this repository and DC operating points on the schematic. Row 27 was found in the first whole sign-off runs on the extracted netlist. Rows 28 and 29 come from the start-up analysis that settled row 27. Rows 30 to 35 come from a fresh review of the circuit after row 26 and of the start-up change, made with the benches of this repository and decks of its own. A row whose fix is not built yet names the issue part that will build it, and a row whose figure is still unmet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -155,5 +155,35 @@ The table holds every fault found in the plan of the rectifier and in its circui
    * - 29
      - In Monte Carlo sample 24 at tt, -40 C, 1.08 V source stepping reported an operating point with the node between the two segments of RS5 at 2.4e15 V, where the kit's xhigh_po body has a negative resistance and the relative tolerance exceeds any Newton step. The first time point then failed. The same kind of runaway overflowed the resistor model at ff, -40 C, 1.08 V with IOUT at 0.45 V and in the step run at ss, -40 C, 1.08 V.
      - blocks a release
-     - Every deck sets ``rshunt=1e15`` (1.2 fA at 1.2 V on every node). All the runs that aborted now complete. With the shunt alone the halves figure at tt, 27 C, 1.2 V on the extracted netlist moved from 3.148 to 3.150%.
+     - Every deck sets ``rshunt=1e15`` (1.2 fA at 1.2 V on every node), which moved the halves figure at tt, 27 C, 1.2 V on the extracted netlist from 3.148 to 3.150%. It was not enough alone. In a whole sign-off 6 of 720 Monte Carlo halves runs and the step run at ff, 27 C, 1.08 V still took a false point with the joints of RS2 and RS5 near 1e12 V, so every bench that starts from an operating point now retries a point that fails its guard once with gmin stepping, which mended all seven. Clamps of 1 mA per volt beyond 2 V on every named joint did not prevent them and were left out. The start-up bench steps by at most 3 us, because with 5 us three samples ran off into the same kind of state in mid-run.
      - the whole sign-off, in which no run may abort; ``rectified_error_iout_low`` and ``asymmetry_iout_low`` are measured and met.
+   * - 30
+     - With no input, from the operating point, the cell oscillates near 43 kHz at -40 C at ss, tt and ff and at both supplies on the schematic. At ss, -40 C, 1.08 V the output swings from 42 to 94 nA about a rest of 62.8 nA, and on the extracted netlist at tt, -40 C, 1.2 V from 50 to 89 nA. The mean moves by 0.3 nA, so the tone benches average it away, and the equilibria bench calls the state stable because it sees only the DC slope.
+     - blocks a release
+     - Not mended. Ideal capacitors of 10 to 30 pF from VBA and VBT to VSS stop it, 2 pF on G1 leaves a smaller swing and 10 pF on X does not help. MOS capacitors of 10 x 40 um on VBA, VBT and G1 left 3 of 120 Monte Carlo power-ups oscillating but raised the step overshoot at ff, -40 C, 1.08 V from 9.6 to 53% (Start-up and states of the rectifier). The loop at rest needs a loop-gain analysis and the sizing of the bias decoupling against row 23, with the sizing issue.
+     - ``startup`` at -40 C (31 to 42% on the extracted netlist), listed in ``signoff/pending``; the loop-gain analysis comes with the check issue.
+   * - 31
+     - With VIN on 10 pF instead of a charged coupling capacitor, a cold start with a 100 us supply ramp, or a 1 uA, 20 us disturbance at rest, leaves the cell in a relaxation oscillation with a period near 240 us. X swings from about 0.06 to 0.69 V and the output reaches 2.3 to 4.9 uA, at every corner tried. At tt, 27 C, 1.2 V 100 pF still rings, 300 pF settles and 1 nF wakes normally.
+     - blocks a release
+     - The port table states that VIN must be driven from a low-impedance source through at least 1 nF. That bound comes from runs at tt, 27 C only. With 10 pF on each of VBA and VBT (ideal) the disturbance left the cell at rest at tt, 27 C, 1.2 V and ss, -40 C, 1.08 V, so the mend of row 30 may cover this too.
+     - project row ``startup_small_coupling`` (the start-up bench with VIN on 10 pF), listed in ``signoff/pending``.
+   * - 32
+     - RS2 and RS5 cap the negative half near 3.5 uA, below the 4 uA peak of the 100 mV tone. At -4 uA of DC input the negative half reads -13 to -19% at every corner, with M2 left 24 mV below its cascode. The halves bench at 100 mV reads +13% at tt, 27 C, 1.08 V and +30% at ff, 85 C, 1.08 V. The transfer row passes at 100 mV only because the excess of the positive half (row 21) cancels the clip, and ``transfer_rtc`` at ff, 85 C, 1.08 V reads +8.66% at 50 mV and then -3.28% at 100 mV.
+     - costs a row
+     - Not mended. Lower RS2 and RS5 to what still damps row 18 (near 15 kOhm by estimate), or bias MC2 and MC5 from a higher cascode voltage than VBT, and repeat the step bench at -2 uA.
+     - the halves bench at 100 mV (``signoff sim signoff/rectifier.toml halves --schematic --at amp=0.1``). No row holds it yet, because a new failing row cannot stand in the pending list; a halves row at 100 mV comes with the sizing issue.
+   * - 33
+     - The trip offset set by MN2X does not survive mismatch. In 22 to 23 of the 40 samples at tt, 27 C, 1.2 V, ss, -40 C, 1.08 V and ff, 85 C, 1.08 V, M2 conducts at rest (up to 8.4 nA). The 2 mV tone at tt, 27 C, 1.2 V reads -8.6 to -16.3% in ten samples, so eight of ten miss the binding ``rectified_error`` row, which the specification does not run over mismatch.
+     - blocks a release
+     - Not mended. The mirrors that set the offset (M1, MN2, MPA, MPIB, MPL2, MPL2B) need their sigma brought down first (row 24), and the offset set from that sigma, with the sizing issue.
+     - the transfer bench over mismatch (``signoff sim signoff/rectifier.toml transfer --schematic --corner tt --at temp=27 --at vdd=1.2 --samples 40``). No row holds it yet, for the reason of row 32.
+   * - 34
+     - The shunt of row 29 changes no operating point of the schematic in its printed digits, and the DC count of ``startup_states`` cannot see rows 30 and 31, so one stable DC state says nothing about whether rest is stable.
+     - costs effort
+     - None for the shunt. Rest stability is judged by the start-up rows, which run transients.
+     - ``startup``, ``startup_mc`` and ``startup_small_coupling``.
+   * - 35
+     - The start-up bench starts with the coupling capacitor charged. From an empty 10 uF the negative half charges it through R_in at its limit of about 3.4 uA for as long as a run lasts, and with R_in Cin of 0.25 s the cell needs of the order of a second to reach rest (an estimate, not a run).
+     - costs effort
+     - The port table states the wake-up time set by the system's coupling capacitor, or the system must precharge it. The start-up bench holds VIN at X until the cell is up, which stands for a charged capacitor.
+     - the port table of ``doc/rectifier/design.md``.

@@ -135,6 +135,15 @@ def test_layout_draws_labelled_cell(tmp_path):
         texts[purpose] = {shape.text_string for shape in top.shapes(index).each() if shape.is_text()}
     assert texts[16] == {"VDD", "VSS", "IN", "OUT"}
     assert "MID" in texts[5]
+
+    # R1 (12 um) is drawn as two segments, and their joint is named in the top cell, on met1
+    index = layout.find_layer(68, 5)
+    joints = [shape.text_string for shape in top.shapes(index).each() if shape.is_text()]
+    assert joints == ["R1_1"]
+    assert all(not cell.shapes(index).size() for cell in layout.each_cell() if cell.cell_index() != top.cell_index())
+    metal = db.Region(top.begin_shapes_rec(layout.find_layer(68, 20)))
+    joint = next(shape.text for shape in top.shapes(index).each())
+    assert not (metal & db.Region(db.Box(joint.x - 1, joint.y - 1, joint.x + 1, joint.y + 1))).is_empty()
     cells = {cell.name for cell in layout.each_cell()}
     assert {"demo_MA_MB", "demo_MA_MB_dummy", "demo_MP", "demo_R1", "demo_C1"} <= cells
     assert "demo_scratch" not in cells

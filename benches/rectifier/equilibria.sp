@@ -5,7 +5,7 @@ rectifier equilibria with the loop broken at X
 * X is on every DC loop of the cell (the positive half through G1 and M1, the negative half
 * through G2, M2 and M3/M4), and the bias has no loop, so with X held by Vbreak every other node
 * has one solution. The cell is at rest wherever it draws no current from Vbreak. The sweep runs
-* in 20 mV steps, because each point takes about 50 Newton iterations under the kit's HSPICE
+* in 20 mV steps, because each point takes about 50 Newton iterations under the HSPICE
 * compatibility mode.
 .option rshunt=1e15 klu
 

@@ -34,14 +34,26 @@ Xdut VDD VSS VIN IBIAS IOUT rectifier
 tran 3u 1.8m 0 3u
 let iout = -i(vout)
 
-* Fail the run on a wrong operating point. One from the transient fallback leaves Cin charged,
-* so the tone would ride on a DC input, and a false one can put X outside the supplies or the
-* output far from I_rest. A right one leaves under 1e-14 V across R_in, and 1 uV carries 40 pA.
+* A wrong operating point is retried once with gmin stepping, and fails the run if it comes
+* back. One from the transient fallback leaves Cin charged, so the tone would ride on a DC input,
+* and a false one can put X outside the supplies or the output far from I_rest. Source stepping
+* took false ones in 6 of 720 Monte Carlo runs on the extracted netlist, with the node between
+* the segments of RS2 or RS5 at 1e12 V. A right one leaves under 1e-14 V across R_in, and 1 uV
+* carries 40 pA.
 let offset = abs(v(vin)[0] - v(xdut.x)[0])
 let start = v(xdut.x)[0]
 let idle = iout[0]
 if offset gt 1u or start le 0 or start ge v(vdd)[0] or idle lt 1n or idle gt 1u
-  echo "Error: X starts at $&start V, the output at $&idle A and Cin is charged to $&offset V"
+  echo "Retried: X started at $&start V and the output at $&idle A"
+  option gminsteps=1
+  tran 3u 1.8m 0 3u
+  let iout = -i(vout)
+  let offset = abs(v(vin)[0] - v(xdut.x)[0])
+  let start = v(xdut.x)[0]
+  let idle = iout[0]
+  if offset gt 1u or start le 0 or start ge v(vdd)[0] or idle lt 1n or idle gt 1u
+    echo "Error: X starts at $&start V, the output at $&idle A and Cin is charged to $&offset V"
+  end
 end
 
 let iin = i(vtone)

@@ -23,11 +23,19 @@ Xdut VDD VSS VIN IBIAS IOUT rectifier
 .control
 op
 
-* A false operating point can put X outside the supplies or the output far from I_rest
+* A false operating point can put X outside the supplies or the output far from I_rest. It is
+* retried once with gmin stepping (the testbench notes, Guards).
 let level = v(xdut.x)
 let idle = -i(vout)
 if level le 0 or level ge v(vdd) or idle lt 1n or idle gt 1u
-  echo "Error: X rests at $&level V and the output at $&idle A"
+  echo "Retried: X rested at $&level V and the output at $&idle A"
+  option gminsteps=1
+  op
+  let level = v(xdut.x)
+  let idle = -i(vout)
+  if level le 0 or level ge v(vdd) or idle lt 1n or idle gt 1u
+    echo "Error: X rests at $&level V and the output at $&idle A"
+  end
 end
 
 * The reference drawn out of IBIAS comes from VDD through the bias diode, so it is already in i(vdd)

@@ -3,7 +3,9 @@ rectifier start-up from a cold supply
 .param iout_v=0 iout_top=0
 .param ramp=1u bias_on=0 bias_ramp=1u release=1m coupling=1p small=0
 
-* No starting guess is given. Every transient starts with all nodes at 0 V (uic).
+* No starting guess is given. Every transient starts with all nodes at 0 V (uic). Steps are at
+* most 3 us, because with 5 us three Monte Carlo samples at tt, -40 C, 1.2 V ran off into a false
+* state of the kit's resistor model, with the inner nodes of RS5 near -48 V.
 .option rshunt=1e15 method=gear klu
 
 * SUPPLIES
@@ -89,7 +91,7 @@ repeat $&cases
   alterparam release = $&letgo
   alterparam coupling = $&load
   reset
-  tran 5u $&stop 0 5u uic
+  tran 3u $&stop 0 3u uic
   let iout = i(vout)
   meas tran least min iout from=$&from to=$&stop
   meas tran most max iout from=$&from to=$&stop
@@ -104,13 +106,13 @@ repeat $&cases
     let spread = 100 * (most - least) / const.rest
     echo "rest: output $&const.rest A, spread $&spread %, X at $&level V"
     if spread gt 0.5 or const.rest lt 1n or const.rest gt 1u or level le 0 or level ge vecmax(v(vdd))
-      echo "Error: with VIN held at X the output ends between $&least and $&most A"
+      echo "Error: with VIN held at X the output ends between $&least and $&most A, with X at $&level V"
     end
   else
     let error = 100 * max(abs(most - const.rest), abs(least - const.rest)) / const.rest
     echo "settle_error_pct = $&error"
     if abs(mean - const.rest) gt 0.5 * const.rest or level le 0 or level ge vecmax(v(vdd))
-      echo "Error: in case $&const.case the output ends at $&mean A on average, at rest $&const.rest A"
+      echo "Error: in case $&const.case the output ends at $&mean A on average against $&const.rest A at rest, with X at $&level V"
     end
   end
   let const.case = const.case + 1

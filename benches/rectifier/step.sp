@@ -32,13 +32,23 @@ Xdut VDD VSS VIN IBIAS IOUT rectifier
 * Vectors used across analyses are made in the constant plot, because a vector of another plot
 * is not found once a new analysis has run
 let first = 0
+let gmin = 0
 
 * REST LEVEL OF X
+* A false operating point is retried once with gmin stepping, which the steps then keep
 op
 let level = v(xdut.x)
 let idle = -i(vout)
 if level le 0 or level ge v(vdd) or idle lt 1n or idle gt 1u
-  echo "Error: X rests at $&level V and the output at $&idle A"
+  echo "Retried: X rested at $&level V and the output at $&idle A"
+  let const.gmin = 1
+  option gminsteps=1
+  op
+  let level = v(xdut.x)
+  let idle = -i(vout)
+  if level le 0 or level ge v(vdd) or idle lt 1n or idle gt 1u
+    echo "Error: X rests at $&level V and the output at $&idle A"
+  end
 end
 alterparam rest = $&level
 alterparam rdrive = 1
@@ -53,6 +63,9 @@ foreach current 20n -20n 200n -200n 2u -2u
   alterparam idc = $current
   alterparam span = $&span
   reset
+  if const.gmin eq 1
+    option gminsteps=1
+  end
   tran $&tmax $&tstop 0 $&tmax
   let iout = -i(vout)
   * The windows stop short of the next edge, so that its first point is not taken as a peak

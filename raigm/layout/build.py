@@ -6,7 +6,7 @@ import klayout.db as db
 
 from .. import sizing
 from . import magic, netlist
-from .draw import STUB, STUB_PITCH, TRACK, TRACK_PITCH, Canvas
+from .draw import STUB, STUB_PITCH, TEXTS, TRACK, TRACK_PITCH, Canvas
 from . import LayoutError
 from .magic import Generated
 from .parts import Capacitor, MosGroup, Resistor, Stub, check_stubs, footprint
@@ -200,7 +200,7 @@ class Plan:
             fixed[first.kind].append(MosGroup(first.kind, rail, members, f"{first.name}/{second.name}"))
         for kind, instance, cell in self.passives:
             if kind == "res":
-                fixed["passive"].append(Resistor(parts[cell], instance.pins["p"], instance.pins["m"], self.substrate))
+                fixed["passive"].append(Resistor(parts[cell], instance.pins["p"], instance.pins["m"], self.substrate, instance.name))
             else:
                 fixed["passive"].append(Capacitor(parts[cell], instance.pins["top"], instance.pins["bottom"]))
         singles = {kind: [self._single_member(instance, parts[self._name(instance.name)]) for instance in instances]
@@ -313,6 +313,7 @@ class Plan:
 
         canvas = Canvas(layout, top)
         self._draw(canvas, rows)
+        _lift_texts(layout, top)
         target.parent.mkdir(parents=True, exist_ok=True)
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
@@ -416,6 +417,24 @@ class Plan:
                 canvas.pin("met3", net, low, track - TRACK // 2, low + 600, track + TRACK // 2)
             else:
                 canvas.text("met3", net, low + 300, track)
+
+
+def _lift_texts(layout, top):
+    """Move the met1 labels drawn inside row cells up to the top cell, where extraction reads them."""
+    index = layout.find_layer(*TEXTS["met1"])
+    if index is None:
+        return
+    lifted = []
+    shapes = top.begin_shapes_rec(index)
+    while not shapes.at_end():
+        if shapes.shape().is_text() and shapes.cell_index() != top.cell_index():
+            lifted.append(shapes.shape().text.transformed(shapes.itrans()))
+        shapes.next()
+    for cell in layout.each_cell():
+        if cell.cell_index() != top.cell_index():
+            cell.shapes(index).clear()
+    for text in lifted:
+        top.shapes(index).insert(text)
 
 
 def _bands(count):

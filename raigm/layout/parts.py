@@ -177,13 +177,19 @@ def _width(member):
     return part.width + (STRAP if stripes is not None and _strapped(part) else 0)
 
 
+def joint_net(resistor, joint):
+    """Net between segment joint and joint + 1 of a resistor drawn in segments."""
+    return f"{resistor}_{joint}"
+
+
 class Resistor:
     """Straight segments of one generated resistor, joined in series on met1 at alternate ends."""
 
-    def __init__(self, part, first, second, substrate):
+    def __init__(self, part, first, second, substrate, name=None):
         self.part = part
         self.first, self.second, self.substrate = first, second, substrate
         self.label = part.name
+        self.name = name or part.name
 
     width = property(lambda self: self.part.width)
     height = property(lambda self: self.part.height)
@@ -200,9 +206,13 @@ class Resistor:
             end = 1 if index % 2 == 0 else 0
             one, two = pads[index][end], pads[index + 1][end]
             if end:
-                canvas.box("met1", one.left, one.top - 300, two.right, one.top)
+                low, high = one.top - 300, one.top
             else:
-                canvas.box("met1", one.left, one.bottom, two.right, one.bottom + 300)
+                low, high = one.bottom, one.bottom + 300
+            canvas.box("met1", one.left, low, two.right, high)
+
+            # Named joints let a bench probe a segment of the extracted resistor
+            canvas.text("met1", joint_net(self.name, index + 1), (one.left + two.right) // 2, (low + high) // 2)
         start = pads[0][0]
         finish = pads[-1][1 if len(pads) % 2 else 0]
         stubs = [Stub(self.first, start.center().x, start.center().y),

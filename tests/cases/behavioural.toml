@@ -42,6 +42,10 @@ name = "step"
 deck = "benches/rectifier/step.sp"
 
 [[bench]]
+name = "startup"
+deck = "benches/rectifier/startup.sp"
+
+[[bench]]
 name = "equilibria"
 deck = "benches/rectifier/equilibria.sp"
 post = "python3 -m raigm.equilibria"

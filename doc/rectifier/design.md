@@ -8,9 +8,11 @@ The rectifier follows our reading of section 3.1 of "A current mode feed-forward
 |---|---|---|
 | VDD | supply | 1.2 V nominal, 1.08 V lowest binding |
 | VSS | supply | ground, the substrate |
-| VIN | input | input voltage, through R_in to the node X, AC-coupled by the system |
+| VIN | input | input voltage, through R_in to the node X, AC-coupled by the system from a low-impedance source through at least 1 nF |
 | IBIAS | input | 40 nA reference drawn out of the pin by the bias generator, which must sink it down to 0.3 V (the pin sits one PMOS gate-source voltage below VDD) |
 | IOUT | output | rectified current sunk into the block, I_rest + \|I_in\|, for IOUT between 0.45 V and VDD - 0.15 V |
+
+With less than about 1 nF at VIN the cell can fall into a relaxation oscillation of microamps (design review row 31, from runs at tt, 27 C only). A coupling capacitor that starts empty charges through R_in with a time constant of R_in times its value (0.25 s with 10 uF), and the output is not at rest until it has (row 35).
 
 The IOUT range is part of the interface. A load that lets IOUT fall below 0.45 V at the peak current (a narrow PMOS diode from VDD, for example) squeezes the output cascodes MC5 and MC6, and the block then loses current at the peaks. The sign-off runs the transfer and halves benches with IOUT held at both ends of the range as well as at vdd/2.
 

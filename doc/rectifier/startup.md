@@ -1,10 +1,10 @@
 # Start-up and states of the rectifier
 
-The rectifier has one DC state at every corner, temperature and supply, so it needs no start-up circuit. It does have a second state that a DC analysis cannot see. With VIN held by a charged coupling capacitor, as in the system, the cell can fall into a slow oscillation at rest, and after a cold start it usually does. That oscillation is the second state of design review row 27, and row 28 holds its mechanism. It is not mended yet, so the rows `startup` and `startup_mc` stand in `signoff/pending` with their figures.
+The rectifier has one DC state at every corner, temperature and supply, so it needs no start-up circuit. It does have two other states that a DC analysis cannot see, both oscillations. With VIN held by a charged coupling capacitor, as in the system, the cell can fall into a slow oscillation about rest, and after a cold start it usually does (design review rows 28 and 30). With only 10 pF at VIN it can fall into a relaxation oscillation of microamps (row 31). Neither is mended yet, so the rows `startup`, `startup_mc` and `startup_small_coupling` stand in `signoff/pending` with their figures.
 
 ## DC states
 
-X is on every DC loop of the cell. The positive half closes through MA, G1 and M1, and the negative half through G1, G2, M2, M3 and M4. The Miller path from G2 to G1 is a capacitor, and the bias has no loop of its own. With X held by a voltage source, every other node therefore has one solution, and the cell is at rest wherever it draws no current from that source. The bench `benches/rectifier/equilibria.sp` does this with VIN open at DC, as an AC-coupled input is. It sweeps X from -0.3 to 1.5 V in 20 mV steps, and `raigm.equilibria` counts the sign changes of the current into the cell. An equilibrium is stable in the DC sense where that current rises with X. A positive conductance does not prove stability at AC, which the transient benches cover. The sweep is coarse because each point takes about 50 Newton iterations under the kit's HSPICE compatibility mode. The crossing is therefore found only to within a step (the current jumps from about -3.7 uA to +20 uA across it), and the voltage printed is a chord interpolation, not the rest level.
+X is on every DC loop of the cell. The positive half closes through MA, G1 and M1, and the negative half through G1, G2, M2, M3 and M4. The Miller path from G2 to G1 is a capacitor, and the bias has no loop of its own. With X held by a voltage source, every other node therefore has one solution, and the cell is at rest wherever it draws no current from that source. The bench `benches/rectifier/equilibria.sp` does this with VIN open at DC, as an AC-coupled input is. It sweeps X from -0.3 to 1.5 V in 20 mV steps, and `raigm.equilibria` counts the sign changes of the current into the cell. An equilibrium is stable in the DC sense where that current rises with X. A positive conductance does not prove stability at AC, which the transient benches cover. The sweep is coarse because each point takes about 50 Newton iterations under the HSPICE compatibility mode that the sign-off sets for the kit. The crossing is therefore found only to within a step (the current jumps from about -3.7 uA to +20 uA across it), and the voltage printed is a chord interpolation, not the rest level.
 
 ```
 signoff sim signoff/rectifier.toml equilibria --schematic -j 4
@@ -30,6 +30,8 @@ On the extracted netlist at tt (`signoff sim signoff/rectifier.toml startup --co
 
 The whole sign-off gives the same figures at ss and ff (Results below). In every case the cell does come up, with X and the mean output near rest. It then oscillates with a period of about 0.1 to 1 ms. In Monte Carlo sample 36 at tt, -40 C, 1.2 V on the schematic, X swings by 1.2 mV, G1 by 20 mV and G2 from 0.02 to 0.25 V, while the drop across RS2 stays under 3.3 uV, so M2 carries under 0.1 nA. The negative half is therefore not involved. With VIN open (1 pF) the same power-up settles at rest on the schematic at tt, 27 C, 1.2 V, and the reference runs of the start-up bench, whose VIN follows X, settle to within 0.014% at every point of the table above. Started from the operating point, the schematic at tt, 27 C, 1.2 V stays at rest, while the extracted netlist drifts into a smaller oscillation of about 1.3% of the output. The benches that start from the operating point therefore see a rest output that moves by about 1% on the extracted netlist.
 
+A fresh review found the same loop from the operating point with no input at all, near 43 kHz at -40 C at every process corner (design review row 30), and a second large-signal state when VIN sees only 10 pF (row 31). The bench runs that case as well, with `small = 1` (row `startup_small_coupling`): VIN on 10 pF, a 100 us supply ramp with IBIAS, and VIN let go at once. On the schematic at tt, 27 C, 1.2 V the output then ends at 0.95 uA on average, 5806% from rest, and the bench fails the run.
+
 The loop that oscillates runs through the gate of MN2C. G2 and N2 swing by 0.1 to 0.2 V at rest, where MN2C leaves and re-enters saturation, and its gate capacitance (4 x 4 um) couples that swing into VBA. X follows VBA one for one through the common-gate stage MA, and with VIN held the change in X drives a current through R_in of 40 nA per mV. That current moves G1, and Av2 turns a millivolt on G1 into a large swing of G2, which closes the loop with positive feedback. The same feedback speeds up the hand-over between the halves, so the 2 mV tone depends on it today.
 
 ## Attempts at a mend
@@ -41,11 +43,12 @@ Each change below was run as the power-up of the start-up bench on the schematic
 | none | 19 of 80 samples, 9 of 18 corners | 73% | -5.2% at ss, 85 C, 1.2 V (6 corners) |
 | MOS capacitors of 10 x 20 um on VBA and VBT | 6 of 80 samples | 31% | not run |
 | the same, and a PMOS capacitor of 10 x 20 um on G1 | 1 of 98 | 5.2% | -5.5% at ss, -40 C, 1.08 V (4 corners) |
+| MOS capacitors of 10 x 40 um on VBA, VBT and G1 | 0 of 98, and 3 of 120 more samples (40 each at tt, -40 C, 1.08 V, ss, -40 C, 1.2 V and ff, 27 C, 1.2 V) | 10.5% | -8.8% at tt, 85 C, 1.2 V (18 corners), and the step overshoot at ff, -40 C, 1.08 V rose from 9.6 to 53% |
 | gate of MN2C on VBT | 0 of 98 | 0.1% | -10.4% at ss, -40 C, 1.08 V (6 corners) |
 | MN2C of 1 x 1 um | 0 of 98 | 0.15% | -15.3% at ff, 85 C, 1.08 V (6 corners) |
 | gate of MN2C on VBPC | 0 of 98 | 0.14% | -100% at ss, -40 C, 1.08 V (6 corners) |
 
-Moving or shrinking the gate of MN2C removes the oscillation in every run, which confirms the mechanism, but it also takes away the feedback that the hand-over relies on, and the 2 mV tone then misses its row. Decoupling only reduces the loop gain. The mend needs a hand-over that is fast without that feedback, for example a stiff bias for MN2C together with a larger Av1 bandwidth at rest, and that belongs with the sizing of the mirrors and the G1 and G2 poles (`raigm size`). A start-up circuit cannot help, because the cell already comes up at its one DC state.
+Moving or shrinking the gate of MN2C removes the oscillation in every run, which confirms the mechanism, but it also takes away the feedback that the hand-over relies on, and the 2 mV tone then misses its row. Decoupling only reduces the loop gain, and enough of it on G1 to quiet every power-up makes the positive half ring on steps. The mend needs a hand-over that is fast without that feedback, for example a stiff bias for MN2C together with a larger Av1 bandwidth at rest, and that belongs with the sizing of the mirrors and the G1 and G2 poles (`raigm size`). A start-up circuit cannot help, because the cell already comes up at its one DC state.
 
 ## Operating points and aborted runs
 
