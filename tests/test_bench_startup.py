@@ -36,28 +36,20 @@ def test_settled_cell_has_no_error(simulate):
     assert 0 <= least <= greatest < CLOSE
 
 
-# OFFSETS AFTER THE RELEASE
+# FIGURES OF RUNS THAT PASS
 # The cells step x at 0.6 ms, after the early starts let go of VIN (221 and 322 us) and before the
 # late ones do (1.22 and 1.321 ms), and again at 1.5 ms for the late starts. The reference keeps
-# VIN on x and never sees a step.
-@pytest.mark.parametrize("cell, expected", [("above", 3), ("below", 3), ("near_limit", 1.5)])
-def test_offset_after_the_release_reads_in_every_start(simulate, cell, expected):
+# VIN on x and never sees a step. The larger of the two distances from rest is reported, so
+# +5/-2% and +2/-5% both read 5. An oscillation about rest reads its amplitude, a mean 40% away
+# still runs, and a reference that ripples by 0.3% sets rest at the middle of its ripple, so every
+# start reads half of it.
+@pytest.mark.parametrize("cell, expected", [
+    ("above", 3), ("below", 3), ("near_limit", 1.5), ("more_above", 5), ("more_below", 5),
+    ("oscillation", 10), ("mean_40", 40), ("ripple_small", 0.15)])
+def test_every_start_reads_its_distance_from_rest(simulate, cell, expected):
     done = start_up(simulate, CASES / f"startup_{cell}.spice")
     assert done.status == 0, done.text
     assert every_start(done, expected), done.text
-
-
-@pytest.mark.parametrize("cell", ["more_above", "more_below"])
-def test_larger_of_the_two_excursions_is_reported(simulate, cell):
-    done = start_up(simulate, CASES / f"startup_{cell}.spice")
-    assert done.status == 0, done.text
-    assert every_start(done, 5), done.text
-
-
-def test_oscillation_about_rest_reads_its_amplitude_and_runs(simulate):
-    done = start_up(simulate, CASES / "startup_oscillation.spice")
-    assert done.status == 0, done.text
-    assert every_start(done, 10), done.text
 
 
 # MEAN OUTPUT FAR FROM REST
@@ -67,24 +59,12 @@ def test_mean_output_60_percent_from_rest_fails(simulate):
     assert every_start(done, 60), done.text
 
 
-def test_mean_output_40_percent_from_rest_runs(simulate):
-    done = start_up(simulate, CASES / "startup_mean_40.spice")
-    assert done.status == 0, done.text
-    assert every_start(done, 40), done.text
-
 
 # REFERENCE RUN
 def test_reference_rippling_past_the_limit_fails(simulate):
     done = start_up(simulate, CASES / "startup_ripple_large.spice")
     assert done.status != 0 and "Error: with VIN held at X" in done.text, done.text
 
-
-def test_reference_rippling_under_the_limit_runs(simulate):
-    done = start_up(simulate, CASES / "startup_ripple_small.spice")
-    assert done.status == 0, done.text
-
-    # Rest is the middle of the ripple, so every start reads half its peak to peak
-    assert every_start(done, 0.15), done.text
 
 
 # CELL WITHOUT X
