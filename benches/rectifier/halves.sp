@@ -31,14 +31,34 @@ Xdut VDD VSS VIN IBIAS IOUT rectifier
 .include nodeset.spice
 
 .control
+let gmin = 0
+* A wrong operating point is retried with gmin stepping, because source stepping took false
+* ones in 7 of 720 Monte Carlo runs on the extracted netlist, with the joints of RS2 and RS5
+* near 1e12 V. A transient of 10 ps finds the same point as the transient proper, and is
+* checked first, because a transient from a false point can stop at its first step. Op is no
+* guide here, because it took the right point where the transient did not.
+tran 1p 10p 0 1p
+let start = v(xdut.x)[0]
+let idle = -i(vout)[0]
+let const.gmin = 0
+if start le 0 or start ge v(vdd)[0] or idle lt 1n or idle gt 1u
+  echo "Retried: X rested at $&start V and the output at $&idle A"
+  let const.gmin = 1
+end
+
+* The transient starts from a fresh circuit, because one that followed another analysis took
+* another path to its operating point, and the 2 mV tone then read 0.3 points apart at tt, 27 C,
+* 1.2 V
+reset
+if const.gmin eq 1
+  option gminsteps=1
+end
 tran 3u 1.8m 0 3u
 let iout = -i(vout)
 
-* A wrong operating point is retried once with gmin stepping, and fails the run if it comes
-* back. One from the transient fallback leaves Cin charged, so the tone would ride on a DC input,
-* and a false one can put X outside the supplies or the output far from I_rest. Source stepping
-* took false ones in 6 of 720 Monte Carlo runs on the extracted netlist, with the node between
-* the segments of RS2 or RS5 at 1e12 V. A right one leaves under 1e-14 V across R_in, and 1 uV
+* Check the point again at the start of the transient. One from the transient fallback leaves
+* Cin charged, so the tone would ride on a DC input, and a false one can put X outside the
+* supplies or the output far from I_rest. A right one leaves under 1e-14 V across R_in, and 1 uV
 * carries 40 pA.
 let offset = abs(v(vin)[0] - v(xdut.x)[0])
 let start = v(xdut.x)[0]

@@ -5,8 +5,9 @@ rectifier start-up from a cold supply
 
 * No starting guess is given. Every transient starts with all nodes at 0 V (uic). Steps are at
 * most 3 us, because with 5 us three Monte Carlo samples at tt, -40 C, 1.2 V ran off into a false
-* state of the kit's resistor model, with the inner nodes of RS5 near -48 V.
-.option rshunt=1e15 method=gear klu
+* state of the kit's resistor model, with the inner nodes of RS5 near -48 V. The junction gmin is
+* 1e-15 S, because at 1e-12 S the time step collapsed at ss, -40 C, 1.2 V during the 1 ms ramp.
+.option rshunt=1e15 method=gear klu gmin=1e-15
 
 * SUPPLIES
 * VDD rises from 20 us on

@@ -27,13 +27,13 @@ The output between 0.1 and 0.45 ms (0.05 and 0.2 ms in the halves bench) is the 
 
 The cell is hard for ngspice to bias, and a bad operating point does not always raise an error. The benches therefore fail a run in these cases:
 
-- X outside the supplies, or an output at rest below 1 nA or above 1 uA, at the operating point. The tone, quiescent and step benches first retry such a point once with gmin stepping, and the step bench then keeps gmin stepping for its steps.
+- X outside the supplies, or an output at rest below 1 nA or above 1 uA, at the operating point. The benches retry such a point once with gmin stepping. The tone benches first run a transient of 10 ps, which finds the same operating point as the transient proper, check it, start the transient proper from a fresh circuit (reset) with gmin stepping where the point was wrong, and check it again. A transient that starts from a false point can stop at its first step, and op is no guide, because in one Monte Carlo sample it took the right point where the transient did not. The step bench keeps gmin stepping for its steps once it has needed it.
 - More than 1 uV across R_in at the start of a tone, which means the operating point came from the transient fallback and Cin is charged.
 - In the step bench, an output that has not settled before the first step, or that moves by less than half the input step. A loop in a limit cycle fails this way.
 - In the start-up bench, a reference run whose output moves by more than 0.5% or lies outside 1 nA to 1 uA, and a start whose output ends more than 50% from rest or with X outside the supplies.
 - In the equilibria bench, a sweep that is missing or garbled, or in which the current never changes sign.
 
-Every tone and step deck includes `nodeset.spice`, a starting guess near the rest point for the inner nets, and sets `gminsteps=0 noopiter`, so that the operating point is found by source stepping alone. Direct Newton iteration overflowed the resistor body model at ss, 27 C, 1.08 V and in 13 of 720 Monte Carlo runs even with the guess. Without the guess, 52 of 720 Monte Carlo runs and every bench at ff, 27 C, 1.2 V aborted in the kit's resistor model during the operating point on the extracted netlist. Every deck also sets `rshunt=1e15`, which puts 1e15 ohm from every node to ground. Source stepping reported false operating points in which a joint between two segments of one resistor sat at 1e12 to 1e15 V, and the runs then stopped at their first time point (design review row 29). The shunt carries 1.2 fA at 1.2 V, moved the halves figure at tt, 27 C, 1.2 V from 3.148 to 3.150%, and removed some of these, but 7 of 720 Monte Carlo halves runs and one step run still found one, which the guard above catches and the retry with gmin stepping mends. The layout names each joint (RS2_1, RX_1 and so on) so that it can be probed on the extracted netlist. The start-up bench takes steps of at most 3 us, because with 5 us three Monte Carlo samples ran off into a false state of the resistor model in mid-run, with the inner nodes of RS5 near -48 V. The decks use the KLU solver, which took 14% less time than the default solver in one halves run on the extracted netlist. The tone benches integrate with Gear, because trapezoidal time steps collapsed at rest in two Monte Carlo samples of the halves bench, and one of those runs did not finish in 30 minutes. Their figures move by less than 0.01 points with it. The step bench keeps trapezoidal integration, which does not damp ringing. It finds its operating point at zero input and ramps the DC input in over a third of a span, because an operating point solved at -2 uA landed with X at -5.7 V at ss. The start-up bench starts every run from all nodes at 0 V (uic), and the tone benches therefore rely on the start-up bench to show that a cold supply reaches the same rest point.
+Every tone and step deck includes `nodeset.spice`, a starting guess near the rest point for the inner nets, and sets `gminsteps=0 noopiter`, so that the operating point is found by source stepping alone. Direct Newton iteration overflowed the resistor body model at ss, 27 C, 1.08 V and in 13 of 720 Monte Carlo runs even with the guess. Without the guess, 52 of 720 Monte Carlo runs and every bench at ff, 27 C, 1.2 V aborted in the kit's resistor model during the operating point on the extracted netlist. Every deck also sets `rshunt=1e15`, which puts 1e15 ohm from every node to ground. Source stepping reported false operating points in which a joint between two segments of one resistor sat at 1e12 to 1e15 V, and the runs then stopped at their first time point (design review row 29). The shunt carries 1.2 fA at 1.2 V, moved the halves figure at tt, 27 C, 1.2 V from 3.148 to 3.150%, and removed some of these, but in a whole sign-off 7 of 720 Monte Carlo halves runs and one step run still found one, which the guard above catches and the retry with gmin stepping mends. Gmin stepping alone is no better: it took false points in 7 other Monte Carlo runs and one IOUT-low run. Without the reset a transient that followed op landed on another point, and the 2 mV tone at tt, 27 C, 1.2 V moved by 0.3 points. Raising the source-stepping limit (itl6=200) moved it by 0.4 points. The rest output of the extracted netlist wanders (design review row 28), so the figures depend on the exact rest point by that much. The layout names each joint (RS2_1, RX_1 and so on) so that it can be probed on the extracted netlist. The start-up bench takes steps of at most 3 us, because with 5 us three Monte Carlo samples ran off into a false state of the resistor model in mid-run, with the inner nodes of RS5 near -48 V. The decks use the KLU solver, which took 14% less time than the default solver in one halves run on the extracted netlist. The tone benches integrate with Gear, because trapezoidal time steps collapsed at rest in two Monte Carlo samples of the halves bench, and one of those runs did not finish in 30 minutes. Their figures move by less than 0.01 points with it. The step bench keeps trapezoidal integration, which does not damp ringing. It finds its operating point at zero input and ramps the DC input in over a third of a span, because an operating point solved at -2 uA landed with X at -5.7 V at ss. The start-up bench starts every run from all nodes at 0 V (uic), and the tone benches therefore rely on the start-up bench to show that a cold supply reaches the same rest point.
 
 ## Running
 

@@ -15,20 +15,34 @@ Both runs found exactly one equilibrium, stable, at each of the 18 points (tt, s
 
 ## The oscillation at rest
 
-The start-up bench `benches/rectifier/startup.sp` powers the cell from 0 V with no starting guess (every transient starts from all nodes at 0 V). VDD ramps in 1 us and in 1 ms, and IBIAS comes on 20 us before the supply, with it, or 100 us after it. IBIAS comes from a sink that loses its current below 50 mV, as a transistor sink would. VIN sits on a 10 uF capacitor, which an ideal copy of X holds until 200 us after both are up. That stands for a coupling capacitor that has charged. The output is then measured over the last 0.5 ms of the next 1 ms. The reference is a seventh run in which VIN stays held at X and Cin is 1 pF, so no current ever flows in R_in. It settles at the one DC state, and its output is the rest current. `settle_error_pct` is the largest distance of the output from that rest current in the measured window.
+The start-up bench `benches/rectifier/startup.sp` powers the cell from 0 V with no starting guess (every transient starts from all nodes at 0 V). VDD ramps in 1 us and in 1 ms, and IBIAS comes on 20 us before the supply, with it, or 100 us after it. IBIAS comes from a sink that loses its current below 50 mV, as a transistor sink would. VIN sits on a 10 uF capacitor, which an ideal copy of X holds until 200 us after both are up. That stands for a coupling capacitor that has charged. The output is then measured over the last 0.5 ms of the next 1 ms. Steps are at most 3 us and the junction gmin is 1e-15 S, because coarser steps and the default gmin let runs run off into a false state of the kit's resistor model or stop (design review row 29). The reference is a seventh run in which VIN stays held at X and Cin is 1 pF, so no current ever flows in R_in. It settles at the one DC state, and its output is the rest current. `settle_error_pct` is the largest distance of the output from that rest current in the measured window.
 
-On the extracted netlist at tt (`signoff sim signoff/rectifier.toml startup --corner tt --samples 0 -j 6`) the figures, in the order 1 us ramp with IBIAS before, with and after, then 1 ms ramp with IBIAS before, with and after, are:
+On the extracted netlist (`signoff sim signoff/rectifier.toml startup -j 6`, with the bench as committed), the figures are, in the order 1 us ramp with IBIAS before, with and after, then 1 ms ramp with IBIAS before, with and after:
 
-| temp, VDD | rest current | settle_error_pct |
+| corner | rest current | settle_error_pct |
 |---|---|---|
-| -40 C, 1.08 V | 64.34 nA | 31.81, 31.56, 31.37, 0.42, 35.88, 31.15 |
-| -40 C, 1.2 V | 64.45 nA | 41.05, 41.42, 41.43, 0.08, 41.64, 41.42 |
-| 27 C, 1.08 V | 65.35 nA | 11.70, 11.73, 11.71, 10.92, 13.78, 11.73 |
-| 27 C, 1.2 V | 65.42 nA | 14.76, 14.69, 14.50, 13.86, 16.82, 14.81 |
-| 85 C, 1.08 V | 67.60 nA | 3.90, 3.83, 3.93, 0.77, 3.75, 4.23 |
-| 85 C, 1.2 V | 67.65 nA | 3.19, 3.13, 3.16, 0.53, 2.75, 3.89 |
+| tt, -40 C, 1.08 V | 64.33 nA | 30.7, 30.4, 30.2, 0.4, 35.2, 30.2 |
+| tt, -40 C, 1.2 V | 64.43 nA | 41.2, 40.1, 40.5, 0.1, 41.1, 41.1 |
+| tt, 27 C, 1.08 V | 65.33 nA | 12.0, 11.9, 12.0, 11.6, 14.2, 12.0 |
+| tt, 27 C, 1.2 V | 65.40 nA | 15.1, 15.1, 15.1, 14.4, 17.2, 15.1 |
+| tt, 85 C, 1.08 V | 67.58 nA | 3.2, 3.1, 3.2, 0.7, 3.2, 3.5 |
+| tt, 85 C, 1.2 V | 67.63 nA | 2.5, 2.5, 2.5, 0.5, 2.2, 3.2 |
+| ss, -40 C, 1.08 V | 62.97 nA | 0.3, 0.3, 0.3, 1.7, 0.4, 0.3 |
+| ss, -40 C, 1.2 V | 63.10 nA | 59.9, 59.9, 59.5, 3.3, 57.3, 59.3 |
+| ss, 27 C, 1.08 V | 64.11 nA | 19.5, 19.6, 19.6, 19.2, 22.6, 19.6 |
+| ss, 27 C, 1.2 V | 64.19 nA | 25.8, 25.6, 25.8, 24.5, 27.9, 25.7 |
+| ss, 85 C, 1.08 V | 65.61 nA | 6.0, 6.0, 6.0, 1.1, 4.0, 6.1 |
+| ss, 85 C, 1.2 V | 65.68 nA | 4.0, 4.0, 4.0, 0.4, 2.3, 4.0 |
+| ff, -40 C, 1.08 V | 65.79 nA | 24.7, 24.4, 24.7, 20.7, 27.0, 24.7 |
+| ff, -40 C, 1.2 V | 65.88 nA | 30.2, 29.6, 29.6, 24.1, 31.1, 30.0 |
+| ff, 27 C, 1.08 V | 66.90 nA | 1.6, 1.6, 1.6, 0.9, 1.7, 1.6 |
+| ff, 27 C, 1.2 V | 66.95 nA | 5.2, 5.1, 5.1, 1.6, 5.1, 5.2 |
+| ff, 85 C, 1.08 V | 73.69 nA | 0.0, 0.0, 0.1, 0.0, 1.0, 0.0 |
+| ff, 85 C, 1.2 V | 73.69 nA | 0.2, 0.1, 0.0, 0.1, 1.1, 0.1 |
 
-The whole sign-off gives the same figures at ss and ff (Results below). In every case the cell does come up, with X and the mean output near rest. It then oscillates with a period of about 0.1 to 1 ms. In Monte Carlo sample 36 at tt, -40 C, 1.2 V on the schematic, X swings by 1.2 mV, G1 by 20 mV and G2 from 0.02 to 0.25 V, while the drop across RS2 stays under 3.3 uV, so M2 carries under 0.1 nA. The negative half is therefore not involved. With VIN open (1 pF) the same power-up settles at rest on the schematic at tt, 27 C, 1.2 V, and the reference runs of the start-up bench, whose VIN follows X, settle to within 0.014% at every point of the table above. Started from the operating point, the schematic at tt, 27 C, 1.2 V stays at rest, while the extracted netlist drifts into a smaller oscillation of about 1.3% of the output. The benches that start from the operating point therefore see a rest output that moves by about 1% on the extracted netlist.
+Only ff at 27 C, 1.08 V and at 85 C meet the 2% of the `startup` row in every start. Over the 40 Monte Carlo samples at tt, -40 C, 1.2 V (`startup_mc`), 212 of the 239 figures miss, and the worst is 100.4% (sample 5). With VIN on 10 pF (`startup_small_coupling`) the output ends at 0.87 to 1.03 uA on average, with X at 0.35 to 0.47 V, at every tt point, which is 4778 to 7456% from rest, and the bench fails those runs. The same happens at ss and at ff below 85 C, while at ff, 85 C the cell reaches rest.
+
+In every case the cell does come up, with X and the mean output near rest. It then oscillates with a period of about 0.1 to 1 ms. In Monte Carlo sample 36 at tt, -40 C, 1.2 V on the schematic, X swings by 1.2 mV, G1 by 20 mV and G2 from 0.02 to 0.25 V, while the drop across RS2 stays under 3.3 uV, so M2 carries under 0.1 nA. The negative half is therefore not involved. With VIN open (1 pF) the same power-up settles at rest on the schematic at tt, 27 C, 1.2 V, and the reference runs of the start-up bench, whose VIN follows X, settle to within 0.13% at every point of the table above. Started from the operating point, the schematic at tt, 27 C, 1.2 V stays at rest, while the extracted netlist drifts into a smaller oscillation of about 1.3% of the output. The benches that start from the operating point therefore see a rest output that moves by about 1% on the extracted netlist.
 
 A fresh review found the same loop from the operating point with no input at all, near 43 kHz at -40 C at every process corner (design review row 30), and a second large-signal state when VIN sees only 10 pF (row 31). The bench runs that case as well, with `small = 1` (row `startup_small_coupling`): VIN on 10 pF, a 100 us supply ramp with IBIAS, and VIN let go at once. On the schematic at tt, 27 C, 1.2 V the output then ends at 0.95 uA on average, 5806% from rest, and the bench fails the run.
 
@@ -59,5 +73,3 @@ The runs that aborted in the last sign-off were false operating points, not a se
 - all 40 halves samples at tt, -40 C, 1.08 V: 3 sigma of 25.2%, which still misses `asymmetry_mc`.
 
 The tone and step benches keep their starting guess (`nodeset.spice`) and source stepping. The start-up bench does not use them, and its reference run reaches the same rest point from a cold supply (X within 0.1 mV of the operating point of the quiescent bench at tt, 27 C, 1.2 V). With VIN held by a charged coupling capacitor the cell does not stay there, as the table above shows.
-
-## Results
