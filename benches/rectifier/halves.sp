@@ -4,7 +4,7 @@ rectifier half-cycle asymmetry
 
 * The operating point skips direct Newton iteration and goes straight to source stepping. Direct
 * Newton overflowed the kit's resistor body model in some corners and samples, and dynamic gmin
-* stepping overflows it the same way.
+* stepping overflows it the same way, so gmin stepping serves only to retry a false point.
 * The shunt of 1e15 ohm from every node to ground (1.2 fA at 1.2 V) keeps a node between two
 * resistor segments of the extracted netlist from running off to 1e15 V, where Newton took a
 * false operating point in Monte Carlo samples.
@@ -65,6 +65,7 @@ let start = v(xdut.x)[0]
 let idle = iout[0]
 if offset gt 1u or start le 0 or start ge v(vdd)[0] or idle lt 1n or idle gt 1u
   echo "Retried: X started at $&start V and the output at $&idle A"
+  reset
   option gminsteps=1
   tran 3u 1.8m 0 3u
   let iout = -i(vout)

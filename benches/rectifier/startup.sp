@@ -40,8 +40,8 @@ Xdut VDD VSS VIN IBIAS IOUT rectifier
 .control
 * REST
 * With VIN held at X for the whole run, and Cin at 1 pF so that VIN does not lag, no current flows
-* in R_in, so the cell settles where it draws nothing from its input. That is its one DC equilibrium (the equilibria bench), and its
-* output is the rest current.
+* in R_in, so the cell settles where it draws nothing from its input. That is its one DC
+* equilibrium (the equilibria bench), and its output is the rest current.
 let rest = 0
 let case = 0
 compose ramps values 1e-6 1e-6 1e-6 1e-6 1e-3 1e-3 1e-3

@@ -7,7 +7,8 @@ rectifier step response
 * The operating point skips direct Newton iteration and goes straight to source stepping. Direct
 * Newton overflowed the kit's resistor body model in some corners and samples, which prints an
 * error even where source stepping then succeeds, dynamic gmin stepping overflows it the same way,
-* and a longer Newton run found a false operating point with GP3 above VDD in one sample.
+* so it serves only to retry a false point, and a longer Newton run found a false operating point
+* with GP3 above VDD in one sample.
 .option gminsteps=0 noopiter rshunt=1e15 klu
 
 * SUPPLIES AND BIAS
