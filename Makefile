@@ -2,9 +2,15 @@ PYTHON ?= python3
 RAIGM = $(PYTHON) -m raigm
 CELL = rectifier
 
-.PHONY: all rectifier netlist layout test check signoff clean
+TABLE_CORNERS = tt ss ff
+TABLE_DEVICES = nfet_01v8_lvt pfet_01v8_lvt
+TABLES = $(foreach c,$(TABLE_CORNERS),$(foreach d,$(TABLE_DEVICES),build/tables/$(c)/$(d).npz))
+# ngspice processes at once in the mismatch fit (default: every core this process may use)
+JOBS ?=
 
-all: rectifier
+.PHONY: all rectifier netlist layout tables test check signoff clean
+
+all: rectifier tables
 
 rectifier: netlist layout
 
@@ -18,7 +24,16 @@ layout: build/$(CELL)/$(CELL).gds
 build/$(CELL)/$(CELL).gds: build/$(CELL)/$(CELL).spice cells/$(CELL)/sizing.toml $(wildcard raigm/layout/*)
 	$(RAIGM) layout $(CELL)
 
-test:
+# gm/ID tables: one ngspice process a corner and device; mismatch fit: one process a sample
+tables: $(TABLES) build/tables/tt/pelgrom.json
+
+build/tables/%.npz: raigm/table.py raigm/spice.py raigm/kit.py
+	$(RAIGM) table --device $(notdir $*) --corner $(patsubst %/,%,$(dir $*))
+
+build/tables/tt/pelgrom.json: raigm/pelgrom.py raigm/table.py raigm/spice.py raigm/kit.py
+	$(RAIGM) pelgrom --corner tt $(if $(JOBS),-j $(JOBS))
+
+test: tables
 	$(PYTHON) -m pytest -q
 
 signoff:

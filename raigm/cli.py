@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import kit, schematic, signoff, sizing
+from . import kit, pelgrom, schematic, signoff, sizing, spice, table
 from .layout import LayoutError
 
 
@@ -16,6 +16,21 @@ def main(argv=None):
     one.add_argument("cell")
     one.add_argument("--rc", action="store_true", help="extract wire resistance as well as capacitance")
     one.add_argument("--only", help="some groups or checks, as signoff run takes them")
+    one = commands.add_parser("table", help="sweep a device at one corner into a gm/ID lookup table")
+    one.add_argument("--device", required=True, help=f"one of {', '.join(table.DEVICES)}")
+    one.add_argument("--corner", required=True, help=f"one of {', '.join(kit.CORNERS)}")
+    one.add_argument("--L", dest="lengths", help="lengths in um, comma-separated (default: the sizing's set)")
+    one.add_argument("--kit", default=kit.KIT)
+    one.add_argument("--out", default=str(table.FOLDER), help="folder of the tables (default build/tables)")
+    one.add_argument("--compare", action="store_true",
+                     help="time the one-load sweep against one deck for each (L, VSB) point, and write no table")
+    one = commands.add_parser("pelgrom", help="fit A_VT and A_beta from a fixed-seed Monte Carlo")
+    one.add_argument("--corner", default="tt")
+    one.add_argument("--samples", type=int, default=pelgrom.SAMPLES)
+    one.add_argument("--seed", type=int, default=pelgrom.SEED, help="seed of the first sample; one more each")
+    one.add_argument("-j", "--jobs", type=int, default=None, help="ngspice processes at once")
+    one.add_argument("--kit", default=kit.KIT)
+    one.add_argument("--out", default=str(table.FOLDER))
     args = parser.parse_args(argv)
 
     try:
@@ -27,10 +42,43 @@ def main(argv=None):
             print(build.layout(args.cell))
         elif args.command == "signoff":
             return signoff.run(args.cell, rc=args.rc, only=args.only)
-    except (kit.KitError, sizing.SizingError, schematic.NetlistError, LayoutError, signoff.SignoffError) as error:
+        elif args.command == "table":
+            lengths = table.parse_lengths(args.lengths) if args.lengths is not None else None
+            if args.compare:
+                result = table.compare(args.device, args.corner, lengths, args.out, kit_name=args.kit,
+                                       progress=table.progress_line)
+                print(compare_text(result))
+            else:
+                print(table.build(args.device, args.corner, lengths, args.out, kit_name=args.kit,
+                                  progress=table.progress_line))
+        elif args.command == "pelgrom":
+            record = pelgrom.fit(args.corner, args.samples, args.seed, folder=args.out, jobs=args.jobs,
+                                 progress=table.progress_line, kit_name=args.kit)
+            print(pelgrom_text(record))
+    except (kit.KitError, sizing.SizingError, schematic.NetlistError, LayoutError, signoff.SignoffError,
+            table.TableError, pelgrom.PelgromError, spice.SpiceError) as error:
         print(f"raigm: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def compare_text(result):
+    return "\n".join([
+        f"{result['device']} at {result['corner']}, lengths {', '.join(f'{l:g}' for l in result['lengths'])} um",
+        f"one load:  1 deck, {result['one_load_wall_s']:.1f} s wall, {result['one_load_cpu_s']:.1f} s CPU",
+        f"per point: {result['decks']} decks, {result['per_point_wall_s']:.1f} s wall, "
+        f"{result['per_point_cpu_s']:.1f} s CPU",
+        f"ratio: {result['ratio_wall']:.2f} wall, {result['ratio_cpu']:.2f} CPU; "
+        f"greatest relative difference of ID {result['id_difference']:.2e}"])
+
+
+def pelgrom_text(record):
+    lines = [f"{record['section']}, {record['samples']} samples, seeds {record['seeds'][0]} to {record['seeds'][1]}",
+             "device          temp  A_VT (mV um)  A_beta (% um)"]
+    for device, temps in record["coefficients"].items():
+        for temp, figures in temps.items():
+            lines.append(f"{device:15} {temp:>4}  {figures['a_vt_mv_um']:12.3f}  {figures['a_beta_pct_um']:13.3f}")
+    return "\n".join(lines)
 
 
 if __name__ == "__main__":

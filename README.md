@@ -4,8 +4,17 @@ raigm sizes, draws and signs off low-supply current-mode blocks on SKY130 (sky13
 
 ```
 pip install -e ".[test]" && make rectifier    # netlist and layout of the rectifier
-make check                                     # unit tests, then signoff run signoff/rectifier.toml
+make check                                     # tables, unit tests, then signoff run signoff/rectifier.toml
 ```
+
+`make tables` sweeps the lvt devices into gm/ID lookup tables at tt, ss and ff (`build/tables/CORNER/DEVICE.npz`) and fits their Pelgrom coefficients at tt (`build/tables/tt/pelgrom.json`). The tests read both, so `make check` builds them first. One table by hand:
+
+```
+raigm table --device nfet_01v8_lvt --L 0.5,1,2,4 --corner tt
+raigm pelgrom --corner tt --samples 40 -j 4
+```
+
+The design note "gm/ID tables and mismatch" in doc/ describes the tables, the lookup and the fit.
 
 ## Tools
 

@@ -1,0 +1,67 @@
+# gm/ID tables and mismatch
+
+The sizing reads the lvt devices (nfet_01v8_lvt and pfet_01v8_lvt) from lookup tables swept in ngspice, and their mismatch from Pelgrom coefficients fitted to the kit's Monte Carlo sections. `make tables` builds the tables at tt, ss and ff and the fit at tt. The sf and fs corners are built on request.
+
+```
+raigm table --device nfet_01v8_lvt --corner tt                 # the sizing's lengths
+raigm table --device pfet_01v8_lvt --L 0.35,1,4 --corner ss    # chosen lengths
+raigm pelgrom --corner tt --samples 40 --seed 1 -j 4
+```
+
+## Tables
+
+One ngspice process builds each corner and device. It loads that corner's section of the kit's combined model library once and holds one device for every length, each 5 um wide, so every DC sweep covers all lengths at once. VSB and the temperature are stepped inside the same run (`alter` on the bulk source and `option temp`). The grid is as follows.
+
+| axis | values |
+|---|---|
+| VGS, VDS | 0 to 1.2 V in 10 mV steps (negative on the PMOS) |
+| VSB | 0, 0.1, 0.2, 0.3 and 0.4 V |
+| temperature | -40, 27 and 85 C |
+| L, NMOS | 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.6, 8, 11, 16 and 20 um |
+| L, PMOS | 0.35 and the NMOS set |
+
+The lvt models end at 20 um (design review row 17), so a longer device is drawn as devices in series and the command refuses a longer L, as well as an NMOS below 0.15 um and a PMOS below 0.35 um. Each point keeps ID, gm, gds, gmbs, Cgg, VTH and VDSAT as the device reports them, all as magnitudes. The file `build/tables/CORNER/DEVICE.npz` holds them as float32 arrays (temperature, VSB, L, VDS, VGS) with a record of the kit section, lengths, grid and temperatures. It is written under another name and renamed only once the whole sweep has been read, so a failed run leaves no table.
+
+A lookup (`raigm.table.load(device, corner).lookup(gm_id, L, vds, vsb, temp)`) takes the nearest length in the table and refuses one outside it, interpolates linearly in VDS and VSB, and takes one of the three temperatures. Along VGS it uses the branch above the peak of gm/ID, where gm/ID falls monotonically, and returns ID/W, gm/gds, VGS, fT = gm / (2 pi Cgg) and Cgg/W at the asked gm/ID. ID and gds are interpolated in their logarithm.
+
+Each table took 36 to 40 s on one core (six built at once on six cores of this machine, 2026-12-23): tt 36.6 s (NMOS) and 39.5 s (PMOS), ss 38.4 s and 40.4 s, ff 36.5 s and 40.1 s. A table holds 74 MB (NMOS) or 80 MB (PMOS).
+
+The tests compare the built tables with ngspice directly. A lookup at gm/ID = 15 /V, L = 1 um, VDS = 0.605 V, VSB = 0.1 V and 27 C on the NMOS, and at 12 /V, L = 2 um, VDS = 0.455 V, VSB = 0.05 V and 85 C on the PMOS, gives a VGS whose `.op` in a separate run matches the looked-up ID and gm within 2%. The saved gm matches the slope of the swept ID within 2% between 0.35 and 0.9 V.
+
+## One load against one deck per point
+
+The one-load sweep was timed against one deck per (L, VSB) point, each loading the models and stepping the three temperatures, in one run on one core of an otherwise idle machine:
+
+```
+raigm table --device nfet_01v8_lvt --corner tt --compare
+```
+
+| sweep | decks | wall time | CPU time |
+|---|---|---|---|
+| one load per corner | 1 | 35.2 s | 34.8 s |
+| one deck per (L, VSB) | 60 | 342.1 s | 341.4 s |
+
+The one-load sweep is 9.7 times faster, and the two give the same currents (the greatest relative difference of ID is 7e-12). A deck that holds only the tt_mm section and one resistor took 5.4 s, so loading the models is most of each small deck, and the one-load sweep pays it once.
+
+## Mismatch
+
+The kit draws the threshold mismatch of each device as delvto = sw_mm_vth0 x AGAUSS(0, 1, 1) / sqrt(W L), with W and L in um, and has no mismatch of the current factor. We fit single-device coefficients, defined once in `raigm.pelgrom`:
+
+    sigma(VT) = A_VT / sqrt(W L),    sigma(beta) / beta = A_beta / sqrt(W L)
+
+so a pair differs by sqrt(2) times that. Each sample is one ngspice process with its own `.option seed` and one thread, on the `tt_mm` section. It holds an NMOS and a PMOS at W = L = 1, 2, 4 and 8 um (1 to 64 um2), sweeps VGS at |VDS| = 50 mV and steps the three temperatures. VT is the gate voltage at 100 nA x W / L, and beta is represented by the current 0.2 V above the device's own VT, which a pure shift of the threshold leaves alone. A_VT and A_beta are the least-squares fits of the spreads over the four areas.
+
+`raigm pelgrom --corner tt` (40 samples, seeds 1 to 40, the fit that `make tables` writes) gave:
+
+| device | temperature | A_VT (mV um) | A_beta (% um) |
+|---|---|---|---|
+| nfet_01v8_lvt | -40 C | 5.91 | 0.02 |
+| nfet_01v8_lvt | 27 C | 5.93 | 0.02 |
+| nfet_01v8_lvt | 85 C | 5.94 | 0.03 |
+| pfet_01v8_lvt | -40 C | 10.68 | 1.18 |
+| pfet_01v8_lvt | 27 C | 10.56 | 0.94 |
+| pfet_01v8_lvt | 85 C | 10.49 | 0.82 |
+
+The kit's own coefficients are 5.456 mV um (NMOS) and 10.89 mV um (PMOS), 8.6% below and 3.0% above the fit at 27 C, which is within the spread of a 40-sample estimate (about 11% for one sigma). A separate run of 40 other seeds (1001 to 1040) with pairs of 2 x 4.5 um in saturation gave a sigma of the gate-voltage difference at 100 nA x W / L of 2.79 mV on the NMOS and 4.38 mV on the PMOS, against 2.79 and 4.98 mV predicted from the fit. The test holds that ratio within 1.2 either way, which a definition off by sqrt(2) would fail.
+
+The PMOS shows a beta spread of about 1% at 1 um2 although the kit draws only a threshold. Its current does not follow the threshold as a pure shift. A first fit that took VT from the point of greatest gm at |VDS| = 50 mV read A_VT = 1.6 mV um for the PMOS (12 samples), because that point lies near |VGS| = 1.3 V, where the drain current hardly follows the drawn threshold. The constant-current VT replaced it.
