@@ -27,7 +27,10 @@ def kit_path(kit=KIT):
 
 
 def model_library(kit=KIT):
-    return kit_path(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
+    path = kit_path(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise KitError(f"the kit's model library {path} does not exist")
+    return path
 
 
 def xschemrc(kit=KIT):

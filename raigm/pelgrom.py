@@ -165,8 +165,6 @@ def fit(corner="tt", samples=SAMPLES, seed=SEED, geometries=GEOMETRIES, folder=t
     """A_VT (V um) and A_beta (um, relative) of both devices at each temperature; writes pelgrom.json."""
     geometries = check_geometries(geometries)
     library = kit.model_library(kit_name)
-    if not library.is_file():
-        raise PelgromError(f"the kit's model library {library} does not exist")
     temps = table.TEMPS
     work = Path(folder) / corner / "mc"
     results = run_samples(lambda s: sample_deck(s, corner, library, geometries, temps),
@@ -221,8 +219,6 @@ def pair_offsets(width, length, corner="tt", samples=SAMPLES, seed=1001, vds=0.6
     sample, and the mean ID / gm there."""
     check_geometries([(width, length)])
     library = kit.model_library(kit_name)
-    if not library.is_file():
-        raise PelgromError(f"the kit's model library {library} does not exist")
     current = SQUARE_CURRENT * width / length
     work = Path(folder) / corner / f"pairs_{width:g}x{length:g}"
 

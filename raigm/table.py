@@ -136,13 +136,10 @@ def request(device, corner, lengths, kit_name):
     """The kit's model library and the checked lengths of a sweep, or an error naming what is wrong."""
     check_device(device)
     check_corner(corner)
-    library = kit.model_library(kit_name)
-    if not library.is_file():
-        raise TableError(f"the kit's model library {library} does not exist")
-    return library, check_lengths(device, DEFAULT_LENGTHS[device] if lengths is None else lengths)
+    return kit.model_library(kit_name), check_lengths(device, DEFAULT_LENGTHS[device] if lengths is None else lengths)
 
 
-def build(device, corner, lengths=None, folder=FOLDER, step=STEP, kit_name=kit.KIT, progress=None, keep=False):
+def build(device, corner, lengths=None, folder=FOLDER, step=STEP, kit_name=kit.KIT, progress=None):
     """Sweep a device at one corner in one ngspice process and write folder/CORNER/DEVICE.npz.
 
     Nothing is written unless the whole sweep succeeds.
@@ -174,10 +171,9 @@ def build(device, corner, lengths=None, folder=FOLDER, step=STEP, kit_name=kit.K
              vsb=np.array(VSB), temps=np.array(TEMPS),
              **{name: data[name].astype(np.float32) for name in QUANTITIES})
     os.replace(partial, target)
-    if not keep:
-        for path in run_folder.iterdir():
-            path.unlink()
-        run_folder.rmdir()
+    for path in run_folder.iterdir():
+        path.unlink()
+    run_folder.rmdir()
     return target
 
 
@@ -225,7 +221,7 @@ class Table:
                 raise TableError(f"{path}: {name} has shape {array.shape}, not {shape}")
             if not np.all(np.isfinite(array)):
                 raise TableError(f"{path}: {name} holds values that are not finite")
-            self.data[name] = array.astype(float)
+            self.data[name] = array  # float32 as stored; lookups sum in float64
         if self.device not in DEVICES or self.width <= 0 or len(self.lengths) == 0:
             raise TableError(f"{path} holds a garbled record")
         for axis in (self.vgs, self.vds, self.vsb, self.lengths):
@@ -305,7 +301,11 @@ class Table:
                      vgs=at(self.vgs), ft=gm_at / (2 * math.pi * cgg), cgg_w=cgg / self.width)
 
 
+_LOADED = {}
+
+
 def load(device, corner, folder=FOLDER):
+    """The table of a device and corner, read once a process while its file stays the same."""
     check_device(device)
     check_corner(corner)
     path = Path(folder) / corner / f"{device}.npz"
@@ -313,10 +313,14 @@ def load(device, corner, folder=FOLDER):
         built = sorted(str(p.relative_to(folder)) for p in Path(folder).glob("*/*.npz")) if Path(folder).is_dir() else []
         raise TableError(f"no table at {path} (built: {', '.join(built) or 'none'}); "
                          f"make it with raigm table --device {device} --corner {corner}")
-    table = Table(path)
-    if table.device != device:
-        raise TableError(f"{path} holds {table.device}, not {device}")
-    return table
+    stamp = path.stat()
+    key = (str(path.resolve()), stamp.st_mtime_ns, stamp.st_size)
+    if key not in _LOADED:
+        table = Table(path)
+        if table.device != device:
+            raise TableError(f"{path} holds {table.device}, not {device}")
+        _LOADED[key] = table
+    return _LOADED[key]
 
 
 def progress_line(text):

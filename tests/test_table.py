@@ -205,6 +205,23 @@ def test_a_missing_table_names_what_is_built(tmp_path):
         table.load("nokit_fet", "tt", tmp_path)
 
 
+def test_a_table_is_read_once_until_its_file_changes(tmp_path):
+    (tmp_path / "tt").mkdir()
+    path = write_table(tmp_path / "tt" / "nfet_01v8_lvt.npz")
+    first = table.load("nfet_01v8_lvt", "tt", tmp_path)
+    assert table.load("nfet_01v8_lvt", "tt", tmp_path) is first
+    write_table(path, lengths=(1.0, 2.0, 4.0))
+    again = table.load("nfet_01v8_lvt", "tt", tmp_path)
+    assert again is not first and list(again.lengths) == [1.0, 2.0, 4.0]
+
+
+def test_a_table_of_another_device_is_refused(tmp_path):
+    (tmp_path / "tt").mkdir()
+    write_table(tmp_path / "tt" / "pfet_01v8_lvt.npz", device="nfet_01v8_lvt")
+    with pytest.raises(table.TableError, match="holds nfet_01v8_lvt, not pfet_01v8_lvt"):
+        table.load("pfet_01v8_lvt", "tt", tmp_path)
+
+
 def raigm(*args, cwd):
     return subprocess.run([sys.executable, "-m", "raigm", *args], cwd=cwd, capture_output=True, text=True)
 
@@ -235,7 +252,7 @@ def test_a_failed_ngspice_run_writes_no_table(tmp_path, monkeypatch):
 def test_a_missing_model_library_is_refused(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     (tmp_path / "sky130A").mkdir()
-    with pytest.raises(table.TableError, match="model library .* does not exist"):
+    with pytest.raises(kit.KitError, match="model library .* does not exist"):
         table.build("nfet_01v8_lvt", "tt", [1.0], tmp_path / "tables")
     assert not list(tmp_path.rglob("*.npz"))
 

@@ -22,7 +22,7 @@ One ngspice process builds each corner and device. It loads that corner's sectio
 
 The lvt models end at 20 um (design review row 17), so a longer device is drawn as devices in series and the command refuses a longer L, as well as an NMOS below 0.15 um and a PMOS below 0.35 um. Each point keeps ID, gm, gds, gmbs, Cgg, VTH and VDSAT as the device reports them, all as magnitudes. The file `build/tables/CORNER/DEVICE.npz` holds them as float32 arrays (temperature, VSB, L, VDS, VGS) with a record of the kit section, lengths, grid and temperatures. It is written under another name and renamed only once the whole sweep has been read, so a failed run leaves no table.
 
-A lookup (`raigm.table.load(device, corner).lookup(gm_id, L, vds, vsb, temp)`) takes the nearest length in the table and refuses one outside it, interpolates linearly in VDS and VSB, and takes one of the three temperatures. Along VGS it uses the branch above the peak of gm/ID, where gm/ID falls monotonically, and returns ID/W, gm/gds, VGS, fT = gm / (2 pi Cgg) and Cgg/W at the asked gm/ID. ID and gds are interpolated in their logarithm.
+A lookup (`raigm.table.load(device, corner).lookup(gm_id, L, vds, vsb, temp)`) takes the nearest length in the table and refuses one outside it, interpolates linearly in VDS and VSB, and takes one of the three temperatures. Along VGS it uses the branch above the peak of gm/ID, where gm/ID falls monotonically, and returns ID/W, gm/gds, VGS, fT = gm / (2 pi Cgg) and Cgg/W at the asked gm/ID. ID and gds are interpolated in their logarithm. A process reads each table file once and keeps it while the file stays unchanged.
 
 Each table took 36 to 40 s on one core (six built at once on six cores of this machine, 2026-12-23): tt 36.6 s (NMOS) and 39.5 s (PMOS), ss 38.4 s and 40.4 s, ff 36.5 s and 40.1 s. A table holds 74 MB (NMOS) or 80 MB (PMOS).
 
