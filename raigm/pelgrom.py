@@ -197,45 +197,63 @@ def fit(corner="tt", samples=SAMPLES, seed=SEED, geometries=GEOMETRIES, folder=t
     return record
 
 
-def pair_deck(seed, corner, library, width, length, vds, temp, step=0.002):
-    """One sample: an NMOS pair and a PMOS pair of one geometry in saturation, VGS swept."""
-    lines = [f"* mismatch pairs, sample {seed} at {corner}, written by raigm.pelgrom",
+def pair_deck(seed, corner, library, width, length, vds, temp, pairs, step=0.002):
+    """Every pair of one geometry in one run: NMOS and PMOS pairs in saturation, VGS swept. The kit
+    draws the mismatch of each instance afresh, so each pair is one sample, and one model load serves
+    them all."""
+    lines = [f"* mismatch pairs from seed {seed} at {corner}, written by raigm.pelgrom",
              f".lib {library} {mm_section(corner)}", f".option seed={int(seed)}", f".temp {temp:g}",
              "Vgn gn 0 0", f"Vdn dn 0 {vds:g}", "Vgp gp 0 0", f"Vdp dp 0 {-vds:g}"]
     saved = []
     for kind, letter in zip(KINDS, "np"):
-        for index in (1, 2):
-            lines.append(f"X{letter}{index} d{letter} g{letter} 0 0 sky130_fd_pr__{kind} L={length:g} W={width:g} nf=1")
-            saved += [f"@m.x{letter}{index}.msky130_fd_pr__{kind}[{q}]" for q in ("id", "gm")]
+        for sample in range(pairs):
+            for index in (1, 2):
+                name = f"x{letter}{sample}_{index}"
+                lines.append(f"{name} d{letter} g{letter} 0 0 sky130_fd_pr__{kind} L={length:g} W={width:g} nf=1")
+                saved += [f"@m.{name}.msky130_fd_pr__{kind}[{q}]" for q in ("id", "gm")]
     lines += [".control", "set filetype=binary"] + [f"save {name}" for name in saved]
     lines += [f"dc vgn 0 {TOP:g} {step:g}", "write n.raw", "destroy all",
               f"dc vgp 0 {-TOP:g} {-step:g}", "write p.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def read_pairs(folder, pairs, current):
+    """For each device, the gate-voltage difference of each pair at a current, and ID / gm of the first
+    device of each pair there."""
+    result = {}
+    for kind, letter in zip(KINDS, "np"):
+        path = Path(folder) / f"{letter}.raw"
+        vectors = spice.read_raw(path)
+        if "v-sweep" not in vectors:
+            raise PelgromError(f"{path} holds no sweep")
+        sweep = vectors["v-sweep"]
+        offsets, id_over_gm = [], []
+        for sample in range(pairs):
+            base = [f"@m.x{letter}{sample}_{i}.msky130_fd_pr__{kind}" for i in (1, 2)]
+            if any(f"{b}[{q}]" not in vectors for b in base for q in ("id", "gm")):
+                raise PelgromError(f"{path} lacks a device of pair {sample}")
+            gates = [gate_at(sweep, vectors[f"{b}[id]"], current) for b in base]
+            gm = np.interp(gates[0], np.abs(sweep), np.abs(vectors[f"{base[0]}[gm]"]))
+            offsets.append(gates[0] - gates[1])
+            id_over_gm.append(current / gm)
+        result[kind] = (np.array(offsets), float(np.mean(id_over_gm)))
+    return result
+
+
 def pair_offsets(width, length, corner="tt", samples=SAMPLES, seed=1001, vds=0.6, temp=27.0,
-                 folder=table.FOLDER, jobs=None, progress=None, kit_name=kit.KIT):
+                 folder=table.FOLDER, kit_name=kit.KIT):
     """For each device, the gate-voltage differences of a pair in saturation at 100 nA x W / L, one per
-    sample, and the mean ID / gm there."""
+    pair, and the mean ID / gm there. All pairs run in one ngspice process with one seed."""
     check_geometries([(width, length)])
+    if samples < 3:
+        raise PelgromError(f"{samples} samples cannot give a spread; use at least 3")
     library = kit.model_library(kit_name)
-    current = SQUARE_CURRENT * width / length
     work = Path(folder) / corner / f"pairs_{width:g}x{length:g}"
-
-    def read(run_folder):
-        result = {}
-        for kind, letter in zip(KINDS, "np"):
-            path = Path(run_folder) / f"{letter}.raw"
-            vectors = spice.read_raw(path)
-            base = [f"@m.x{letter}{i}.msky130_fd_pr__{kind}" for i in (1, 2)]
-            if "v-sweep" not in vectors or any(f"{b}[{q}]" not in vectors for b in base for q in ("id", "gm")):
-                raise PelgromError(f"{path} lacks the sweep or a device of the pair")
-            gates = [gate_at(vectors["v-sweep"], vectors[f"{b}[id]"], current) for b in base]
-            gm = np.interp(gates[0], np.abs(vectors["v-sweep"]), np.abs(vectors[f"{base[0]}[gm]"]))
-            result[kind] = (gates[0] - gates[1], current / gm)
-        return result
-
-    results = run_samples(lambda s: pair_deck(s, corner, library, width, length, vds, temp), read, work,
-                          samples, seed, jobs, progress, f"pairs {width:g} x {length:g}")
-    return {kind: (np.array([r[kind][0] for r in results]), float(np.mean([r[kind][1] for r in results])))
-            for kind in KINDS}
+    try:
+        spice.run(pair_deck(seed, corner, library, width, length, vds, temp, samples), work)
+    except spice.SpiceError as error:
+        raise PelgromError(str(error)) from None
+    result = read_pairs(work, samples, SQUARE_CURRENT * width / length)
+    for path in work.glob("*.raw"):
+        path.unlink()
+    return result

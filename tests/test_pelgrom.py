@@ -11,7 +11,8 @@ from raigm import kit, pelgrom
 
 from conftest import ROOT
 
-# The fit of make tables takes seeds 1 to 40; the pairs take 1001 to 1040 and an area the fit does not hold
+# The fit of make tables takes seeds 1 to 40, a process each; the 40 pairs run in one process from seed 1001,
+# at an area the fit does not hold
 FIT = ROOT / "build" / "tables" / "tt" / "pelgrom.json"
 PAIR_W, PAIR_L = 2.0, 4.5  # 9 um2
 BOUND = 1.2  # measured over predicted spread, either way
@@ -70,6 +71,60 @@ def test_pair_sigma_is_sqrt2_times_one_device():
     assert pelgrom.pair_sigma(5e-3, 0.0, 2.0, 2.0) == pytest.approx(math.sqrt(2) * 5e-3 / 2)
     assert pelgrom.single_sigma_vt(5e-3, 2.0, 2.0) == pytest.approx(2.5e-3)
     assert pelgrom.pair_sigma(3e-3, 0.02, 1.0, 1.0, 0.2) == pytest.approx(math.sqrt(2) * 5e-3)
+
+
+def test_pair_deck_holds_every_pair_once():
+    deck = pelgrom.pair_deck(1001, "tt", "LIB", 2.0, 4.5, 0.6, 27.0, 3)
+    for letter in "np":
+        for sample in range(3):
+            for index in (1, 2):
+                assert deck.count(f"\nx{letter}{sample}_{index} ") == 1
+    assert ".option seed=1001" in deck and deck.count("sky130_fd_pr__nfet_01v8_lvt L=4.5 W=2 ") == 6
+
+
+def synthetic_pairs(shifts):
+    """Raw vectors of NMOS pairs whose second device sits a given gate voltage above the first."""
+    sweep = np.linspace(0, 1.2, 1201)
+    vectors = {"v-sweep": sweep}
+    for sample, shift in enumerate(shifts):
+        for index, vt in ((1, 0.4), (2, 0.4 + shift)):
+            current = 1e-7 * np.exp((sweep - vt) / 0.04)
+            vectors[f"@m.xn{sample}_{index}.msky130_fd_pr__nfet_01v8_lvt[id]"] = current
+            vectors[f"@m.xn{sample}_{index}.msky130_fd_pr__nfet_01v8_lvt[gm]"] = current / 0.04
+            vectors[f"@m.xp{sample}_{index}.msky130_fd_pr__pfet_01v8_lvt[id]"] = current
+            vectors[f"@m.xp{sample}_{index}.msky130_fd_pr__pfet_01v8_lvt[gm]"] = current / 0.04
+    return vectors
+
+
+@pytest.mark.parametrize("shifts", [(0.002, -0.003, 0.0), (-0.003, 0.002, 0.0)])
+def test_pairs_read_the_gate_difference_with_its_sign(monkeypatch, tmp_path, shifts):
+    monkeypatch.setattr(pelgrom.spice, "read_raw", lambda path: synthetic_pairs(shifts))
+    result = pelgrom.read_pairs(tmp_path, 3, 1e-7)
+    offsets, id_over_gm = result["nfet_01v8_lvt"]
+    assert offsets == pytest.approx([-s for s in shifts], abs=1e-5)
+    assert id_over_gm == pytest.approx(0.04, rel=1e-3)
+
+
+def test_pairs_with_a_missing_device_fail(monkeypatch, tmp_path):
+    vectors = synthetic_pairs((0.0, 0.0, 0.0))
+    del vectors["@m.xn2_2.msky130_fd_pr__nfet_01v8_lvt[gm]"]
+    monkeypatch.setattr(pelgrom.spice, "read_raw", lambda path: vectors)
+    with pytest.raises(pelgrom.PelgromError, match="lacks a device of pair 2"):
+        pelgrom.read_pairs(tmp_path, 3, 1e-7)
+
+
+def test_pairs_without_a_sweep_fail(monkeypatch, tmp_path):
+    vectors = synthetic_pairs((0.0, 0.0, 0.0))
+    del vectors["v-sweep"]
+    monkeypatch.setattr(pelgrom.spice, "read_raw", lambda path: vectors)
+    with pytest.raises(pelgrom.PelgromError, match="holds no sweep"):
+        pelgrom.read_pairs(tmp_path, 3, 1e-7)
+
+
+def test_fewer_than_three_pairs_fail(tmp_path):
+    with pytest.raises(pelgrom.PelgromError, match="at least 3"):
+        pelgrom.pair_offsets(2.0, 4.5, samples=2, folder=tmp_path)
+    assert not any(tmp_path.iterdir())
 
 
 def test_fit_coefficient_recovers_a_known_coefficient():

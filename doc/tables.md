@@ -62,6 +62,6 @@ so a pair differs by sqrt(2) times that. Each sample is one ngspice process with
 | pfet_01v8_lvt | 27 C | 10.56 | 0.94 |
 | pfet_01v8_lvt | 85 C | 10.49 | 0.82 |
 
-The kit's own coefficients are 5.456 mV um (NMOS) and 10.89 mV um (PMOS), 8.6% below and 3.0% above the fit at 27 C, which is within the spread of a 40-sample estimate (about 11% for one sigma). A separate run of 40 other seeds (1001 to 1040) with pairs of 2 x 4.5 um in saturation gave a sigma of the gate-voltage difference at 100 nA x W / L of 2.79 mV on the NMOS and 4.38 mV on the PMOS, against 2.79 and 4.98 mV predicted from the fit. The test holds that ratio within 1.2 either way, which a definition off by sqrt(2) would fail.
+The kit's own coefficients are 5.456 mV um (NMOS) and 10.89 mV um (PMOS), 8.6% below and 3.0% above the fit at 27 C, which is within the spread of a 40-sample estimate (about 11% for one sigma). A separate run checks the fit: 40 pairs of 2 x 4.5 um in saturation (|VDS| = 0.6 V, 27 C), all in one ngspice process from seed 1001. The kit draws the mismatch of each instance afresh, so each pair is one sample, and one model load serves them all (about 5 s, against about 78 s on two cores for one process a pair). It gave a sigma of the gate-voltage difference at 100 nA x W / L of 2.48 mV on the NMOS and 4.24 mV on the PMOS, against 2.79 and 4.98 mV predicted from the fit (ratios 0.89 and 0.85). A run of 400 pairs from seed 5001, made once to see where the ratio settles, gave 2.59 and 4.48 mV (ratios 0.93 and 0.90); the kit's own coefficient predicts 2.57 mV on the NMOS, so the fit reads about 9% high on the NMOS, within the spread of a 40-sample estimate. The test holds the ratio of the 40-pair run within 1.2 either way, which a definition off by sqrt(2) would fail.
 
 The PMOS shows a beta spread of about 1% at 1 um2 although the kit draws only a threshold. Its current does not follow the threshold as a pure shift. A first fit that took VT from the point of greatest gm at |VDS| = 50 mV read A_VT = 1.6 mV um for the PMOS (12 samples), because that point lies near |VGS| = 1.3 V, where the drain current hardly follows the drawn threshold. The constant-current VT replaced it.
