@@ -29,32 +29,40 @@ Xdut VDD VSS VIN IBIAS IOUT rectifier
 .include nodeset.spice
 
 .control
-let gmin = 0
 foreach level 0.3m 0.5m 1m
   alterparam amp = $level
   reset
   * A wrong operating point is retried with gmin stepping, because source stepping took false
   * ones in 7 of 720 Monte Carlo runs on the extracted netlist, with the joints of RS2 and RS5
-  * near 1e12 V. A transient of 10 ps finds the same point as the transient proper, and is
-  * checked first, because a transient from a false point can stop at its first step. Op is no
-  * guide here, because it took the right point where the transient did not.
-  tran 1p 10p 0 1p
+  * near 1e12 V. The transient pauses after its operating point and its first time step (stop
+  * after 2), where that point is checked. A right point resumes the same transient. A wrong one is
+  * dropped, and the transient starts again from a fresh circuit with gmin stepping, because one
+  * that followed another analysis took another path to its operating point, and the 2 mV tone then
+  * read 0.3 points apart at tt, 27 C, 1.2 V. Op is no guide, because it took the right point where
+  * the transient did not. The print step of 0.01 ps makes the first time step 0.1 fs, because a
+  * transient from a false point can stop at its first step, as one halves run did with the 30 ns
+  * first step of a 3 us print step. A pause after the operating point alone (stop after 1) solves
+  * the point again on resuming: the 2 mV tone then read 0.35 points and the 0.3 mV tone 2.2 points
+  * apart at tt, 27 C, 1.2 V.
+  let const.gmin = 0
+  stop after 2
+  tran 0.01p 2.55m 0 2u
+  let points = length(time)
+  if points ne 2
+    echo "Error: the transient paused after $&points points, not after its first time step"
+  end
   let start = v(xdut.x)[0]
   let idle = -i(vout)[0]
-  let const.gmin = 0
+  delete all
   if start le 0 or start ge v(vdd)[0] or idle lt 1n or idle gt 1u
     echo "Retried: X rested at $&start V and the output at $&idle A"
     let const.gmin = 1
-  end
-
-  * The transient starts from a fresh circuit, because one that followed another analysis took
-  * another path to its operating point, and the 2 mV tone then read 0.3 points apart at tt, 27 C,
-  * 1.2 V
-  reset
-  if const.gmin eq 1
+    reset
     option gminsteps=1
+    tran 0.01p 2.55m 0 2u
+  else
+    resume
   end
-  tran 2u 2.55m 0 2u
   let iout = -i(vout)
 
   * Check the point again at the start of the transient. One from the transient fallback leaves
@@ -68,7 +76,7 @@ foreach level 0.3m 0.5m 1m
     echo "Retried: X started at $&start V and the output at $&idle A"
     reset
     option gminsteps=1
-    tran 2u 2.55m 0 2u
+    tran 0.01p 2.55m 0 2u
     let iout = -i(vout)
     let offset = abs(v(vin)[0] - v(xdut.x)[0])
     let start = v(xdut.x)[0]

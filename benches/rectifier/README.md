@@ -27,7 +27,7 @@ The output between 0.1 and 0.45 ms (0.05 and 0.2 ms in the halves bench) is the 
 
 The cell is hard for ngspice to bias, and a bad operating point does not always raise an error. The benches therefore fail a run in these cases:
 
-- X outside the supplies, or an output at rest below 1 nA or above 1 uA, at the operating point. The benches retry such a point once with gmin stepping. The tone benches first run a transient of 10 ps, which finds the same operating point as the transient proper, check it, start the transient proper from a fresh circuit (reset) with gmin stepping where the point was wrong, and check it again. A transient that starts from a false point can stop at its first step, and op is no guide, because in one Monte Carlo sample it took the right point where the transient did not. The step bench keeps gmin stepping for its steps once it has needed it.
+- X outside the supplies, or an output at rest below 1 nA or above 1 uA, at the operating point. The benches retry such a point once with gmin stepping. The tone benches pause the transient proper after its operating point and its first time step (`stop after 2`) and check that point. A right one resumes the same transient; a wrong one is dropped, and the transient starts again from a fresh circuit (reset) with gmin stepping, and is checked again at its start. The first time step is 0.1 fs (`tran 0.01p ...`, the first step being a hundredth of the print step), because a transient that starts from a false point can stop at its first step, as one halves run did with the first step of 30 ns that the print step of 3 us gives. Op is no guide, because in one Monte Carlo sample it took the right point where the transient did not. Until this bench change the tone benches ran a separate transient of 10 ps first and started the transient proper afresh after it, which solved the operating point twice; a pause after the operating point alone (`stop after 1`) solves it again on resuming, and then the 2 mV tone read 0.35 points and the 0.3 mV tone 2.2 points apart at tt, 27 C, 1.2 V. The step bench keeps gmin stepping for its steps once it has needed it.
 - More than 1 uV across R_in at the start of a tone, which means the operating point came from the transient fallback and Cin is charged.
 - In the step bench, an output that has not settled before the first step, or that moves by less than half the input step. A loop in a limit cycle fails this way.
 - In the start-up bench, a reference run whose output moves by more than 0.5% or lies outside 1 nA to 1 uA, and a start whose output ends more than 50% from rest or with X outside the supplies.
