@@ -155,7 +155,7 @@ The table holds every fault found in the plan of the rectifier and in its circui
    * - 29
      - In Monte Carlo sample 24 at tt, -40 C, 1.08 V source stepping reported an operating point with the node between the two segments of RS5 at 2.4e15 V, where the kit's xhigh_po body has a negative resistance and the relative tolerance exceeds any Newton step. The first time point then failed. The same kind of runaway overflowed the resistor model at ff, -40 C, 1.08 V with IOUT at 0.45 V and in the step run at ss, -40 C, 1.08 V.
      - blocks a release
-     - Every deck sets ``rshunt=1e15`` (1.2 fA at 1.2 V on every node), which moved the halves figure at tt, 27 C, 1.2 V on the extracted netlist from 3.148 to 3.150%. It was not enough alone. In a whole sign-off 6 of 720 Monte Carlo halves runs and the step run at ff, 27 C, 1.08 V still took a false point with the joints of RS2 and RS5 near 1e12 V, so every bench that starts from an operating point now retries a point that fails its guard once with gmin stepping. The tone benches also check the point of a 10 ps transient before the transient proper, because one halves run whose transient began at a false point stopped at its first step, while op had found the right point. In a run of all 886 halves and transfer runs with their samples no run then failed, and 6 were retried. Clamps of 1 mA per volt beyond 2 V on every named joint did not prevent them and were left out. The start-up bench steps by at most 3 us, because with 5 us three samples ran off into the same kind of state in mid-run.
+     - Every deck sets ``rshunt=1e15`` (1.2 fA at 1.2 V on every node), which moved the halves figure at tt, 27 C, 1.2 V on the extracted netlist from 3.148 to 3.150%. It was not enough alone. In a whole sign-off 6 of 720 Monte Carlo halves runs and the step run at ff, 27 C, 1.08 V still took a false point with the joints of RS2 and RS5 near 1e12 V, so every bench that starts from an operating point now retries a point that fails its guard once with gmin stepping. The tone benches check the point that the transient itself starts from, because one halves run whose transient began at a false point stopped at its first step, while op had found the right point. They first ran a separate transient of 10 ps and started the transient proper afresh after it; they now pause the transient proper after its operating point and a first step of 0.1 fs (``stop after 2``) and resume it where the point is right, which gave the same figures within 0.022 points at tt, 27 C, 1.2 V on the extracted netlist, caught the six false points of the Monte Carlo halves runs of a whole sign-off, and saves one operating point a run. In a run of all 886 halves and transfer runs with their samples no run then failed, and 6 were retried. Clamps of 1 mA per volt beyond 2 V on every named joint did not prevent them and were left out. The start-up bench steps by at most 3 us, because with 5 us three samples ran off into the same kind of state in mid-run.
      - the whole sign-off, in which no run may abort; ``rectified_error_iout_low`` and ``asymmetry_iout_low`` are measured and met.
    * - 30
      - With no input, from the operating point, the cell oscillates near 43 kHz at -40 C at ss, tt and ff and at both supplies on the schematic. At ss, -40 C, 1.08 V the output swings from 42 to 94 nA about a rest of 62.8 nA, and on the extracted netlist at tt, -40 C, 1.2 V from 50 to 89 nA. The mean moves by 0.3 nA, so the tone benches average it away, and the equilibria bench calls the state stable because it sees only the DC slope.

@@ -14,7 +14,7 @@ Every bench holds VDD at `{vdd}`, draws the reference `{ibias}` out of IBIAS wit
 
 ## Measurements
 
-The output between 0.1 and 0.45 ms (0.05 and 0.2 ms in the halves bench) is the rest output of the same run. The tones follow it at 1 kHz with time steps of at most 3 us (2 us in the transfer_low bench). The first half cycle of each tone runs at the mean of the amplitude before and after it (half the amplitude for the first tone), so the charge that the tone leaves on Cin has no mean and no DC input rides on it. The full cycle after that half cycle is measured. The transfer bench runs its seven tones one after the other in a single run, 1.5 ms each, and the halves bench runs its one tone from 0.25 ms. Against the earlier benches, which ran each tone, and each polarity of the halves tone, from its own operating point and measured the second cycle, this moved no figure by more than 0.06 points at tt, 27 C, 1.2 V on the extracted netlist. Steps of 3 us instead of 2 us moved no figure by more than 0.03 points at tt, 27 C, 1.2 V, ss, -40 C, 1.2 V and ff, -40 C, 1.08 V, nor the halves figure at five more points and samples. Together with the retry of false operating points (Guards) they cut a halves run from 5.4 to 2.1 CPU seconds and a transfer run from 18.3 to 7.9 at tt, 27 C, 1.2 V, timed on one core of an idle machine. The transfer_low bench still runs each tone from its own operating point, because the output at rest moves by about 1% on the extracted netlist (Start-up and states of the rectifier) and a 0.3 mV tone read 0.8 points apart when it followed another tone. Note that a 5 us limit is not safe: at ss, -40 C, 1.2 V the 20 mV tone then left the rest state and read +5972%. Averages are integrals over the window divided by its length, because `meas avg` runs past the end of its window.
+The output between 0.1 and 0.45 ms (0.05 and 0.2 ms in the halves bench) is the rest output of the same run. The tones follow it at 1 kHz with time steps of at most 3 us (2 us in the transfer_low bench). The first half cycle of each tone runs at the mean of the amplitude before and after it (half the amplitude for the first tone), so the charge that the tone leaves on Cin has no mean and no DC input rides on it. The full cycle after that half cycle is measured. The transfer bench runs its seven tones one after the other in a single run, 1.5 ms each, and the halves bench runs its one tone from 0.25 ms. Against the earlier benches, which ran each tone, and each polarity of the halves tone, from its own operating point and measured the second cycle, this moved no figure by more than 0.06 points at tt, 27 C, 1.2 V on the extracted netlist. Steps of 3 us instead of 2 us moved no figure by more than 0.03 points at tt, 27 C, 1.2 V, ss, -40 C, 1.2 V and ff, -40 C, 1.08 V, nor the halves figure at five more points and samples. Together with the retry of false operating points (Guards) they cut a halves run from 5.4 to 2.1 CPU seconds and a transfer run from 18.3 to 7.9 at tt, 27 C, 1.2 V, timed on one core of an idle machine. Checking the operating point on the paused transient proper instead of a separate transient (Guards) then cut a halves run from 1.84 to 1.58 CPU seconds, a transfer run from 7.40 to 6.49 and a transfer_low run from 7.21 to 6.68, each pair timed one after the other on one core while a CI run held two others; this machine's speed changes from hour to hour, so only figures timed together compare. The transfer_low bench still runs each tone from its own operating point, because the output at rest moves by about 1% on the extracted netlist (Start-up and states of the rectifier) and a 0.3 mV tone read 0.8 points apart when it followed another tone. Note that a 5 us limit is not safe: at ss, -40 C, 1.2 V the 20 mV tone then left the rest state and read +5972%. Averages are integrals over the window divided by its length, because `meas avg` runs past the end of its window.
 
 - The transfer error compares the mean output less the rest output with 2 Vpk / (pi R_in). Vpk is half the peak-to-peak of V(VIN), and R_in is the ratio of the integrals of |V(VIN) - V(X)| and |I_in| over the measured cycle. We do not divide by the measured input current, because the current lost when X moves would then go uncounted.
 - The halves bench splits the output charge less its rest value by the sign of the current in Cin and prints (Q+ - Q-) / ((Q+ + Q-) / 2). A tone started at full amplitude would leave a DC input of about 0.06% of the peak and 0.2% of asymmetry, which the half-amplitude first half cycle avoids.

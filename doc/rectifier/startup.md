@@ -66,7 +66,7 @@ Moving or shrinking the gate of MN2C removes the oscillation in every run, which
 
 ## Operating points and aborted runs
 
-The runs that aborted in the last sign-off were false operating points, not a second DC state. In a Monte Carlo sample at tt, -40 C, 1.08 V source stepping "converged" with the node between the two 3 um segments of RS5 at 2.4e15 V. That node joins only two resistor segments, and at that voltage the relative tolerance is larger than any step Newton takes, while the body resistance of the kit's xhigh_po model turns negative at some tens of volts across a segment. Every deck now sets `rshunt=1e15`, which puts 1e15 ohm from every node to ground (1.2 fA at 1.2 V, below the junction leakage of any device in the cell). That alone was not enough. In a whole sign-off 6 of 720 Monte Carlo halves runs and one step run still took a false point, and one halves run stopped at its first step. The benches therefore check the operating point (the tone benches that of a 10 ps transient, which finds the same point as the transient proper) and retry a false one once with gmin stepping from a fresh circuit (design review row 29, the testbench notes, Guards). The start-up bench uses steps of at most 3 us and a junction gmin of 1e-15 S, because with 5 us steps three samples ran off in mid-run and with the default gmin one run stopped. With these, the runs that aborted all complete, and the final whole sign-off on two cores had no aborted run and seven retried ones:
+The runs that aborted in the last sign-off were false operating points, not a second DC state. In a Monte Carlo sample at tt, -40 C, 1.08 V source stepping "converged" with the node between the two 3 um segments of RS5 at 2.4e15 V. That node joins only two resistor segments, and at that voltage the relative tolerance is larger than any step Newton takes, while the body resistance of the kit's xhigh_po model turns negative at some tens of volts across a segment. Every deck now sets `rshunt=1e15`, which puts 1e15 ohm from every node to ground (1.2 fA at 1.2 V, below the junction leakage of any device in the cell). That alone was not enough. In a whole sign-off 6 of 720 Monte Carlo halves runs and one step run still took a false point, and one halves run stopped at its first step. The benches therefore check the operating point (the tone benches that of the transient proper, paused after its first step of 0.1 fs) and retry a false one once with gmin stepping from a fresh circuit (design review row 29, the testbench notes, Guards). The start-up bench uses steps of at most 3 us and a junction gmin of 1e-15 S, because with 5 us steps three samples ran off in mid-run and with the default gmin one run stopped. With these, the runs that aborted all complete, and the final whole sign-off on two cores had no aborted run and seven retried ones:
 
 - transfer and halves at ff, -40 C, 1.08 V with IOUT at 0.45 V: -6.72 to +0.71% and 3.44% in the final run, so both IOUT-low rows are met there;
 - step at ss, -40 C, 1.08 V: overshoot up to 30.9%, which still misses the `overshoot` row;
