@@ -257,3 +257,48 @@ def pair_offsets(width, length, corner="tt", samples=SAMPLES, seed=1001, vds=0.6
     for path in work.glob("*.raw"):
         path.unlink()
     return result
+
+
+def current_pairs_deck(seed, corner, library, device, width, length, vgs, vds, temp, pairs):
+    """Pairs of one device sharing a gate voltage, drains held at one voltage, for one operating point."""
+    sign, _ = table.check_device(device)
+    lines = [f"* mirror pairs of {device} from seed {seed} at {corner}, written by raigm.pelgrom",
+             f".lib {library} {mm_section(corner)}", f".option seed={int(seed)}", f".temp {temp:g}",
+             f"Vg g 0 {sign * vgs:.6f}", f"Vd d 0 {sign * vds:.6f}"]
+    saved = []
+    for sample in range(pairs):
+        for index in (1, 2):
+            name = f"x{sample}_{index}"
+            lines.append(f"{name} d g 0 0 sky130_fd_pr__{device} L={length:g} W={width:g} nf=1")
+            saved.append(f"@m.{name}.msky130_fd_pr__{device}[id]")
+    lines += [".control", "set filetype=binary"] + [f"save {name}" for name in saved]
+    lines += ["op", "write pairs.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def current_pairs(device, width, length, vgs, vds, temp, corner="tt", samples=SAMPLES, seed=2001,
+                  folder=table.FOLDER, kit_name=kit.KIT):
+    """For each pair of a mirror at one gate voltage, (I1 - I2) / ((I1 + I2) / 2), all pairs in one run."""
+    check_geometries([(width, length)])
+    if samples < 3:
+        raise PelgromError(f"{samples} samples cannot give a spread; use at least 3")
+    library = kit.model_library(kit_name)
+    work = Path(folder) / corner / f"mirror_{device}_{width:g}x{length:g}"
+    try:
+        spice.run(current_pairs_deck(seed, corner, library, device, width, length, vgs, vds, temp, samples),
+                  work)
+    except spice.SpiceError as error:
+        raise PelgromError(str(error)) from None
+    path = work / "pairs.raw"
+    vectors = spice.read_raw(path)
+    path.unlink()
+    out = []
+    for sample in range(samples):
+        names = [f"@m.x{sample}_{i}.msky130_fd_pr__{device}[id]" for i in (1, 2)]
+        if any(name not in vectors for name in names):
+            raise PelgromError(f"{path} lacks a device of pair {sample}")
+        first, second = (abs(float(np.ravel(vectors[name])[0])) for name in names)
+        if not (first > 0 and second > 0):
+            raise PelgromError(f"{path}: pair {sample} carries no current")
+        out.append((first - second) / ((first + second) / 2))
+    return np.array(out)

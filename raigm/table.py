@@ -301,6 +301,34 @@ class Table:
                      vgs=at(self.vgs), ft=gm_at / (2 * math.pi * cgg), cgg_w=cgg / self.width)
 
 
+    def at_current(self, id_w, length, vds, vsb=0.0, temp=27.0):
+        """The same figures at a current density ID/W (A/um), for a device of known W and current.
+
+        VGS is found on the rising part of the swept current, interpolated in log ID; gm and gds are
+        interpolated in log and Cgg linearly in VGS there.
+        """
+        index, q = self.curve(length, vds, vsb, temp)
+        density = q["id"] / self.width
+        if not (math.isfinite(id_w) and id_w > 0):
+            raise TableError(f"ID/W = {id_w!r} A/um is not a positive current density")
+        # The rising part ends the sweep; below it leakage can make the current fall with VGS
+        falls = np.flatnonzero(~(np.diff(density) > 0))
+        start = int(falls[-1]) + 1 if len(falls) else 0
+        rising = density[start:]
+        if len(rising) < 2 or not rising[0] <= id_w <= rising[-1]:
+            low = rising[0] if len(rising) else float("nan")
+            raise TableError(f"ID/W = {id_w:.4g} A/um is out of reach at L = {self.lengths[index]:g} um, "
+                             f"VDS = {vds:g} V, VSB = {vsb:g} V, {temp:g} C "
+                             f"(from {low:.3g} to {density[-1]:.3g} A/um)")
+        vgs = float(np.interp(math.log(id_w), np.log(rising), self.vgs[start:]))
+        gm = float(np.exp(np.interp(vgs, self.vgs, np.log(np.maximum(q["gm"], 1e-30)))))
+        gds = float(np.exp(np.interp(vgs, self.vgs, np.log(np.maximum(q["gds"], 1e-30)))))
+        cgg = float(np.interp(vgs, self.vgs, q["cgg"]))
+        current = id_w * self.width
+        return Point(length=float(self.lengths[index]), gm_id=gm / current, id_w=id_w, gm_gds=gm / gds,
+                     vgs=vgs, ft=gm / (2 * math.pi * cgg), cgg_w=cgg / self.width)
+
+
 _LOADED = {}
 
 

@@ -145,6 +145,40 @@ def test_lookup_inverts_a_known_gm_id(tmp_path):
         assert point.cgg_w == pytest.approx(1e-15)
 
 
+@pytest.mark.parametrize("vgs", [0.3, 0.45, 0.7, 1.0])
+def test_a_current_density_finds_its_known_gate_voltage(tmp_path, vgs):
+    synthetic = table.Table(write_table(tmp_path / "t.npz"))
+    id_w = float(ekv_id(vgs, 1.0)) / table.WIDTH
+    point = synthetic.at_current(id_w, 1.0, 0.6, 0.05, 27.0)
+    assert point.vgs == pytest.approx(vgs, abs=2e-3)
+    assert point.gm_id == pytest.approx(float(ekv_gm_id(vgs)), rel=0.02)
+    assert point.gm_gds == pytest.approx(point.gm_id * 20, rel=0.02)
+    # and the gm/ID lookup takes the same point back
+    assert synthetic.lookup(point.gm_id, 1.0, 0.6, 0.05, 27.0).id_w == pytest.approx(id_w, rel=0.01)
+
+
+def test_a_current_density_out_of_reach_is_refused(tmp_path):
+    synthetic = table.Table(write_table(tmp_path / "t.npz"))
+    top = float(ekv_id(1.2, 1.0)) / table.WIDTH
+    with pytest.raises(table.TableError, match="out of reach at L = 1 um"):
+        synthetic.at_current(top * 1.01, 1.0, 0.6)
+    for bad in (0.0, -1e-9, float("nan")):
+        with pytest.raises(table.TableError, match="not a positive current density"):
+            synthetic.at_current(bad, 1.0, 0.6)
+
+
+@pytest.mark.parametrize("device, current, width, length, vds, vsb, temp", [
+    ("nfet_01v8_lvt", 60e-9, 4.0, 4.0, 0.13, 0.0, -40.0),
+    ("pfet_01v8_lvt", 40e-9, 2.0, 8.0, 0.5, 0.0, 85.0),
+])
+def test_a_current_density_matches_a_direct_operating_point(device, current, width, length, vds, vsb, temp,
+                                                            tmp_path):
+    point = built(device).at_current(current / width, length, vds, vsb, temp)
+    ids, gm = direct_op(device, length, point.vgs, vds, vsb, temp, tmp_path / "op")
+    assert current / width * table.WIDTH == pytest.approx(ids, rel=0.02)
+    assert point.gm_id * current / width * table.WIDTH == pytest.approx(gm, rel=0.02)
+
+
 @pytest.mark.parametrize("asked, expected", [(1.4, 1.0), (1.6, 2.0), (2.9, 2.0), (3.1, 4.0), (1.0, 1.0), (4.0, 4.0)])
 def test_lookup_picks_the_nearest_length(tmp_path, asked, expected):
     synthetic = table.Table(write_table(tmp_path / "t.npz", lengths=(1.0, 2.0, 4.0)))

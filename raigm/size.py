@@ -1,0 +1,130 @@
+"""Device figures for the least-area sizing: operating points from the gm/ID tables, the current
+error of a mirror whose drains sit apart, and the mismatch of a mirror from the Pelgrom fit.
+
+Every figure comes from the project's own lookup (raigm.table), so a fault in the lookup shows in
+whatever reads these figures.
+"""
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import table
+
+
+class SizeError(Exception):
+    pass
+
+
+@dataclass
+class Operating:
+    """One device at one bias: W and L in um, currents in A, voltages in V, Cgg in F."""
+    device: str
+    corner: str
+    temp: float
+    w: float
+    l: float
+    current: float
+    vds: float
+    vsb: float
+    vgs: float
+    gm: float
+    gds: float
+    cgg: float
+
+    @property
+    def gm_id(self):
+        return self.gm / self.current
+
+    @property
+    def gain(self):
+        """Intrinsic gain gm/gds."""
+        return self.gm / self.gds
+
+
+def check_size(w, l, current):
+    for name, value in (("W", w), ("L", l), ("ID", current)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise SizeError(f"{name} = {value!r} is not a positive number")
+
+
+def check_fingers(found, w, nf):
+    """A device's fingers must be of the table's width: the kit's models are binned by finger width,
+    and a narrower finger carries another current at the same VGS (-6% for a 4 um NMOS finger, +15%
+    for a 2 um PMOS finger at L = 8 um, against 5 um fingers)."""
+    if not (isinstance(nf, int) and nf >= 1):
+        raise SizeError(f"nf = {nf!r} is not a whole number of fingers")
+    if abs(w / nf - found.width) > 1e-6:
+        raise SizeError(f"W = {w:g} um in {nf} fingers gives {w / nf:g} um fingers; the tables hold "
+                        f"{found.width:g} um fingers, so W must be {found.width:g} um times nf")
+
+
+def operating_point(device, corner, temp, w, l, current, vds, vsb=0.0, nf=None, folder=table.FOLDER):
+    """A device of W x L in nf fingers (default: fingers of the table's width) carrying a current at a
+    drain-source and source-bulk voltage (magnitudes)."""
+    check_size(w, l, current)
+    found = table.load(device, corner, folder)
+    check_fingers(found, w, nf if nf is not None else max(1, round(w / found.width)))
+    if abs(found.lengths[found.nearest_length(l)] - l) > 1e-6:
+        raise SizeError(f"L = {l:g} um is not a length of the table "
+                        f"({', '.join(f'{x:g}' for x in found.lengths)} um)")
+    point = found.at_current(current / w, l, vds, vsb, temp)
+    gm = point.gm_id * current
+    return Operating(device, corner, temp, w, l, current, vds, vsb, point.vgs, gm, gm / point.gm_gds,
+                     point.cgg_w * w)
+
+
+def width_for(device, corner, temp, l, gm_id, current, vds, vsb=0.0, folder=table.FOLDER):
+    """W (um) that puts a current at a gm/ID (1/V) at length L."""
+    check_size(1.0, l, current)
+    point = table.load(device, corner, folder).lookup(gm_id, l, vds, vsb, temp)
+    if abs(point.length - l) > 1e-6:
+        raise SizeError(f"L = {l:g} um is not a length of the table")
+    return current / point.id_w
+
+
+def drain_error(device, corner, temp, w, l, current, vds_ref, vds_copy, vsb=0.0, nf=None, folder=table.FOLDER):
+    """Relative error I_copy / I_ref - 1 of an equal copy whose drain sits at vds_copy, where the
+    reference carries the current at vds_ref and both share the gate voltage. Positive when the copy
+    carries more."""
+    check_size(w, l, current)
+    found = table.load(device, corner, folder)
+    check_fingers(found, w, nf if nf is not None else max(1, round(w / found.width)))
+    vgs = found.at_current(current / w, l, vds_ref, vsb, temp).vgs
+    _, curve = found.curve(l, vds_copy, vsb, temp)
+    copy = float(np.exp(np.interp(vgs, found.vgs, np.log(np.maximum(curve["id"], 1e-30))))) / found.width * w
+    return copy / current - 1
+
+
+def load_pelgrom(path):
+    """Single-device coefficients {device: {temp: (A_VT in V um, A_beta relative um)}} of a fit record."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"no Pelgrom fit at {path}: make it with raigm pelgrom")
+    try:
+        record = json.loads(path.read_text())
+        out = {}
+        for device, temps in record["coefficients"].items():
+            out[device] = {float(temp): (1e-3 * float(f["a_vt_mv_um"]), 1e-2 * float(f["a_beta_pct_um"]))
+                           for temp, f in temps.items()}
+    except (ValueError, KeyError, TypeError, AttributeError):
+        raise SizeError(f"{path} is not a Pelgrom fit record") from None
+    for device, temps in out.items():
+        for temp, (a_vt, a_beta) in temps.items():
+            if not (math.isfinite(a_vt) and math.isfinite(a_beta) and a_vt > 0 and a_beta >= 0):
+                raise SizeError(f"{path}: {device} at {temp:g} C has A_VT = {a_vt!r}, A_beta = {a_beta!r}")
+    return out
+
+
+def mirror_sigma(coefficients, device, temp, w, l, gm_id):
+    """Relative sigma of the current ratio of two equal devices of W x L sharing a gate at a gm/ID:
+    sqrt(2) sqrt((gm/ID A_VT)^2 + A_beta^2) / sqrt(W L), with single-device coefficients."""
+    check_size(w, l, 1.0)
+    try:
+        a_vt, a_beta = coefficients[device][float(temp)]
+    except KeyError:
+        raise SizeError(f"the Pelgrom fit holds no {device} at {temp:g} C") from None
+    return math.sqrt(2) * math.hypot(gm_id * a_vt, a_beta) / math.sqrt(w * l)

@@ -1,0 +1,115 @@
+"""Device figures of the sizing against separate ngspice runs, and their refusals.
+
+The devices here are one finger of the tables' width (5 um). A narrower finger carries a different
+current at the same VGS in the kit's binned models (-6% for a 4 um NMOS, +15% for a 2 um PMOS at
+L = 8 um), which the sizing avoids by drawing fingers of the tables' width.
+"""
+
+import json
+import math
+
+import numpy as np
+import pytest
+
+from raigm import kit, pelgrom, size, spice, table
+
+from conftest import ROOT
+
+FIT = ROOT / "build" / "tables" / "tt" / "pelgrom.json"
+BOUND = 1.2  # measured over predicted spread, either way
+
+
+@pytest.fixture(scope="module")
+def coefficients():
+    return size.load_pelgrom(FIT)
+
+
+def two_devices(device, w, l, vgs, vds_ref, vds_copy, temp, folder):
+    """Drain currents of a reference and a copy sharing a gate voltage, from one ngspice .op."""
+    sign, _ = table.DEVICES[device]
+    names = [f"@m.x{n}.msky130_fd_pr__{device}[id]" for n in ("ref", "copy")]
+    deck = "\n".join([
+        f"* mirror reference and copy of {device}",
+        f".lib {kit.model_library()} tt", f".temp {temp:g}",
+        f"Vg g 0 {sign * vgs:.6f}", f"Vr dr 0 {sign * vds_ref:.6f}", f"Vc dc 0 {sign * vds_copy:.6f}",
+        f"Xref dr g 0 0 sky130_fd_pr__{device} L={l:g} W={w:g} nf=1",
+        f"Xcopy dc g 0 0 sky130_fd_pr__{device} L={l:g} W={w:g} nf=1",
+        ".control", "op", f"echo figures $&{names[0]} $&{names[1]}", ".endc", ".end", ""])
+    output = spice.run(deck, folder)
+    words = [line.split() for line in output.splitlines() if line.startswith("figures ")]
+    assert len(words) == 1, output
+    return abs(float(words[0][1])), abs(float(words[0][2]))
+
+
+@pytest.mark.parametrize("device, w, l, current, vds_ref, vds_copy, temp", [
+    ("nfet_01v8_lvt", 5.0, 4.0, 60e-9, 0.13, 0.6, 27.0),    # the copy's drain higher: it carries more
+    ("nfet_01v8_lvt", 5.0, 4.0, 60e-9, 0.6, 0.13, 27.0),    # and lower: less
+    ("pfet_01v8_lvt", 5.0, 2.8, 60e-9, 0.45, 1.0, -40.0),
+])
+def test_drain_error_matches_a_two_device_run(device, w, l, current, vds_ref, vds_copy, temp, tmp_path):
+    predicted = size.drain_error(device, "tt", temp, w, l, current, vds_ref, vds_copy)
+    vgs = size.operating_point(device, "tt", temp, w, l, current, vds_ref).vgs
+    ref, copy = two_devices(device, w, l, vgs, vds_ref, vds_copy, temp, tmp_path / "op")
+    assert ref == pytest.approx(current, rel=0.02)
+    measured = copy / ref - 1
+    assert abs(measured) > 0.02  # a case that a swapped sense or a factor of 2 would show
+    assert predicted == pytest.approx(measured, rel=0.1)
+
+
+@pytest.mark.parametrize("device, w, l, vds", [("nfet_01v8_lvt", 5.0, 4.0, 0.3), ("pfet_01v8_lvt", 5.0, 8.0, 0.4)])
+def test_mirror_sigma_predicts_a_40_pair_run(coefficients, device, w, l, vds, tmp_path):
+    # The -40 C point, where gm/ID and so the mismatch of a mirror is highest
+    point = size.operating_point(device, "tt", -40.0, w, l, 60e-9, vds)
+    pairs = pelgrom.current_pairs(device, w, l, point.vgs, vds, -40.0, samples=40, seed=2001, folder=tmp_path)
+    assert len(pairs) == 40
+    measured = float(np.std(pairs, ddof=1))
+    predicted = size.mirror_sigma(coefficients, device, -40.0, w, l, point.gm_id)
+    ratio = measured / predicted
+    assert 1 / BOUND < ratio < BOUND, f"{device}: {measured:.4f} measured, {predicted:.4f} predicted"
+    # A definition off by sqrt(2) either way falls outside the same bound
+    assert not 1 / BOUND < ratio * math.sqrt(2) < BOUND
+    assert not 1 / BOUND < ratio / math.sqrt(2) < BOUND
+
+
+def test_mirror_sigma_follows_its_formula():
+    coefficients = {"nfet_01v8_lvt": {27.0: (6e-3, 0.0)}, "pfet_01v8_lvt": {27.0: (3e-3, 0.04)}}
+    assert size.mirror_sigma(coefficients, "nfet_01v8_lvt", 27, 4.0, 4.0, 25.0) == pytest.approx(
+        math.sqrt(2) * 25 * 6e-3 / 4)
+    assert size.mirror_sigma(coefficients, "pfet_01v8_lvt", 27, 1.0, 1.0, 10.0) == pytest.approx(
+        math.sqrt(2) * 0.05)
+    with pytest.raises(size.SizeError, match="no nfet_01v8_lvt at 85 C"):
+        size.mirror_sigma(coefficients, "nfet_01v8_lvt", 85, 4.0, 4.0, 25.0)
+
+
+def test_width_for_and_operating_point_agree():
+    w = size.width_for("nfet_01v8_lvt", "tt", 27.0, 4.0, 20.0, 60e-9, 0.3)
+    # Scaled to a whole finger, the current density and so gm/ID move; at the same density they agree
+    point = size.operating_point("nfet_01v8_lvt", "tt", 27.0, 5.0, 4.0, 60e-9 * 5.0 / w, 0.3)
+    assert point.gm_id == pytest.approx(20.0, rel=0.01)
+    with pytest.raises(size.SizeError, match="nf = 1.5 is not a whole number"):
+        size.operating_point("nfet_01v8_lvt", "tt", 27.0, 5.0, 4.0, 60e-9, 0.3, nf=1.5)
+
+
+@pytest.mark.parametrize("w, l, current, message", [
+    (5.0, 3.0, 60e-9, "L = 3 um is not a length of the table"),
+    (0.0, 4.0, 60e-9, "W = 0.0 is not a positive number"),
+    (5.0, 4.0, -1e-9, "ID = -1e-09 is not a positive number"),
+    (5.0, 4.0, float("nan"), "ID = nan is not a positive number"),
+    (5.0, 32.0, 60e-9, "outside the table"),
+    (4.0, 4.0, 60e-9, "gives 4 um fingers; the tables hold 5 um fingers"),
+    (12.0, 4.0, 60e-9, "gives 6 um fingers"),
+])
+def test_bad_device_sizes_are_refused(w, l, current, message):
+    with pytest.raises((size.SizeError, table.TableError), match=message):
+        size.operating_point("nfet_01v8_lvt", "tt", 27.0, w, l, current, 0.3)
+
+
+def test_a_missing_or_garbled_fit_is_refused(tmp_path):
+    with pytest.raises(size.SizeError, match="no Pelgrom fit"):
+        size.load_pelgrom(tmp_path / "none.json")
+    bad = tmp_path / "bad.json"
+    for text in ("not json", json.dumps({"coefficients": {"nfet_01v8_lvt": {"27": {"a_vt_mv_um": 5}}}}),
+                 json.dumps({"coefficients": {"nfet_01v8_lvt": {"27": {"a_vt_mv_um": -5, "a_beta_pct_um": 0}}}})):
+        bad.write_text(text)
+        with pytest.raises(size.SizeError):
+            size.load_pelgrom(bad)

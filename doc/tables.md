@@ -24,6 +24,10 @@ The lvt models end at 20 um (design review row 17), so a longer device is drawn 
 
 A lookup (`raigm.table.load(device, corner).lookup(gm_id, L, vds, vsb, temp)`) takes the nearest length in the table and refuses one outside it, interpolates linearly in VDS and VSB, and takes one of the three temperatures. Along VGS it uses the branch above the peak of gm/ID, where gm/ID falls monotonically, and returns ID/W, gm/gds, VGS, fT = gm / (2 pi Cgg) and Cgg/W at the asked gm/ID. ID and gds are interpolated in their logarithm. A process reads each table file once and keeps it while the file stays unchanged.
 
+A second lookup (`at_current(id_w, L, vds, vsb, temp)`) goes the other way, for a device of known W and current: it finds VGS on the rising part of the swept current, interpolated in log ID, and returns the same figures there, with gm and gds interpolated in their logarithm. On a synthetic table the two lookups take each other's points back within 1% of ID/W.
+
+The tables hold 5 um fingers, and the kit's models are binned by finger width, so ID/W does not carry over to a narrower finger. At the same VGS, a 4 um NMOS finger at L = 4 um and 60 nA carried 6.4% less than ID/W from the table predicts, and a 2 um PMOS finger at L = 8 um and -40 C 14.8% more, while fingers of 5 um (one or two) matched within 0.06% (`.op` runs of single devices, 2026-12-23). The sizing's device figures (`raigm.size`) therefore refuse a device whose fingers are not of the tables' width.
+
 Each table took 36 to 40 s on one core (six built at once on six cores of this machine, 2026-12-23): tt 36.6 s (NMOS) and 39.5 s (PMOS), ss 38.4 s and 40.4 s, ff 36.5 s and 40.1 s. A table holds 74 MB (NMOS) or 80 MB (PMOS).
 
 The tests compare the built tables with ngspice directly. A lookup at gm/ID = 15 /V, L = 1 um, VDS = 0.605 V, VSB = 0.1 V and 27 C on the NMOS, and at 12 /V, L = 2 um, VDS = 0.455 V, VSB = 0.05 V and 85 C on the PMOS, gives a VGS whose `.op` in a separate run matches the looked-up ID and gm within 2%. The saved gm matches the slope of the swept ID within 2% between 0.35 and 0.9 V.
