@@ -1,0 +1,38 @@
+# Sizing of the rectifier: device figures and first numbers
+
+`raigm size` is not built yet (signoff/pending, `raigm:size`). This note holds what its device figures do today and the first numbers they give, so that the sizing starts from them.
+
+## Device figures
+
+`raigm.size` reads the gm/ID tables (gm/ID tables and mismatch) and the Pelgrom fit:
+
+- `operating_point(device, corner, temp, W, L, ID, VDS, VSB)`: VGS, gm, gds and Cgg of a device of known size and current, through the tables' lookup at a current density.
+- `width_for(device, corner, temp, L, gm_id, ID, VDS, VSB)`: the W that puts a current at a gm/ID.
+- `drain_error(...)`: the current error of a mirror copy whose drain sits at another voltage than its reference, at the same gate voltage, from the swept current itself rather than from gds times the difference.
+- `mirror_sigma(coefficients, device, temp, W, L, gm_id)`: the relative sigma of the current ratio of a mirror pair, sqrt(2) sqrt((gm/ID A_VT)^2 + A_beta^2) / sqrt(W L), with the single-device coefficients of the fit.
+
+Every device is drawn in fingers of the tables' width (5 um), and the figures refuse any other finger width, because the kit's models are binned by finger width and a narrower finger carries another current at the same VGS (-6.4% for a 4 um NMOS finger, +14.8% for a 2 um PMOS finger; gm/ID tables and mismatch, Tables). The devices of the first, hand-sized rectifier have fingers of 0.42 to 6 um, so the figures cannot be taken at its sizes as drawn. With fixed fingers, W comes in steps of 5 um, and gm/ID at a given L and current moves in steps with it; the issue's continuous gm/ID is therefore a whole number of fingers, and a device that needs a smaller W/L than 5 um over 20 um is drawn as devices in series.
+
+The tests (tests/test_size.py) hold each figure against a separate ngspice run:
+
+| figure | case | ngspice | predicted |
+|---|---|---|---|
+| drain_error | NMOS 5 x 4 um, 60 nA, 27 C, reference drain at 0.13 V, copy at 0.6 V, and the two swapped | `.op` of the two devices | within 10% of the measured error, which is above 2% |
+| drain_error | PMOS 5 x 2.8 um, 60 nA, -40 C, 0.45 V against 1 V | as above | as above |
+| mirror_sigma | NMOS 5 x 4 um at 60 nA, -40 C, drains at 0.3 V | 40 pairs in one `.op` on tt_mm, seed 2001 | ratio within 1.2 either way, and a sqrt(2) off either way outside it |
+| mirror_sigma | PMOS 5 x 8 um at 60 nA, -40 C, drains at 0.4 V | as above | as above |
+
+In the runs of 2026-12-23 that set these tests up, 40 pairs of NMOS 4 x 4 um at 60 nA and -40 C read 5.64% against 6.02% predicted (ratio 0.94), and 40 pairs of PMOS 8 x 8 um read 3.62% against 3.78% (0.96), with gm/ID from the tt table at -40 C.
+
+## First numbers
+
+From `operating_point` and `mirror_sigma` at tt, -40 C, 60 nA (the rest current of M1), with the drains of the NMOS at 0.15 V and of the PMOS at 0.45 V, the least gate area of one device that brings the sigma of a mirror pair under 1.25% is:
+
+| device | W x L (um) | W L (um2) | gm/ID (1/V) | sigma of the pair | Cgg of one device |
+|---|---|---|---|---|---|
+| NMOS | 20 x 20 | 400 | 28.8 | 1.20% | 1.77 pF |
+| PMOS | 40 x 20 | 800 | 21.0 | 1.12% | 1.69 pF |
+
+The budget of the Monte Carlo row is (10% - |mean|) / 1.2 for 3 sigma (design review of the plan, fault 8), about 1.9% sigma for a mean of 3%. Split evenly over the three mirrors that carry the halves (M1 and M6, M2 and M5, M3 and M4) that is 1.1% a pair, so the mirrors alone need about 3200 um2 of gate against 16 um2 (NMOS) and 72 um2 (PMOS) a device today, and G1 would carry about 5 pF of gate from M1, M6 and MN2 instead of about 0.2 pF. That is the trade against the G1 and G2 poles that the sizing must make.
+
+The first layout is 5491.7 um2 for 910.3 um2 of gate, resistor body and MIM capacitor (the sizes of cells/rectifier/sizing.toml), a ratio of 6.0. Most of its devices are a few um2, so the wiring and spacing around each device dominate; one ratio over the whole cell would put mirrors of 3200 um2 far over the 12000 um2 row, so the drawn-area model needs a term for each device as well as one for its area, which one layout cannot fit alone.
