@@ -128,3 +128,134 @@ def mirror_sigma(coefficients, device, temp, w, l, gm_id):
     except KeyError:
         raise SizeError(f"the Pelgrom fit holds no {device} at {temp:g} C") from None
     return math.sqrt(2) * math.hypot(gm_id * a_vt, a_beta) / math.sqrt(w * l)
+
+
+# SIZING SPECIFICATION
+
+SPEC_KEYS = {"cell", "kit", "bias", "corners", "target"}
+TARGET_KEYS = {"name", "about", "min", "max", "unit", "row", "spread"}
+SIGNOFF_FILES = (Path("signoff") / "rectifier.limits.toml", Path("signoff") / "rectifier.toml")
+
+
+@dataclass
+class Target:
+    name: str
+    row: str
+    unit: str
+    bound: str  # "min" or "max"
+    value: float
+    about: str = ""
+    spread: float = 1.0
+
+
+@dataclass
+class Spec:
+    cell: str
+    kit: str
+    ibias: float  # A
+    r_in: float  # ohm
+    low_side: dict
+    top_side: dict
+    mismatch_temp: float
+    targets: dict
+
+
+def number(value, what, path, least=None):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizeError(f"{path}: {what} = {value!r} is not a number")
+    if least is not None and value <= least:
+        raise SizeError(f"{path}: {what} = {value!r} must be above {least:g}")
+    return float(value)
+
+
+def signoff_rows(files):
+    """Rows {name: {min, max, unit}} of the sign-off configuration files."""
+    import tomllib
+
+    rows = {}
+    for path in files:
+        path = Path(path)
+        if not path.is_file():
+            raise SizeError(f"the sign-off file {path} does not exist")
+        try:
+            data = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise SizeError(f"{path}: {error}") from None
+        for row in data.get("spec", []):
+            rows[row["name"]] = {key: row.get(key) for key in ("min", "max", "unit")}
+    return rows
+
+
+def read_spec(path, signoff_files=SIGNOFF_FILES):
+    """The sizing targets of a cell, each tied to a row of the sign-off; refuses anything it cannot read."""
+    import tomllib
+
+    from . import kit
+
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"sizing specification {path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"{path}: {error}") from None
+    if unknown := sorted(set(data) - SPEC_KEYS):
+        raise SizeError(f"{path}: unknown keys {', '.join(unknown)} (known: {', '.join(sorted(SPEC_KEYS))})")
+    for key in SPEC_KEYS:
+        if key not in data:
+            raise SizeError(f"{path}: no {key}")
+    try:
+        kit.kit_path(data["kit"])
+    except kit.KitError as error:
+        raise SizeError(f"{path}: {error}") from None
+    bias, corners = data["bias"], data["corners"]
+    if not isinstance(bias, dict) or not isinstance(corners, dict):
+        raise SizeError(f"{path}: bias and corners must be tables")
+    ibias = number(bias.get("ibias_na"), "bias.ibias_na", path, 0) * 1e-9
+    r_in = number(bias.get("r_in_kohm"), "bias.r_in_kohm", path, 0) * 1e3
+    sides = {}
+    for side in ("low_side", "top_side"):
+        entry = corners.get(side)
+        if not isinstance(entry, dict) or set(entry) != {"process", "temp", "vdd"}:
+            raise SizeError(f"{path}: corners.{side} needs process, temp and vdd")
+        if entry["process"] not in kit.CORNERS:
+            raise SizeError(f"{path}: corners.{side}.process {entry['process']!r} is not one of {', '.join(kit.CORNERS)}")
+        temp = number(entry["temp"], f"corners.{side}.temp", path)
+        if temp not in table.TEMPS:
+            raise SizeError(f"{path}: corners.{side}.temp {temp:g} C is not a table temperature")
+        sides[side] = {"process": entry["process"], "temp": temp,
+                       "vdd": number(entry["vdd"], f"corners.{side}.vdd", path, 0)}
+    mismatch_temp = number(corners.get("mismatch_temp"), "corners.mismatch_temp", path)
+    if mismatch_temp not in table.TEMPS:
+        raise SizeError(f"{path}: corners.mismatch_temp {mismatch_temp:g} C is not a table temperature")
+    rows = signoff_rows(signoff_files)
+    targets = {}
+    if not isinstance(data["target"], list) or not data["target"]:
+        raise SizeError(f"{path}: no [[target]]")
+    for entry in data["target"]:
+        if unknown := sorted(set(entry) - TARGET_KEYS):
+            raise SizeError(f"{path}: target {entry.get('name')!r} has unknown keys {', '.join(unknown)}")
+        name = entry.get("name")
+        if not isinstance(name, str) or not name or name in targets:
+            raise SizeError(f"{path}: a target needs a name of its own, not {name!r}")
+        bounds = [key for key in ("min", "max") if key in entry]
+        if len(bounds) != 1:
+            raise SizeError(f"{path}: target {name} needs one of min and max")
+        value = number(entry[bounds[0]], f"target {name}.{bounds[0]}", path)
+        row, unit = entry.get("row"), entry.get("unit")
+        if not isinstance(unit, str) or not unit:
+            raise SizeError(f"{path}: target {name} needs a unit")
+        if row not in rows:
+            raise SizeError(f"{path}: target {name} serves row {row!r}, which the sign-off does not have")
+        limit = rows[row].get(bounds[0])
+        if rows[row].get("unit") == unit and limit is not None:
+            looser = value > limit if bounds[0] == "max" else value < limit
+            if looser:
+                raise SizeError(f"{path}: target {name} holds {bounds[0]} {value:g} {unit}, looser than the "
+                                f"row {row}'s {bounds[0]} {limit:g} {unit}")
+        spread = number(entry.get("spread", 1.0), f"target {name}.spread", path)
+        if spread < 1:
+            raise SizeError(f"{path}: target {name} has spread {spread:g}, below 1")
+        targets[name] = Target(name, row, unit, bounds[0], value, str(entry.get("about", "")), spread)
+    return Spec(str(data["cell"]), data["kit"], ibias, r_in, sides["low_side"], sides["top_side"],
+                mismatch_temp, targets)

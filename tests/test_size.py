@@ -113,3 +113,69 @@ def test_a_missing_or_garbled_fit_is_refused(tmp_path):
         bad.write_text(text)
         with pytest.raises(size.SizeError):
             size.load_pelgrom(bad)
+
+
+# SIZING SPECIFICATION
+
+SPEC = ROOT / "specs" / "rectifier.toml"
+ROWS = [ROOT / "signoff" / "rectifier.limits.toml", ROOT / "signoff" / "rectifier.toml"]
+
+
+def test_the_rectifier_spec_reads():
+    spec = size.read_spec(SPEC, ROWS)
+    assert spec.ibias == pytest.approx(40e-9) and spec.r_in == pytest.approx(25e3)
+    assert spec.low_side == {"process": "ff", "temp": 85.0, "vdd": 1.08}
+    assert spec.top_side == {"process": "ss", "temp": -40.0, "vdd": 1.08}
+    assert spec.targets["asymmetry_3sigma"].spread == 1.2
+    assert {t.row for t in spec.targets.values()} <= {"rectified_error", "asymmetry", "asymmetry_mc",
+                                                      "overshoot", "quiescent", "area"}
+
+
+def edited(tmp_path, old, new):
+    text = SPEC.read_text()
+    assert old in text, old
+    path = tmp_path / "spec.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('kit = "sky130A"', 'kit = "nokit"', "unknown kit 'nokit'"),
+    ("max = 10800.0", "max = 12000.1", "looser than the row area's max 12000 um2"),
+    ("max = 1.2\n", "max = 1.6\n", "looser than the row quiescent's max 1.5 uA"),
+    ('row = "overshoot"', 'row = "ringing"', "serves row 'ringing', which the sign-off does not have"),
+    ("spread = 1.2", "spread = 0.9", "spread 0.9, below 1"),
+    ("ibias_na = 40.0", "ibias_na = -40.0", "bias.ibias_na = -40.0 must be above 0"),
+    ("r_in_kohm = 25.0", 'r_in_kohm = "25"', "bias.r_in_kohm = '25' is not a number"),
+    ('process = "ff"', 'process = "xx"', "corners.low_side.process 'xx' is not one of"),
+    ("temp = -40.0, vdd", "temp = -30.0, vdd", "corners.top_side.temp -30 C is not a table temperature"),
+    ("min = 45.0", "min = 45.0\nmax = 90.0", "needs one of min and max"),
+    ('name = "area"', 'name = "quiescent"', "a target needs a name of its own"),
+    ('unit = "deg"', 'units = "deg"', "unknown keys units"),
+    ("[bias]", "[bias]\nextra = 1\n[other]", "unknown keys other"),
+])
+def test_a_bad_spec_is_refused(tmp_path, old, new, message):
+    with pytest.raises(size.SizeError, match=message):
+        size.read_spec(edited(tmp_path, old, new), ROWS)
+
+
+def test_a_target_just_at_its_row_limit_reads_and_just_past_fails(tmp_path):
+    assert size.read_spec(edited(tmp_path, "max = 10800.0", "max = 12000.0"), ROWS).targets["area"].value == 12000
+    # A project row that binds the headroom target in its own unit, to check a min bound both ways
+    rows = tmp_path / "rows.toml"
+    rows.write_text('[[spec]]\nname = "rectified_error"\nmin = 50.0\nunit = "mV"\n')
+    assert size.read_spec(SPEC, ROWS + [rows]).targets["headroom"].value == 50
+    rows.write_text('[[spec]]\nname = "rectified_error"\nmin = 50.01\nunit = "mV"\n')
+    with pytest.raises(size.SizeError, match="looser than the row rectified_error's min 50.01 mV"):
+        size.read_spec(SPEC, ROWS + [rows])
+
+
+def test_a_missing_or_garbled_spec_is_refused(tmp_path):
+    with pytest.raises(size.SizeError, match="does not exist"):
+        size.read_spec(tmp_path / "none.toml", ROWS)
+    bad = tmp_path / "bad.toml"
+    bad.write_text("cell = \n")
+    with pytest.raises(size.SizeError, match="bad.toml"):
+        size.read_spec(bad, ROWS)
+    with pytest.raises(size.SizeError, match="sign-off file .* does not exist"):
+        size.read_spec(SPEC, [tmp_path / "none.toml"])
