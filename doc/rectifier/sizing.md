@@ -40,3 +40,12 @@ From `operating_point` and `mirror_sigma` at tt, -40 C, 60 nA (the rest current 
 The budget of the Monte Carlo row is (10% - |mean|) / 1.2 for 3 sigma (design review of the plan, fault 8), about 1.9% sigma for a mean of 3%. Split evenly over the three mirrors that carry the halves (M1 and M6, M2 and M5, M3 and M4) that is 1.1% a pair, so the mirrors alone need about 3200 um2 of gate against 16 um2 (NMOS) and 72 um2 (PMOS) a device today, and G1 would carry about 5 pF of gate from M1, M6 and MN2 instead of about 0.2 pF. That is the trade against the G1 and G2 poles that the sizing must make.
 
 The first layout is 5491.7 um2 for 910.3 um2 of gate, resistor body and MIM capacitor (the sizes of cells/rectifier/sizing.toml), a ratio of 6.0. Most of its devices are a few um2, so the wiring and spacing around each device dominate; one ratio over the whole cell would put mirrors of 3200 um2 far over the 12000 um2 row, so the drawn-area model needs a term for each device as well as one for its area, which one layout cannot fit alone.
+
+The device cells that Magic's generators draw for that layout (build/rectifier/layout/cells, read with KLayout on 2026-12-23) add up to 1769.4 um2, so placement, rings, dummies and channels take the cell to 3.1 times its device cells. The MOS cells follow one rule to within 0.01 um in every cell of that layout, with L and the finger width W/nf in um and nf the fingers of the cell (both devices and no dummy for a pair):
+
+| device | cell width along the fingers (um) | cell height (um) |
+|---|---|---|
+| NMOS | nf L + 0.83 + 0.29 (nf - 1) | W / nf + 0.64 |
+| PMOS | nf L + 0.94 + 0.29 (nf - 1) | W / nf + 0.81 |
+
+For a 5 um finger at L = 20 um that is 20.8 x 5.6 um for 100 um2 of gate (1.17 times), against 4.8 x 4.6 um for the 16 um2 of M1 today (1.4 times), so large mirrors cost little beyond their gate and the drawn-area model can be built from these cells and the placement rather than from one ratio.
