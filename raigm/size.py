@@ -259,3 +259,59 @@ def read_spec(path, signoff_files=SIGNOFF_FILES):
         targets[name] = Target(name, row, unit, bounds[0], value, str(entry.get("about", "")), spread)
     return Spec(str(data["cell"]), data["kit"], ibias, r_in, sides["low_side"], sides["top_side"],
                 mismatch_temp, targets)
+
+
+# PICKING A SIZING
+
+@dataclass
+class Candidate:
+    """One sizing with its predicted figures: {target: value}, or {target: (mean, 3 sigma)} for a
+    target with a spread, and its drawn area in um2."""
+    name: str
+    area: float
+    figures: dict
+
+
+def target_figure(target, value):
+    """The figure a target is held on. A target with a spread takes |mean| + spread x 3 sigma, which is
+    (max - |mean|) / spread held for the 3 sigma."""
+    if target.spread != 1.0 or isinstance(value, tuple):
+        if not (isinstance(value, tuple) and len(value) == 2):
+            raise SizeError(f"target {target.name} needs a mean and a 3 sigma, not {value!r}")
+        mean, three_sigma = (number(v, f"target {target.name}", "candidate") for v in value)
+        if three_sigma < 0:
+            raise SizeError(f"target {target.name} has a negative 3 sigma {three_sigma:g}")
+        return abs(mean) + target.spread * three_sigma
+    return number(value, f"target {target.name}", "candidate")
+
+
+def misses(candidate, targets):
+    """The targets a candidate misses, as (name, figure, bound) in the order of the targets."""
+    out = []
+    for name, target in targets.items():
+        if name not in candidate.figures:
+            raise SizeError(f"candidate {candidate.name} has no figure for target {name}")
+        figure = target_figure(target, candidate.figures[name])
+        if (figure > target.value) if target.bound == "max" else (figure < target.value):
+            out.append((name, figure, target.value))
+    return out
+
+
+def least_area(candidates, targets):
+    """The candidate of least drawn area among those that meet every target. Equal areas keep the
+    first given. With none meeting, the error names each candidate's misses."""
+    if not candidates:
+        raise SizeError("no candidate to pick from")
+    met, report = [], []
+    for candidate in candidates:
+        number(candidate.area, f"area of {candidate.name}", "candidate", 0)
+        missed = misses(candidate, targets)
+        if missed:
+            report.append(f"{candidate.name}: " + ", ".join(
+                f"{name} {figure:.4g} against {'at most' if targets[name].bound == 'max' else 'at least'} {bound:g}"
+                for name, figure, bound in missed))
+        else:
+            met.append(candidate)
+    if not met:
+        raise SizeError("no candidate meets every target; " + "; ".join(report))
+    return min(met, key=lambda c: c.area)

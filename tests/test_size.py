@@ -179,3 +179,55 @@ def test_a_missing_or_garbled_spec_is_refused(tmp_path):
         size.read_spec(bad, ROWS)
     with pytest.raises(size.SizeError, match="sign-off file .* does not exist"):
         size.read_spec(SPEC, [tmp_path / "none.toml"])
+
+
+# PICKING A SIZING
+
+TARGETS = {
+    "quiescent": size.Target("quiescent", "quiescent", "uA", "max", 1.2),
+    "phase_margin": size.Target("phase_margin", "overshoot", "deg", "min", 45.0),
+    "asymmetry_3sigma": size.Target("asymmetry_3sigma", "asymmetry_mc", "%", "max", 10.0, spread=1.2),
+}
+
+
+def candidate(name, area, quiescent=1.0, phase=50.0, mc=(2.0, 5.0)):
+    return size.Candidate(name, area, {"quiescent": quiescent, "phase_margin": phase, "asymmetry_3sigma": mc})
+
+
+def test_least_area_picks_the_smaller_in_either_order():
+    small, large = candidate("small", 5000.0), candidate("large", 9000.0)
+    assert size.least_area([small, large], TARGETS).name == "small"
+    assert size.least_area([large, small], TARGETS).name == "small"
+
+
+@pytest.mark.parametrize("figures, missed", [
+    (dict(quiescent=1.2001), "quiescent 1.2 against at most 1.2"),
+    (dict(phase=44.99), "phase_margin 44.99 against at least 45"),
+    # |mean| + 1.2 x 3 sigma just past 10: a mean of either sign counts
+    (dict(mc=(2.0, 6.667)), "asymmetry_3sigma 10 against at most 10"),
+    (dict(mc=(-2.0, 6.667)), "asymmetry_3sigma 10 against at most 10"),
+])
+def test_a_candidate_just_past_a_target_is_refused(figures, missed):
+    past = candidate("past", 1000.0, **figures)
+    assert size.least_area([past, candidate("met", 8000.0)], TARGETS).name == "met"
+    with pytest.raises(size.SizeError, match="past: " + missed):
+        size.least_area([past], TARGETS)
+
+
+def test_a_candidate_just_inside_every_target_is_taken():
+    inside = candidate("inside", 1000.0, quiescent=1.2, phase=45.0, mc=(2.0, 6.666))
+    assert size.least_area([candidate("other", 2000.0), inside], TARGETS).name == "inside"
+
+
+@pytest.mark.parametrize("bad, message", [
+    (size.Candidate("c", 100.0, {"quiescent": 1.0, "phase_margin": 50.0}), "no figure for target asymmetry_3sigma"),
+    (candidate("c", 100.0, mc=3.0), "needs a mean and a 3 sigma"),
+    (candidate("c", 100.0, mc=(1.0, -1.0)), "negative 3 sigma"),
+    (candidate("c", 100.0, quiescent=float("nan")), "is not a number"),
+    (candidate("c", -5.0), "area of c = -5.0 must be above 0"),
+])
+def test_garbled_candidates_are_refused(bad, message):
+    with pytest.raises(size.SizeError, match=message):
+        size.least_area([bad], TARGETS)
+    with pytest.raises(size.SizeError, match="no candidate to pick from"):
+        size.least_area([], TARGETS)

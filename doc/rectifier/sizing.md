@@ -28,6 +28,10 @@ In the runs of 2026-12-23 that set these tests up, 40 pairs of NMOS 4 x 4 um at 
 
 `specs/rectifier.toml` holds the targets that `raigm size` will size to: the reference of 40 nA and R_in of 25 kOhm, the corners where the low and the top side of each branch are judged (ff, 85 C, 1.08 V and ss, -40 C, 1.08 V) and the temperature of the mismatch figures (-40 C), and seven targets (equation 6, the 3 sigma and the sum of the asymmetry terms, the phase margin, the headroom, the quiescent current and the drawn area). Each target names the row it serves. `raigm.size.read_spec` reads it and refuses an unknown key, a missing or non-numeric value, a corner or temperature the tables do not hold, a row the sign-off does not have, a kit other than the machine's (the test uses nokit), and a target in a row's own unit whose bound is looser than that row's limit.
 
+## Picking a sizing
+
+`raigm.size.least_area(candidates, targets)` takes the candidate of least drawn area among those that meet every target, and keeps the first given of equal areas. A target with a spread (the Monte Carlo one) is held on |mean| + spread x 3 sigma, which is the same as holding 3 sigma to (max - |mean|) / spread. Where no candidate meets every target, the error names each candidate's misses. The tests take two candidates in both orders, a candidate just past each kind of target (a max, a min, and the spread target with a mean of either sign) against one just inside, and garbled candidates. Nothing yet makes candidates: the rectifier's equations, its phase margins and the drawn-area model come next.
+
 ## First numbers
 
 From `operating_point` and `mirror_sigma` at tt, -40 C, 60 nA (the rest current of M1), with the drains of the NMOS at 0.15 V and of the PMOS at 0.45 V, the least gate area of one device that brings the sigma of a mirror pair under 1.25% is:
