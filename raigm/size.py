@@ -78,7 +78,8 @@ def operating_point(device, corner, temp, w, l, current, vds, vsb=0.0, nf=None, 
 
 
 def width_for(device, corner, temp, l, gm_id, current, vds, vsb=0.0, folder=table.FOLDER):
-    """W (um) that puts a current at a gm/ID (1/V) at length L."""
+    """W (um) that puts a current at a gm/ID (1/V) at length L, before it is rounded to whole fingers
+    of the tables' width (check_fingers)."""
     check_size(1.0, l, current)
     point = table.load(device, corner, folder).lookup(gm_id, l, vds, vsb, temp)
     if abs(point.length - l) > 1e-6:
