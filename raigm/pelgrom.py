@@ -240,19 +240,25 @@ def read_pairs(folder, pairs, current):
     return result
 
 
-def pair_offsets(width, length, corner="tt", samples=SAMPLES, seed=1001, vds=0.6, temp=27.0,
-                 folder=table.FOLDER, kit_name=kit.KIT):
-    """For each device, the gate-voltage differences of a pair in saturation at 100 nA x W / L, one per
-    pair, and the mean ID / gm there. All pairs run in one ngspice process with one seed."""
+def run_pairs(width, length, samples, kit_name, work, make_deck):
+    """One ngspice run of many pairs of one geometry, from a deck made with the kit's model library."""
     check_geometries([(width, length)])
     if samples < 3:
         raise PelgromError(f"{samples} samples cannot give a spread; use at least 3")
     library = kit.model_library(kit_name)
-    work = Path(folder) / corner / f"pairs_{width:g}x{length:g}"
     try:
-        spice.run(pair_deck(seed, corner, library, width, length, vds, temp, samples), work)
+        spice.run(make_deck(library), work)
     except spice.SpiceError as error:
         raise PelgromError(str(error)) from None
+
+
+def pair_offsets(width, length, corner="tt", samples=SAMPLES, seed=1001, vds=0.6, temp=27.0,
+                 folder=table.FOLDER, kit_name=kit.KIT):
+    """For each device, the gate-voltage differences of a pair in saturation at 100 nA x W / L, one per
+    pair, and the mean ID / gm there. All pairs run in one ngspice process with one seed."""
+    work = Path(folder) / corner / f"pairs_{width:g}x{length:g}"
+    run_pairs(width, length, samples, kit_name, work,
+              lambda library: pair_deck(seed, corner, library, width, length, vds, temp, samples))
     result = read_pairs(work, samples, SQUARE_CURRENT * width / length)
     for path in work.glob("*.raw"):
         path.unlink()
@@ -279,16 +285,10 @@ def current_pairs_deck(seed, corner, library, device, width, length, vgs, vds, t
 def current_pairs(device, width, length, vgs, vds, temp, corner="tt", samples=SAMPLES, seed=2001,
                   folder=table.FOLDER, kit_name=kit.KIT):
     """For each pair of a mirror at one gate voltage, (I1 - I2) / ((I1 + I2) / 2), all pairs in one run."""
-    check_geometries([(width, length)])
-    if samples < 3:
-        raise PelgromError(f"{samples} samples cannot give a spread; use at least 3")
-    library = kit.model_library(kit_name)
     work = Path(folder) / corner / f"mirror_{device}_{width:g}x{length:g}"
-    try:
-        spice.run(current_pairs_deck(seed, corner, library, device, width, length, vgs, vds, temp, samples),
-                  work)
-    except spice.SpiceError as error:
-        raise PelgromError(str(error)) from None
+    run_pairs(width, length, samples, kit_name, work,
+              lambda library: current_pairs_deck(seed, corner, library, device, width, length, vgs, vds, temp,
+                                                 samples))
     path = work / "pairs.raw"
     vectors = spice.read_raw(path)
     path.unlink()

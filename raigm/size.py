@@ -169,19 +169,23 @@ def number(value, what, path, least=None):
     return float(value)
 
 
-def signoff_rows(files):
-    """Rows {name: {min, max, unit}} of the sign-off configuration files."""
+def read_toml(path, what):
     import tomllib
 
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"{what} {path} does not exist")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"{path}: {error}") from None
+
+
+def signoff_rows(files):
+    """Rows {name: {min, max, unit}} of the sign-off configuration files."""
     rows = {}
     for path in files:
-        path = Path(path)
-        if not path.is_file():
-            raise SizeError(f"the sign-off file {path} does not exist")
-        try:
-            data = tomllib.loads(path.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise SizeError(f"{path}: {error}") from None
+        data = read_toml(path, "the sign-off file")
         for row in data.get("spec", []):
             rows[row["name"]] = {key: row.get(key) for key in ("min", "max", "unit")}
     return rows
@@ -189,17 +193,9 @@ def signoff_rows(files):
 
 def read_spec(path, signoff_files=SIGNOFF_FILES):
     """The sizing targets of a cell, each tied to a row of the sign-off; refuses anything it cannot read."""
-    import tomllib
-
     from . import kit
 
-    path = Path(path)
-    if not path.is_file():
-        raise SizeError(f"sizing specification {path} does not exist")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizeError(f"{path}: {error}") from None
+    data = read_toml(path, "sizing specification")
     if unknown := sorted(set(data) - SPEC_KEYS):
         raise SizeError(f"{path}: unknown keys {', '.join(unknown)} (known: {', '.join(sorted(SPEC_KEYS))})")
     for key in SPEC_KEYS:

@@ -90,3 +90,24 @@ def simulate(tmp_path):
 def rectifier_netlist():
     """The schematic netlist of the real cell, written afresh once a session."""
     return schematic.netlist("rectifier", root=ROOT)
+
+
+def op_figures(device, instances, sources, temp, folder):
+    """Drain current and gm of kit devices from one ngspice .op at tt.
+
+    instances: (name, drain, gate, L, W) with source and bulk at ground unless the sources move them;
+    sources: SPICE lines of the voltage sources. Returns {name: (|ID|, |gm|)}."""
+    from raigm import kit, spice
+
+    names = [f"@m.x{name}.msky130_fd_pr__{device}" for name, *_ in instances]
+    echo = " ".join(f"$&{n}[id] $&{n}[gm]" for n in names)
+    deck = "\n".join([f"* operating point of {device}", f".lib {kit.model_library()} tt", f".temp {temp:g}",
+                      *sources,
+                      *(f"X{name} {drain} {gate} 0 {bulk} sky130_fd_pr__{device} L={length:g} W={width:g} nf=1"
+                        for name, drain, gate, bulk, length, width in instances),
+                      ".control", "op", f"echo figures {echo}", ".endc", ".end", ""])
+    output = spice.run(deck, folder)
+    words = [line.split() for line in output.splitlines() if line.startswith("figures ")]
+    assert len(words) == 1 and len(words[0]) == 1 + 2 * len(instances), output
+    values = [abs(float(word)) for word in words[0][1:]]
+    return {name: (values[2 * i], values[2 * i + 1]) for i, (name, *_) in enumerate(instances)}

@@ -105,19 +105,15 @@ def test_pairs_read_the_gate_difference_with_its_sign(monkeypatch, tmp_path, shi
     assert id_over_gm == pytest.approx(0.04, rel=1e-3)
 
 
-def test_pairs_with_a_missing_device_fail(monkeypatch, tmp_path):
+@pytest.mark.parametrize("drop, message", [
+    ("@m.xn2_2.msky130_fd_pr__nfet_01v8_lvt[gm]", "lacks a device of pair 2"),
+    ("v-sweep", "holds no sweep"),
+])
+def test_pairs_with_a_vector_missing_fail(monkeypatch, tmp_path, drop, message):
     vectors = synthetic_pairs((0.0, 0.0, 0.0))
-    del vectors["@m.xn2_2.msky130_fd_pr__nfet_01v8_lvt[gm]"]
+    del vectors[drop]
     monkeypatch.setattr(pelgrom.spice, "read_raw", lambda path: vectors)
-    with pytest.raises(pelgrom.PelgromError, match="lacks a device of pair 2"):
-        pelgrom.read_pairs(tmp_path, 3, 1e-7)
-
-
-def test_pairs_without_a_sweep_fail(monkeypatch, tmp_path):
-    vectors = synthetic_pairs((0.0, 0.0, 0.0))
-    del vectors["v-sweep"]
-    monkeypatch.setattr(pelgrom.spice, "read_raw", lambda path: vectors)
-    with pytest.raises(pelgrom.PelgromError, match="holds no sweep"):
+    with pytest.raises(pelgrom.PelgromError, match=message):
         pelgrom.read_pairs(tmp_path, 3, 1e-7)
 
 

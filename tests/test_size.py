@@ -11,9 +11,9 @@ import math
 import numpy as np
 import pytest
 
-from raigm import kit, pelgrom, size, spice, table
+from raigm import pelgrom, size, table
 
-from conftest import ROOT
+from conftest import ROOT, op_figures
 
 FIT = ROOT / "build" / "tables" / "tt" / "pelgrom.json"
 BOUND = 1.2  # measured over predicted spread, either way
@@ -27,18 +27,10 @@ def coefficients():
 def two_devices(device, w, l, vgs, vds_ref, vds_copy, temp, folder):
     """Drain currents of a reference and a copy sharing a gate voltage, from one ngspice .op."""
     sign, _ = table.DEVICES[device]
-    names = [f"@m.x{n}.msky130_fd_pr__{device}[id]" for n in ("ref", "copy")]
-    deck = "\n".join([
-        f"* mirror reference and copy of {device}",
-        f".lib {kit.model_library()} tt", f".temp {temp:g}",
-        f"Vg g 0 {sign * vgs:.6f}", f"Vr dr 0 {sign * vds_ref:.6f}", f"Vc dc 0 {sign * vds_copy:.6f}",
-        f"Xref dr g 0 0 sky130_fd_pr__{device} L={l:g} W={w:g} nf=1",
-        f"Xcopy dc g 0 0 sky130_fd_pr__{device} L={l:g} W={w:g} nf=1",
-        ".control", "op", f"echo figures $&{names[0]} $&{names[1]}", ".endc", ".end", ""])
-    output = spice.run(deck, folder)
-    words = [line.split() for line in output.splitlines() if line.startswith("figures ")]
-    assert len(words) == 1, output
-    return abs(float(words[0][1])), abs(float(words[0][2]))
+    sources = [f"Vg g 0 {sign * vgs:.6f}", f"Vr dr 0 {sign * vds_ref:.6f}", f"Vc dc 0 {sign * vds_copy:.6f}"]
+    found = op_figures(device, [("ref", "dr", "g", "0", l, w), ("copy", "dc", "g", "0", l, w)], sources, temp,
+                       folder)
+    return found["ref"][0], found["copy"][0]
 
 
 @pytest.mark.parametrize("device, w, l, current, vds_ref, vds_copy, temp", [

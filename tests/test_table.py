@@ -8,9 +8,9 @@ import sys
 import numpy as np
 import pytest
 
-from raigm import kit, spice, table
+from raigm import kit, table
 
-from conftest import ROOT
+from conftest import ROOT, op_figures
 
 BUILT = ROOT / "build" / "tables"
 
@@ -35,18 +35,8 @@ def pfet():
 def direct_op(device, length, vgs, vds, vsb, temp, folder):
     """ID and gm of one device from a direct ngspice .op, with the same settings as the table."""
     sign, _ = table.DEVICES[device]
-    name = f"@m.xm1.msky130_fd_pr__{device}"
-    deck = "\n".join([
-        f"* direct operating point of {device}",
-        f".lib {kit.model_library()} tt",
-        f".temp {temp:g}",
-        f"Vg g 0 {sign * vgs:.6f}", f"Vd d 0 {sign * vds:.6f}", f"Vb b 0 {-sign * vsb:.6f}",
-        f"XM1 d g 0 b sky130_fd_pr__{device} L={length:g} W={table.WIDTH:g} nf=1",
-        ".control", "op", f"echo figures $&{name}[id] $&{name}[gm]", ".endc", ".end", ""])
-    output = spice.run(deck, folder)
-    words = [line.split() for line in output.splitlines() if line.startswith("figures ")]
-    assert len(words) == 1, output
-    return abs(float(words[0][1])), abs(float(words[0][2]))
+    sources = [f"Vg g 0 {sign * vgs:.6f}", f"Vd d 0 {sign * vds:.6f}", f"Vb b 0 {-sign * vsb:.6f}"]
+    return op_figures(device, [("m1", "d", "g", "b", length, table.WIDTH)], sources, temp, folder)["m1"]
 
 
 @pytest.mark.parametrize("device, gm_id, length, vds, vsb, temp", [
