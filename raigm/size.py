@@ -131,6 +131,45 @@ def mirror_sigma(coefficients, device, temp, w, l, gm_id):
     return math.sqrt(2) * math.hypot(gm_id * a_vt, a_beta) / math.sqrt(w * l)
 
 
+
+@dataclass
+class Mirror:
+    """A mirror pair for the mismatch terms: device, W and L of each side (um), gm/ID (1/V) and the
+    gm R of an equal source degeneration of both sides (0 for none)."""
+    device: str
+    w: float
+    l: float
+    gm_id: float
+    degeneration: float = 0.0
+
+
+def asymmetry_sigma(coefficients, temp, positive, negative, trip, mean_input):
+    """Sigma of the half-cycle asymmetry from mismatch, as fractions, with each term.
+
+    The positive half goes through the mirror M1 to M6 and the negative half through M2 to M5 and
+    M4 from M3, so their errors add as eps16 - eps25 + eps34. The trip offset delta costs the
+    negative half 2 delta, so it adds 2 delta / mean|I_in|, where delta spreads with the mirrors that
+    set it, each given as (current in A, Mirror). positive: one Mirror; negative: the M2 to M5 and
+    the M3 to M4 Mirror; mean_input: mean |I_in| over a half cycle (A)."""
+    number(mean_input, "mean input", "asymmetry", 0)
+    if len(negative) != 2:
+        raise SizeError("the negative half needs the M2 to M5 and the M3 to M4 mirror")
+
+    def one(mirror):
+        if mirror.degeneration < 0:
+            raise SizeError(f"degeneration gm R = {mirror.degeneration:g} is negative")
+        return mirror_sigma(coefficients, mirror.device, temp, mirror.w, mirror.l, mirror.gm_id) / (
+            1 + mirror.degeneration)
+
+    terms = {"positive": one(positive), "negative_copy": one(negative[0]), "negative_mirror": one(negative[1])}
+    delta = math.sqrt(sum((number(current, "trip current", "asymmetry", 0) * one(mirror)) ** 2
+                          for current, mirror in trip))
+    terms["trip"] = 2 * delta / mean_input
+    terms["total"] = math.sqrt(sum(value ** 2 for value in terms.values()))
+    terms["trip_delta_a"] = delta
+    return terms
+
+
 # SIZING SPECIFICATION
 
 SPEC_KEYS = {"cell", "kit", "bias", "corners", "target"}

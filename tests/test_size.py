@@ -223,3 +223,34 @@ def test_garbled_candidates_are_refused(bad, message):
         size.least_area([bad], TARGETS)
     with pytest.raises(size.SizeError, match="no candidate to pick from"):
         size.least_area([], TARGETS)
+
+
+def test_asymmetry_sigma_adds_its_terms_by_hand():
+    coefficients = {"nfet_01v8_lvt": {27.0: (6e-3, 0.0)}, "pfet_01v8_lvt": {27.0: (10e-3, 0.0)}}
+    n = size.Mirror("nfet_01v8_lvt", 4.0, 4.0, 25.0)             # sqrt(2) x 25 x 6e-3 / 4 = 5.303%
+    degenerated = size.Mirror("nfet_01v8_lvt", 4.0, 4.0, 25.0, 0.5)  # 5.303% / 1.5 = 3.536%
+    p = size.Mirror("pfet_01v8_lvt", 10.0, 10.0, 20.0)           # sqrt(2) x 20 x 10e-3 / 10 = 2.828%
+    terms = size.asymmetry_sigma(coefficients, 27.0, n, [degenerated, p], [(60e-9, n), (40e-9, p)], 0.25e-6)
+    assert terms["positive"] == pytest.approx(0.05303, rel=1e-3)
+    assert terms["negative_copy"] == pytest.approx(0.03536, rel=1e-3)
+    assert terms["negative_mirror"] == pytest.approx(0.02828, rel=1e-3)
+    delta = math.hypot(60e-9 * 0.05303, 40e-9 * 0.02828)           # 3.35 nA
+    assert terms["trip_delta_a"] == pytest.approx(delta, rel=1e-3)
+    assert terms["trip"] == pytest.approx(2 * delta / 0.25e-6, rel=1e-3)
+    assert terms["total"] == pytest.approx(math.sqrt(0.05303 ** 2 + 0.03536 ** 2 + 0.02828 ** 2
+                                                     + (2 * delta / 0.25e-6) ** 2), rel=1e-3)
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(mean_input=0.0), "mean input = 0.0 must be above 0"),
+    (dict(negative="one"), "needs the M2 to M5 and the M3 to M4 mirror"),
+    (dict(trip=[(-1e-9, None)]), "trip current = -1e-09 must be above 0"),
+    (dict(degeneration=-0.1), "degeneration gm R = -0.1 is negative"),
+])
+def test_asymmetry_sigma_refuses_bad_input(change, message):
+    coefficients = {"nfet_01v8_lvt": {27.0: (6e-3, 0.0)}}
+    n = size.Mirror("nfet_01v8_lvt", 4.0, 4.0, 25.0, change.pop("degeneration", 0.0))
+    args = dict(positive=n, negative=[n, n], trip=[(60e-9, n)], mean_input=0.25e-6)
+    args.update(change)
+    with pytest.raises(size.SizeError, match=message):
+        size.asymmetry_sigma(coefficients, 27.0, **args)
