@@ -56,7 +56,7 @@ For a 5 um finger at L = 20 um that is 20.8 x 5.6 um for 100 um2 of gate (1.17 t
 
 ## Mismatch of the first rectifier
 
-`raigm.size.asymmetry_sigma` adds the mismatch terms of the half-cycle asymmetry: the positive half goes through the M1 to M6 mirror and the negative half through M2 to M5 and M4 from M3, so their errors add as eps16 - eps25 + eps34, and the trip offset delta costs the negative half 2 delta (the plan's Rectifier section), which adds 2 delta / mean |I_in|, with delta spread by the mirrors that set it (M1 to MN2, MPA to MPL2, MPIB to MPL2B). An equal source degeneration divides a mirror's term by 1 + gm R.
+`raigm.size.asymmetry_sigma` adds the mismatch terms of the half-cycle asymmetry: the positive half goes through the M1 to M6 mirror and the negative half through M2 to M5 and M4 from M3, so their errors add as eps16 - eps25 + eps34, and the trip offset delta costs the negative half 2 delta (raigm architecture, Rectifier), which adds 2 delta / mean |I_in|, with delta spread by the mirrors that set it (M1 to MN2, MPA to MPL2, MPIB to MPL2B). An equal source degeneration divides a mirror's term by 1 + gm R.
 
 `python3 doc/rectifier/mismatch_study.py` applies it to the first rectifier at tt with the 10 mV tone (mean |I_in| of 0.255 uA, a rest current of 65 nA, RS2 and RS5 near 45 kOhm). Its devices have fingers of 1 to 6 um, so gm/ID is read in the 5 um tables at the drawn current density and the 3 um PMOS at 2.8 um, an approximation of a few percent in gm/ID. Against the Monte Carlo halves runs of the whole sign-off of eca2f75 (extracted netlist, 40 samples each, 2026-12-23):
 
@@ -65,4 +65,4 @@ For a 5 um finger at L = 20 um that is 20.8 x 5.6 um for 100 um2 of gate (1.17 t
 | -40 C | 5.16% | 4.11% | 3.71% | 3.96% (5.04 nA) | 8.54% | 8.07% (0.97%) |
 | 27 C | 4.46% | 3.68% | 3.19% | 3.41% (4.35 nA) | 7.44% | 7.06% (1.43%) |
 
-The sum of the terms reads 6% high at both temperatures, so the composition holds for sizing. No term dominates: each of the four must come down by about four times for a sigma near 1.9%, which takes every mirror that sets the trip offset, not only the three that carry the halves, to hundreds of um2. Measured at 1.08 V the sigma is the same to 0.02 points; at ss it is 8.56% (-40 C) and at ff 7.57%.
+The predicted sigma reads 5 to 6% above the measured one at both temperatures, so the composition holds for sizing. No term dominates: each of the four must come down by about four times for a sigma near 1.9%, which takes every mirror that sets the trip offset, not only the three that carry the halves, to hundreds of um2. Measured at 1.08 V the sigma is the same to 0.02 points; at ss it is 8.56 to 8.57% at -40 C and at ff 7.56 to 7.57%.
