@@ -69,7 +69,7 @@ The predicted sigma reads 5 to 6% above the measured one at both temperatures, s
 
 ## A first scale-up, on the schematic
 
-To see what the larger mirrors do to the rest of the table before the sizing trades them, the sizes of the first rectifier were changed by hand in a scratch copy (not committed) and run on the schematic at tt, 27 C, 1.2 V (`signoff sim signoff/rectifier.toml BENCH --schematic --corner tt --at temp=27 --at vdd=1.2`, 2026-12-23): M1, M6, MN2, M2 and M5 at 20 x 16 um (four 5 um fingers), M3, M4 and M4D at 40 x 20 um (eight), the bias PMOS MPB, MPX, MPT, MPA and MPL2 at 20 x 20 um and MPIB and MPL2B at 10 x 20 um, MN2X at 0.42 x 16 um (a trip offset near 2.1% of MN2, as now); every other device as drawn. The mismatch terms above then fall to about a quarter.
+To see what the larger mirrors do to the rest of the table before the sizing trades them, the sizes of the first rectifier were changed by hand in a scratch copy (not committed) and run on the schematic at tt, 27 C, 1.2 V (`signoff sim signoff/rectifier.toml BENCH --schematic --corner tt --at temp=27 --at vdd=1.2`, 2026-12-23): M1, M6, MN2, M2 and M5 at 20 x 16 um (four 5 um fingers), M3, M4 and M4D at 40 x 20 um (eight), the bias PMOS MPB, MPX, MPT, MPA and MPL2 at 20 x 20 um and MPIB and MPL2B at 10 x 20 um, MN2X at 0.42 x 16 um (a trip offset near 2.1% of MN2, as now); every other device as drawn. `raigm.size.asymmetry_sigma` with the same currents puts the sigma of the asymmetry at 2.01% at -40 C and 1.75% at 27 C (terms of 0.8 to 1.2% each), against 8.54% and 7.44% before, near the 1.9% the Monte Carlo row needs; it was not run over mismatch.
 
 | figure | first rectifier | scaled |
 |---|---|---|
@@ -78,4 +78,4 @@ To see what the larger mirrors do to the rest of the table before the sizing tra
 | halves asymmetry_pct at 50 mV (`--at amp=0.05`) | | -24.2 to -26.1 (IOUT at vdd/2, 0.45 V and VDD - 0.15 V) |
 | quiescent supply_ua | | 0.279 |
 
-The scaled cell misses the rectified-current row at 2 mV and at 50 mV. At DC it still copies well: an operating point with 2 uA drawn out of VIN gave 2.025 uA out (M3 and M4 below VDSAT, 0.125 V against 0.209 V, but with equal drains), and with 2 uA pushed in 2.118 uA out against 2.059 uA (rest plus input; M6's drain sits 60 mV above M1's). So the losses are in the transient, where G1 and G2 now carry about 20 times the gate: the hand-over at each zero crossing is slower and the 50 mV tone overshoots in the negative half. The sizing has to hold the phase margin and the hand-over time together with the mismatch target, which is what the plan says; this run shows that the mismatch target alone gives a cell that fails its binding row.
+The scaled cell misses the rectified-current row at 2 mV and at 50 mV. At DC it still copies well: an operating point with 2 uA drawn out of VIN gave 2.025 uA out (M3 and M4 below VDSAT, 0.125 V against 0.209 V, but with equal drains), and with 2 uA pushed in 2.118 uA out against 2.059 uA (rest plus input; M6's drain sits 60 mV above M1's). So the losses are in the transient, where G1 and G2 now carry about 20 times the gate: the hand-over at each zero crossing is slower, and at 50 mV the negative half carries about 25% more charge than the positive one. Neither cause was probed further. The sizing has to hold the phase margin and the hand-over time together with the mismatch target, which is what the plan says; this run shows that the mismatch target alone gives a cell that fails its binding row.
