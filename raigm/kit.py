@@ -39,3 +39,27 @@ def xschemrc(kit=KIT):
 
 def magic_rc(kit=KIT):
     return kit_path(kit) / "libs.tech" / "magic" / f"{kit}.magicrc"
+
+
+def section(library, name):
+    """The lines of one section of the combined model library, with its includes made absolute.
+
+    ngspice took about 5 s to read a section through .lib, and 0.3 s for the same lines given
+    directly, so the decks that load the models once a process take the lines."""
+    library = Path(library)
+    if not library.is_file():
+        raise KitError(f"the model library {library} does not exist")
+    inside, lines = False, []
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if not inside:
+            inside = len(words) == 2 and words[0].lower() == ".lib" and words[1] == name
+            continue
+        if words and words[0].lower() == ".endl":
+            return lines
+        if words and words[0].lower() == ".include":
+            target = " ".join(words[1:]).strip("\"'")
+            line = f".include {(library.parent / target).resolve()}"
+        lines.append(line)
+    raise KitError(f"the model library {library} has no section {name!r}" if not inside else
+                   f"the section {name!r} of {library} has no .endl")

@@ -59,7 +59,7 @@ def mm_section(corner):
 def sample_deck(seed, corner, library, geometries=GEOMETRIES, temps=table.TEMPS, step=STEP):
     """One sample: each geometry as an NMOS and a PMOS, VGS swept at |VDS| = 50 mV at every temperature."""
     lines = [f"* mismatch sample {seed} at {corner}, written by raigm.pelgrom",
-             f".lib {library} {mm_section(corner)}",
+             *kit.section(library, mm_section(corner)),
              f".option seed={int(seed)}",
              "Vgn gn 0 0", f"Vdn dn 0 {VDS_LINEAR:g}", "Vgp gp 0 0", f"Vdp dp 0 {-VDS_LINEAR:g}"]
     saved = []
@@ -202,7 +202,7 @@ def pair_deck(seed, corner, library, width, length, vds, temp, pairs, step=0.002
     draws the mismatch of each instance afresh, so each pair is one sample, and one model load serves
     them all."""
     lines = [f"* mismatch pairs from seed {seed} at {corner}, written by raigm.pelgrom",
-             f".lib {library} {mm_section(corner)}", f".option seed={int(seed)}", f".temp {temp:g}",
+             *kit.section(library, mm_section(corner)), f".option seed={int(seed)}", f".temp {temp:g}",
              "Vgn gn 0 0", f"Vdn dn 0 {vds:g}", "Vgp gp 0 0", f"Vdp dp 0 {-vds:g}"]
     saved = []
     for kind, letter in zip(KINDS, "np"):
@@ -269,7 +269,7 @@ def current_pairs_deck(seed, corner, library, device, width, length, vgs, vds, t
     """Pairs of one device sharing a gate voltage, drains held at one voltage, for one operating point."""
     sign, _ = table.check_device(device)
     lines = [f"* mirror pairs of {device} from seed {seed} at {corner}, written by raigm.pelgrom",
-             f".lib {library} {mm_section(corner)}", f".option seed={int(seed)}", f".temp {temp:g}",
+             *kit.section(library, mm_section(corner)), f".option seed={int(seed)}", f".temp {temp:g}",
              f"Vg g 0 {sign * vgs:.6f}", f"Vd d 0 {sign * vds:.6f}"]
     saved = []
     for sample in range(pairs):

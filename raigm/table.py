@@ -83,7 +83,7 @@ def deck(device, lengths, corner, library, step=STEP, temps=TEMPS, vsbs=VSB):
     """
     sign, _ = check_device(device)
     lines = [f"* gm/ID table of {device} at {corner}, written by raigm.table",
-             f".lib {library} {corner}",
+             *kit.section(library, corner),
              "Vg g 0 0", "Vd d 0 0", "Vb b 0 0"]
     for index, length in enumerate(lengths, start=1):
         lines.append(f"XM{index} d g 0 b sky130_fd_pr__{device} L={length:g} W={WIDTH:g} nf=1")

@@ -101,7 +101,7 @@ def op_figures(device, instances, sources, temp, folder):
 
     names = [f"@m.x{name}.msky130_fd_pr__{device}" for name, *_ in instances]
     echo = " ".join(f"$&{n}[id] $&{n}[gm]" for n in names)
-    deck = "\n".join([f"* operating point of {device}", f".lib {kit.model_library()} tt", f".temp {temp:g}",
+    deck = "\n".join([f"* operating point of {device}", *kit.section(kit.model_library(), "tt"), f".temp {temp:g}",
                       *sources,
                       *(f"X{name} {drain} {gate} 0 {bulk} sky130_fd_pr__{device} L={length:g} W={width:g} nf=1"
                         for name, drain, gate, bulk, length, width in instances),

@@ -74,7 +74,7 @@ def test_pair_sigma_is_sqrt2_times_one_device():
 
 
 def test_pair_deck_holds_every_pair_once():
-    deck = pelgrom.pair_deck(1001, "tt", "LIB", 2.0, 4.5, 0.6, 27.0, 3)
+    deck = pelgrom.pair_deck(1001, "tt", kit.model_library(), 2.0, 4.5, 0.6, 27.0, 3)
     for letter in "np":
         for sample in range(3):
             for index in (1, 2):

@@ -1,6 +1,7 @@
 """gm/ID tables against ngspice, and their lookups on synthetic tables."""
 
 import json
+from pathlib import Path
 import math
 import subprocess
 import sys
@@ -289,3 +290,24 @@ def test_compare_times_both_ways_and_finds_the_same_table(tmp_path):
         assert result[key] > 0
     assert result["ratio_cpu"] == pytest.approx(result["per_point_cpu_s"] / result["one_load_cpu_s"])
     assert not list(tmp_path.rglob("*.npz"))
+
+
+def test_a_section_of_the_model_library_is_given_as_its_lines(tmp_path):
+    library = tmp_path / "models" / "lib.spice"
+    library.parent.mkdir()
+    library.write_text(".lib one\n.param a=1\n.include part/x.spice\n.endl one\n"
+                       ".lib two\n.include \"y.spice\"\n.endl two\n.lib three\n.param b=2\n")
+    assert kit.section(library, "one") == [".param a=1", f".include {library.parent / 'part' / 'x.spice'}"]
+    assert kit.section(library, "two") == [f".include {library.parent / 'y.spice'}"]
+    with pytest.raises(kit.KitError, match="has no section 'nokit'"):
+        kit.section(library, "nokit")
+    with pytest.raises(kit.KitError, match="section 'three' .* has no .endl"):
+        kit.section(library, "three")
+    with pytest.raises(kit.KitError, match="does not exist"):
+        kit.section(tmp_path / "none.spice", "one")
+
+
+def test_the_kit_sections_hold_the_corner_and_mismatch_switch():
+    tt, mm = kit.section(kit.model_library(), "tt"), kit.section(kit.model_library(), "tt_mm")
+    assert ".param MC_MM_SWITCH=0" in tt and ".param MC_MM_SWITCH=1" in mm
+    assert all(Path(line.split()[1]).is_file() for line in tt + mm if line.startswith(".include"))

@@ -34,7 +34,7 @@ The tests compare the built tables with ngspice directly. A lookup at gm/ID = 15
 
 ## One load against one deck per point
 
-The one-load sweep was timed against one deck per (L, VSB) point, each loading the models and stepping the three temperatures, in one run on one core of an otherwise idle machine:
+The one-load sweep was timed against one deck per (L, VSB) point, each loading the models and stepping the three temperatures, in one run on one core:
 
 ```
 raigm table --device nfet_01v8_lvt --corner tt --compare
@@ -42,10 +42,10 @@ raigm table --device nfet_01v8_lvt --corner tt --compare
 
 | sweep | decks | wall time | CPU time |
 |---|---|---|---|
-| one load per corner | 1 | 35.2 s | 34.8 s |
-| one deck per (L, VSB) | 60 | 342.1 s | 341.4 s |
+| one load per corner | 1 | 31.1 s | 30.6 s |
+| one deck per (L, VSB) | 60 | 53.6 s | 53.1 s |
 
-The one-load sweep is 9.7 times faster, and the two give the same currents (the greatest relative difference of ID is 7e-12). A deck that holds only the tt_mm section and one resistor took 5.4 s, so loading the models is most of each small deck, and the one-load sweep pays it once.
+The one-load sweep is 1.7 times faster, and the two give the same currents (the greatest relative difference of ID is 7e-12). Each deck gives the lines of the corner's section of the combined library (`raigm.kit.section`, with the includes made absolute) rather than a `.lib` line. Read through `.lib`, one section took ngspice 5.1 to 5.9 s, and the same lines given directly 0.26 s (a deck with one device and an `.op`, 2026-12-23), so with `.lib` the same comparison read 35.2 s against 342.1 s (9.7 times) on an idle core earlier the same day, most of it loading the models. The tables that the two ways write are the same to the bit, and so are the Pelgrom coefficients; a table now takes about 26 to 31 s on one core, and the fit of `make tables` about 6 s on two cores against about 2 minutes.
 
 ## Mismatch
 
@@ -66,6 +66,6 @@ so a pair differs by sqrt(2) times that. Each sample is one ngspice process with
 | pfet_01v8_lvt | 27 C | 10.56 | 0.94 |
 | pfet_01v8_lvt | 85 C | 10.49 | 0.82 |
 
-The kit's own coefficients are 5.456 mV um (NMOS) and 10.89 mV um (PMOS), 8.6% below and 3.0% above the fit at 27 C, which is within the spread of a 40-sample estimate (about 11% for one sigma). A separate run checks the fit: 40 pairs of 2 x 4.5 um in saturation (|VDS| = 0.6 V, 27 C), all in one ngspice process from seed 1001. The kit draws the mismatch of each instance afresh, so each pair is one sample, and one model load serves them all (about 5 s, against about 78 s on two cores for one process a pair). It gave a sigma of the gate-voltage difference at 100 nA x W / L of 2.48 mV on the NMOS and 4.24 mV on the PMOS, against 2.79 and 4.98 mV predicted from the fit (ratios 0.89 and 0.85). A run of 400 pairs from seed 5001, made once to see where the ratio settles, gave 2.59 and 4.48 mV (ratios 0.93 and 0.90); the kit's own coefficient predicts 2.57 mV on the NMOS, so the fit reads about 9% high on the NMOS, within the spread of a 40-sample estimate. The test holds the ratio of the 40-pair run within 1.2 either way, which a definition off by sqrt(2) would fail.
+The kit's own coefficients are 5.456 mV um (NMOS) and 10.89 mV um (PMOS), 8.6% below and 3.0% above the fit at 27 C, which is within the spread of a 40-sample estimate (about 11% for one sigma). A separate run checks the fit: 40 pairs of 2 x 4.5 um in saturation (|VDS| = 0.6 V, 27 C), all in one ngspice process from seed 1001. The kit draws the mismatch of each instance afresh, so each pair is one sample, and one model load serves them all (a few seconds, against about 78 s on two cores for one process a pair). It gave a sigma of the gate-voltage difference at 100 nA x W / L of 2.48 mV on the NMOS and 4.24 mV on the PMOS, against 2.79 and 4.98 mV predicted from the fit (ratios 0.89 and 0.85). A run of 400 pairs from seed 5001, made once to see where the ratio settles, gave 2.59 and 4.48 mV (ratios 0.93 and 0.90); the kit's own coefficient predicts 2.57 mV on the NMOS, so the fit reads about 9% high on the NMOS, within the spread of a 40-sample estimate. The test holds the ratio of the 40-pair run within 1.2 either way, which a definition off by sqrt(2) would fail.
 
 The PMOS shows a beta spread of about 1% at 1 um2 although the kit draws only a threshold. Its current does not follow the threshold as a pure shift. A first fit that took VT from the point of greatest gm at |VDS| = 50 mV read A_VT = 1.6 mV um for the PMOS (12 samples), because that point lies near |VGS| = 1.3 V, where the drain current hardly follows the drawn threshold. The constant-current VT replaced it.
