@@ -57,6 +57,9 @@ def section(library, name):
             continue
         if words and words[0].lower() == ".endl":
             return lines
+        if words and words[0].lower() == ".lib":
+            raise KitError(f"the section {name!r} of {library} reads another section ({line.strip()}), "
+                           "which raigm does not follow")
         if words and words[0].lower() == ".include":
             target = " ".join(words[1:]).strip("\"'")
             line = f".include {(library.parent / target).resolve()}"

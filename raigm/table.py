@@ -300,7 +300,6 @@ class Table:
         return Point(length=float(self.lengths[index]), gm_id=gm_id, id_w=id_w, gm_gds=gm_at / gds,
                      vgs=at(self.vgs), ft=gm_at / (2 * math.pi * cgg), cgg_w=cgg / self.width)
 
-
     def at_current(self, id_w, length, vds, vsb=0.0, temp=27.0):
         """The same figures at a current density ID/W (A/um), for a device of known W and current.
 
@@ -320,7 +319,7 @@ class Table:
             raise TableError(f"ID/W = {id_w:.4g} A/um is out of reach at L = {self.lengths[index]:g} um, "
                              f"VDS = {vds:g} V, VSB = {vsb:g} V, {temp:g} C "
                              f"(from {low:.3g} to {density[-1]:.3g} A/um)")
-        vgs = float(np.interp(math.log(id_w), np.log(rising), self.vgs[start:]))
+        vgs = float(np.interp(math.log(id_w), np.log(np.maximum(rising, 1e-30)), self.vgs[start:]))
         gm = float(np.exp(np.interp(vgs, self.vgs, np.log(np.maximum(q["gm"], 1e-30)))))
         gds = float(np.exp(np.interp(vgs, self.vgs, np.log(np.maximum(q["gds"], 1e-30)))))
         cgg = float(np.interp(vgs, self.vgs, q["cgg"]))

@@ -305,6 +305,9 @@ def test_a_section_of_the_model_library_is_given_as_its_lines(tmp_path):
         kit.section(library, "three")
     with pytest.raises(kit.KitError, match="does not exist"):
         kit.section(tmp_path / "none.spice", "one")
+    library.write_text(".lib four\n.lib other.spice tt\n.endl four\n")
+    with pytest.raises(kit.KitError, match="section 'four' .* reads another section"):
+        kit.section(library, "four")
 
 
 def test_the_kit_sections_hold_the_corner_and_mismatch_switch():

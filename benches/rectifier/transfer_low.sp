@@ -44,7 +44,6 @@ foreach level 0.3m 0.5m 1m
   * first step of a 3 us print step. A pause after the operating point alone (stop after 1) solves
   * the point again on resuming: the 2 mV tone then read 0.35 points and the 0.3 mV tone 2.2 points
   * apart at tt, 27 C, 1.2 V.
-  let const.gmin = 0
   stop after 2
   tran 0.01p 2.55m 0 2u
   let points = length(time)
@@ -56,7 +55,6 @@ foreach level 0.3m 0.5m 1m
   delete all
   if start le 0 or start ge v(vdd)[0] or idle lt 1n or idle gt 1u
     echo "Retried: X rested at $&start V and the output at $&idle A"
-    let const.gmin = 1
     reset
     option gminsteps=1
     tran 0.01p 2.55m 0 2u

@@ -78,4 +78,4 @@ To see what the larger mirrors do to the rest of the table before the sizing tra
 | halves asymmetry_pct at 50 mV (`--at amp=0.05`) | | -24.2 to -26.1 (IOUT at vdd/2, 0.45 V and VDD - 0.15 V) |
 | quiescent supply_ua | | 0.279 (run with MN2X at 0.42 x 8 um, a first try) |
 
-The scaled cell misses the rectified-current row at 2 mV and at 50 mV. At DC it still copies well: an operating point with 2 uA drawn out of VIN gave 2.025 uA out (M3 and M4 below VDSAT, 0.125 V against 0.209 V, but with equal drains), and with 2 uA pushed in 2.118 uA out against 2.059 uA (rest plus input; M6's drain sits 60 mV above M1's). So the losses are in the transient, where G1 and G2 now carry about 20 times the gate: the hand-over at each zero crossing is slower, and at 50 mV the negative half carries about 25% more charge than the positive one. Neither cause was probed further. The sizing has to hold the phase margin and the hand-over time together with the mismatch target, which is what the plan says; this run shows that the mismatch target alone gives a cell that fails its binding row.
+The scaled cell misses the rectified-current row at 2 mV and at 50 mV. At DC it still copies within 3%: an operating point with 2 uA drawn out of VIN gave 2.025 uA out (M3 and M4 below VDSAT, 0.125 V against 0.209 V, but with equal drains), and with 2 uA pushed in 2.118 uA out against 2.059 uA (rest plus input; M6's drain sits 60 mV above M1's). So the losses are in the transient, where G1 and G2 now carry about 20 times the gate: the hand-over at each zero crossing is slower, and at 50 mV the negative half carries about 25% more charge than the positive one. Neither cause was probed further. The sizing has to hold the phase margin and the hand-over time together with the mismatch target. Sized for the mismatch target alone, this cell fails its binding row.
