@@ -22,16 +22,21 @@ class SpiceError(Exception):
     pass
 
 
-def run(deck, folder, on_line=None):
+def run(deck, folder, on_line=None, spiceinit=True, check=True):
     """Run one deck in batch ngspice inside folder, with one thread, and return its output.
 
-    on_line is called with each line of output as it comes, for progress lines.
+    on_line is called with each line of output as it comes, for progress lines. With spiceinit
+    False the settings come from the caller's environment, as they do in a sign-off command bench.
+    With check False a deck that ran to its end returns its output whatever it printed, for a
+    caller that judges the output part by part.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "run.sp").write_text(deck)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    if spiceinit:
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        env["SPICE_USERINIT_DIR"] = str(folder)
     lines = []
     try:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
@@ -46,7 +51,7 @@ def run(deck, folder, on_line=None):
     output = "".join(lines)
     (folder / "run.log").write_text(output)
     trouble = [line.strip() for line in lines if TROUBLE.search(line)]
-    if process.returncode != 0 or trouble:
+    if process.returncode != 0 or (trouble and check):
         raise SpiceError(f"ngspice failed on {folder}/run.sp (exit {process.returncode}): {'; '.join(trouble[:3])}")
     return output
 

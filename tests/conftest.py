@@ -39,6 +39,12 @@ class Simulation:
         line = re.compile(rf"^{name}\s*=\s*{NUMBER}\s*$", re.MULTILINE)
         return sum(len(line.findall(log.read_text(errors="replace"))) for log in logs)
 
+    def log(self, bench):
+        """What the bench's runs printed, from the logs signoff sim leaves (command.log for a command bench)."""
+        logs = sorted((self.out / "spec" / bench).glob("*/*.log"))
+        assert logs, f"signoff sim left no log of {bench} in {self.out}"
+        return "\n".join(log.read_text(errors="replace") for log in logs)
+
     def only(self, bench, name):
         least, greatest = self.span(bench, name)
         assert least == greatest, f"{bench} printed {name} from {least} to {greatest}"
@@ -63,8 +69,8 @@ def summary(text):
     return figures
 
 
-def signoff_sim(out, benches, config=BEHAVIOURAL, case=None, corner=None, at=(), schematic=False):
-    """Run benches through signoff sim into the folder out."""
+def signoff_sim(out, benches, config=BEHAVIOURAL, case=None, corner=None, at=(), schematic=False, cwd=ROOT):
+    """Run benches through signoff sim into the folder out, from the project at cwd."""
     command = ["signoff", "sim", str(config), *benches.split(), "--out", str(out)]
     if case is not None:
         command += ["-D", f"schematic={Path(case).resolve()}"]
@@ -74,7 +80,7 @@ def signoff_sim(out, benches, config=BEHAVIOURAL, case=None, corner=None, at=(),
         command += ["--at", setting]
     if schematic:
         command.append("--schematic")
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
     text = done.stdout + done.stderr
     return Simulation(done.returncode, text, summary(text), Path(out))
 

@@ -58,3 +58,8 @@ deck = "tests/cases/resistor.sp"
 name = "resistor_rtc"
 command = "python3 -m raigm.rtc tests/cases/resistor.sp"
 cell = "rectifier"
+
+[[bench]]
+name = "loop"
+command = "python3 -m raigm.loop"
+cell = "rectifier"

@@ -1,0 +1,28 @@
+* The two-pole loop of tests/cases/loop_two_pole.spice with a second path from G1 to B through VBA
+* and a device with its gate on VBA and its drain on G2, as MN2C sits on the rectifier. The path
+* makes the loop read far from the two-pole closed form; with the gate of that device held still
+* (the bench's held view) the loop is the two-pole loop again.
+.subckt rectifier VDD VSS VIN IBIAS IOUT
+Rin VIN x 25k
+Vhold x VSS 0.3
+Rbias VDD IBIAS 1meg
+Bout IOUT VSS I = 50n
+Vref REF VSS 0.5
+XMAT G1 B REF VSS behavioural_nfet gm=10u rout=2meg
+R1 G1 REF 2meg
+C1 G1 REF 1.5915n
+G2 REF B G1 REF 10u
+R2 B REF 1meg
+C2 B REF 15.915p
+* The second path: G1 moves VBA, the device on VBA drives G2, and G2 drives B in the same sense
+Gva REF VBA G1 REF 1u
+Rva VBA REF 1meg
+XMN2C G2 VBA REF VSS behavioural_nfet gm=1u rout=1meg
+Gg2 B REF G2 REF 100u
+.ends
+
+* A transconductor in the place of a transistor: drain d, gate g, source s, bulk b
+.subckt behavioural_nfet d g s b gm=1u rout=1g
+Gd d s g s {gm}
+Rd d s {rout}
+.ends

@@ -1,0 +1,24 @@
+* Two-stage Miller loop broken at G1, fed back from the second stage to the first stage's input B
+* (inverting, gain 1). The first stage drives G1 through 100 Mohm, G1 carries 1 pF of gate, CC is
+* 5 pF from G2 to G1, and the second stage has 5 uS into 40 Mohm and 10 pF. CC sits on the load
+* side of the break, as on the rectifier.
+.subckt rectifier VDD VSS VIN IBIAS IOUT
+Rin VIN x 25k
+Vhold x VSS 0.3
+Rbias VDD IBIAS 1meg
+Bout IOUT VSS I = 50n
+Vref REF VSS 0.5
+XMA G1 B REF VSS behavioural_nfet gm=1u rout=100meg
+C1 G1 REF 1p
+CC G1 G2 5p
+XMN2 G2 G1 REF VSS behavioural_nfet gm=5u rout=40meg
+C2 G2 REF 10p
+Gfb B REF G2 REF 1u
+Rb B REF 1meg
+.ends
+
+* A transconductor in the place of a transistor: drain d, gate g, source s, bulk b
+.subckt behavioural_nfet d g s b gm=1u rout=1g
+Gd d s g s {gm}
+Rd d s {rout}
+.ends

@@ -1,0 +1,22 @@
+* The two-pole loop of loop_two_pole.spice with a second stage that gives at most 1 uA, against
+* 5 uA drawn out of B, so that the stage sits in its limit and the loop has almost no gain
+.subckt rectifier VDD VSS VIN IBIAS IOUT
+Rin VIN x 25k
+Vhold x VSS 0.3
+Rbias VDD IBIAS 1meg
+Bout IOUT VSS I = 50n
+Vref REF VSS 0.5
+XMAT G1 B REF VSS behavioural_nfet gm=10u rout=2meg
+R1 G1 REF 2meg
+C1 G1 REF 1.5915n
+B2 REF B I = 1u * tanh(v(G1, REF) / 0.01)
+Iload B REF 5u
+R2 B REF 1meg
+C2 B REF 15.915p
+.ends
+
+* A transconductor in the place of a transistor: drain d, gate g, source s, bulk b
+.subckt behavioural_nfet d g s b gm=1u rout=1g
+Gd d s g s {gm}
+Rd d s {rout}
+.ends

@@ -1,0 +1,432 @@
+import math
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from conftest import BEHAVIOURAL, CASES, ROOT, RECTIFIER, signoff_sim
+from raigm import loop
+from raigm.loop import LoopError, Margins, NoCrossing, NotRegulating
+
+CLOSE_DEG = 2  # of phase margin against the closed form
+CLOSE_DB = 0.5  # of gain margin against the closed form
+
+
+# CLOSED FORMS OF THE BEHAVIOURAL LOOPS
+def two_pole(gain):
+    """tests/cases/loop_two_pole.spice: poles at 100 Hz and 10 kHz."""
+    return lambda f: gain / ((1 + 1j * f / 100) * (1 + 1j * f / 1e4))
+
+
+def miller(f):
+    """tests/cases/loop_miller.spice, from the node equations of G1 and G2 with the test current gm1 vt."""
+    s = 2j * np.pi * f
+    gm1, ro1, c1, cc, gm2, r2, c2, gfb, rb = 1e-6, 100e6, 1e-12, 5e-12, 5e-6, 40e6, 10e-12, 1e-6, 1e6
+    nodes = np.array([[1 / ro1 + s * (c1 + cc), -s * cc], [gm2 - s * cc, 1 / r2 + s * (c2 + cc)]])
+    _, g2 = np.linalg.solve(nodes, np.array([-gm1, 0]))
+    return gfb * rb * g2  # B returns -gfb rb g2, and T is minus the return
+
+
+def miller_alone(f):
+    """tests/cases/loop_miller_rz.spice with the main loop open: Bode's return ratio of MN2's
+    transconductance, from the node equations of G1, NC and G2 with a test current out of G2."""
+    s = 2j * np.pi * f
+    c1, cc, rz, gm2, r2, c2 = 1e-12, 5e-12, 1e6, 5e-6, 40e6, 10e-12
+    nodes = np.array([[s * (c1 + cc), -s * cc, 0], [-s * cc, s * cc + 1 / rz, -1 / rz],
+                      [0, -1 / rz, 1 / rz + 1 / r2 + s * c2]])
+    g1, _, _ = np.linalg.solve(nodes, np.array([0, 0, -1]))
+    return -gm2 * g1
+
+
+def phase_margin(ratio):
+    unity = 10 ** brentq(lambda decade: abs(ratio(10 ** decade)) - 1, -3, 9)
+    return 180 + math.degrees(np.angle(ratio(unity)))
+
+
+def gain_margin(ratio):
+    # The Miller loop's phase falls through -180 degrees once, above its unity-gain frequency
+    angle = lambda decade: math.degrees(np.angle(ratio(10 ** decade)))
+    decades = np.linspace(3, 9, 6001)
+    below = next(d for d, e in zip(decades, decades[1:]) if angle(d) < 0 < angle(e))
+    crossing = brentq(lambda decade: math.degrees(np.angle(-ratio(10 ** decade))), below, below + 1e-3)
+    return -20 * math.log10(abs(ratio(10 ** crossing)))
+
+
+def test_closed_forms_by_hand():
+    # Miller loop alone: 5 uS x 40 Mohm x 5 / (5 + 1) = 166.7 at DC, a pole near 1 / (2 pi 40 Mohm
+    # (10 pF + 5 pF in series with 1 pF)) = 367 Hz, so unity near 61 kHz
+    assert abs(miller_alone(1e-3)) == pytest.approx(166.67, rel=1e-3)
+    assert 50e3 < 10 ** brentq(lambda decade: abs(miller_alone(10 ** decade)) - 1, 2, 7) < 70e3
+    # Two poles: 100 / sqrt((1 + 78.61^2)(1 + 0.7861^2)) = 1 at 7861 Hz, 180 - 89.27 - 38.17 = 52.56
+    assert phase_margin(two_pole(100)) == pytest.approx(52.56, abs=0.01)
+    # Miller: gm1/CC = 0.2 Mrad/s, non-dominant pole near 0.38 Mrad/s, right-half-plane zero at 1 Mrad/s
+    assert abs(miller(1e-3)) == pytest.approx(2e4, rel=1e-3)
+    assert phase_margin(miller) == pytest.approx(54.6, abs=0.1)
+
+
+# BEHAVIOURAL LOOPS THROUGH THE BENCH
+def least_printed(done):
+    found = re.findall(r"^least phase margin at (.+), least gain margin at (.+)$", done.log("loop"), re.MULTILINE)
+    return found[0] if found else None
+
+
+def loop_run(simulate, case, *at):
+    return simulate("loop", case=CASES / f"{case}.spice", at=at)
+
+
+def test_two_pole_loop_reads_its_closed_form(simulate):
+    done = loop_run(simulate, "loop_two_pole")
+    assert done.status == 0, done.text
+    assert done.only("loop", "phase_margin_deg") == pytest.approx(phase_margin(two_pole(100)), abs=CLOSE_DEG)
+    # The phase never reaches -180 degrees, so the gain margin is the bound at the top of the sweep
+    assert done.only("loop", "gain_margin_db") > 100
+    assert "or more (phase above -180 degrees" in done.log("loop")
+
+
+def test_small_coupling_prints_its_own_figures(simulate):
+    done = loop_run(simulate, "loop_two_pole", "small=1")
+    assert done.status == 0, done.text
+    assert done.only("loop", "phase_margin_small_deg") == pytest.approx(phase_margin(two_pole(100)), abs=CLOSE_DEG)
+    assert "phase_margin_deg" not in done.figures["loop"]
+
+
+def test_miller_loop_with_cc_on_the_load_side_reads_its_closed_form(simulate):
+    done = loop_run(simulate, "loop_miller")
+    assert done.status == 0, done.text
+    assert done.only("loop", "phase_margin_deg") == pytest.approx(phase_margin(miller), abs=CLOSE_DEG)
+    assert done.only("loop", "gain_margin_db") == pytest.approx(gain_margin(miller), abs=CLOSE_DB)
+
+
+def test_miller_loop_with_cc_on_the_driving_side_misreads(simulate):
+    # CC drawn as a MOS capacitor with its channel on G1 goes with the drains, and the loop
+    # G1_DRIVE, CC, G2, B, G1_DRIVE then stays closed inside the opened network
+    done = loop_run(simulate, "loop_miller_driver_side")
+    figures = done.figures.get("loop", {})
+    read = figures.get("phase_margin_deg", (math.nan,))[0]
+    assert not abs(read - phase_margin(miller)) <= CLOSE_DEG, done.text
+
+
+def test_miller_view_reads_the_miller_loop_alone(simulate):
+    # The main loop gain is 2e4 at DC; any of it left closed would move the reading far off
+    done = loop_run(simulate, "loop_miller_rz", "miller=1")
+    assert done.status == 0, done.text
+    assert done.only("loop", "miller_phase_margin_deg") == pytest.approx(phase_margin(miller_alone), abs=CLOSE_DEG)
+    assert "Miller loop at rest: gain 44.44 dB" in done.log("loop")
+    assert "phase_margin_deg" not in done.figures["loop"]
+
+
+def test_main_view_of_the_miller_case_keeps_cc_on_the_load_side(simulate):
+    done = loop_run(simulate, "loop_miller_rz")
+    assert done.status == 0, done.text
+    assert abs(done.only("loop", "phase_margin_deg") - phase_margin(miller_alone)) > 10
+
+
+def test_held_view_cuts_the_path_through_the_gate_on_vba(simulate):
+    path = loop_run(simulate, "loop_held")
+    held = loop_run(simulate, "loop_held", "hold=1")
+    assert path.status == 0 and held.status == 0, path.text + held.text
+    assert held.only("loop", "held_phase_margin_deg") == pytest.approx(phase_margin(two_pole(100)), abs=CLOSE_DEG)
+    assert path.only("loop", "phase_margin_deg") < phase_margin(two_pole(100)) - 20
+
+
+@pytest.mark.parametrize("at, message", [(("miller=1", "hold=1"), "two views"), (("small=2",), "takes 0 or 1"),
+                                         (("hold=1",), "no transistor of rectifier has its gate on VBA")])
+def test_views_the_bench_refuses(simulate, at, message):
+    done = loop_run(simulate, "loop_two_pole", *at)
+    assert done.status != 0
+    assert message in done.text, done.text
+
+
+@pytest.mark.parametrize("case, worst", [("loop_unequal_positive", "+20 nA"), ("loop_unequal_negative", "-20 nA")])
+def test_least_margin_over_unequal_points_in_both_orders(simulate, case, worst):
+    done = loop_run(simulate, case)
+    assert done.status == 0, done.text
+    assert done.only("loop", "phase_margin_deg") == pytest.approx(phase_margin(two_pole(200)), abs=CLOSE_DEG)
+    assert least_printed(done) == (worst, worst)
+    assert phase_margin(two_pole(200)) < phase_margin(two_pole(100)) - 10
+
+
+def test_railed_stage_does_not_regulate_and_fails(simulate):
+    done = loop_run(simulate, "loop_railed")
+    assert done.status != 0
+    assert "not regulating, the loop gain is" in done.log("loop"), done.text
+    assert "phase_margin_deg" not in done.figures.get("loop", {})
+
+
+def test_loop_without_a_crossing_fails(simulate):
+    done = loop_run(simulate, "loop_no_crossing")
+    assert done.status != 0
+    assert "no unity-gain crossing" in done.log("loop"), done.text
+    assert "phase_margin_deg" not in done.figures.get("loop", {})
+
+
+def test_cell_without_the_break_net_fails(simulate):
+    done = loop_run(simulate, "full_wave")
+    assert done.status != 0
+    assert "has no net G1" in done.text, done.text
+
+
+def test_swapped_injection_is_caught(tmp_path):
+    # Deliberate bug applied to a copy of the project
+    copy = tmp_path / "project"
+    files = subprocess.run(["git", "ls-files", "--cached", "--others", "--exclude-standard"], cwd=ROOT,
+                           capture_output=True, text=True, check=True).stdout.split()
+    for name in files:
+        (copy / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / name, copy / name)
+    patch = ROOT / "tests" / "faults" / "loop_injection_swapped.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+    done = signoff_sim(tmp_path / "sim", "loop", config=copy / BEHAVIOURAL.relative_to(ROOT),
+                       case=copy / "tests" / "cases" / "loop_two_pole.spice", cwd=copy)
+    figures = done.figures.get("loop", {})
+    read = figures.get("phase_margin_deg", (math.nan,))[0]
+    assert not abs(read - phase_margin(two_pole(100))) <= CLOSE_DEG, done.text
+
+
+# RETURN RATIO
+def test_return_ratio_by_hand():
+    # Voltage ratio 100 and current ratio 100 give (100 * 100 - 1) / 202 = 49.50
+    run = loop.read_run(CASES / "loop_run_good.txt")
+    freq, ratio = loop.return_ratio(run, run)
+    assert list(freq) == [1e-3, 1.0, 1e3]
+    assert ratio == pytest.approx([9999 / 202] * 3, rel=1e-6)
+
+
+def test_runs_at_other_frequencies_are_refused():
+    run = loop.read_run(CASES / "loop_run_good.txt")
+    other = (run[0] * 1.01, *run[1:])
+    with pytest.raises(LoopError, match="same frequencies"):
+        loop.return_ratio(run, other)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("loop_run_no_header.txt", "header"), ("loop_run_short_row.txt", "6 columns"), ("loop_run_word.txt", "not a number"),
+    ("loop_run_nan.txt", "not a finite number"), ("loop_run_falling.txt", "does not rise"),
+    ("loop_run_two_rows.txt", "needs at least 3"), ("loop_run_missing.txt", "no AC run")])
+def test_garbled_or_missing_run_fails(name, message):
+    with pytest.raises(LoopError, match=message):
+        loop.read_run(CASES / name)
+
+
+# MARGINS
+FREQ = np.logspace(-3, 9, 481)
+
+
+def test_margins_of_a_two_pole_loop():
+    found = loop.margins(FREQ, two_pole(100)(FREQ))
+    assert found.gain_db == pytest.approx(40, abs=0.01)
+    assert found.unity_hz == pytest.approx(7861, rel=0.01)
+    assert found.phase_margin_deg == pytest.approx(52.56, abs=0.1)
+    assert found.bound
+
+
+def test_margins_of_a_three_pole_loop_by_hand():
+    # 4 / (1 + s/p)^3 with p at 1 kHz: -180 degrees at sqrt(3) kHz, where |T| = 4/8, a margin of
+    # 6.02 dB; with 100 instead of 4, |T| = 12.5 there, 21.94 dB past unity
+    ratio = 4 / (1 + 1j * FREQ / 1e3) ** 3
+    found = loop.margins(FREQ, ratio)
+    assert found.gain_margin_db == pytest.approx(6.02, abs=0.05)
+    assert found.gain_hz == pytest.approx(1e3 * math.sqrt(3), rel=0.01)
+    assert not found.bound
+    unstable = loop.margins(FREQ, 100 / (1 + 1j * FREQ / 1e3) ** 3)
+    assert unstable.gain_margin_db == pytest.approx(-21.94, abs=0.05)
+    assert unstable.phase_margin_deg < 0
+    assert (found.unstable_pairs, unstable.unstable_pairs) == (0, 1)
+
+
+def test_conditionally_stable_loop_has_no_pole_in_the_right_half_plane():
+    # Three poles at 1 Hz take the phase past -180 degrees near 3 Hz while |T| is near 1e4, two
+    # zeros at 30 Hz bring it back near 20 Hz, and |T| falls through 1 near 1.12 kHz at
+    # 2 atan(1120/30) - 3 atan(1120) - 2 atan(0.0112) = -94.2 degrees: the two crossings of -180 cancel
+    ratio = 1e6 * (1 + 1j * FREQ / 30) ** 2 / ((1 + 1j * FREQ) ** 3 * (1 + 1j * FREQ / 1e5) ** 2)
+    found = loop.margins(FREQ, ratio)
+    assert found.unstable_pairs == 0
+    assert found.gain_margin_db < 0
+    assert found.phase_margin_deg == pytest.approx(85.8, abs=0.3)
+
+
+def test_worst_of_several_crossings_counts():
+    # A resonance of Q = 50 at 30 kHz lifts |T| back above 1 past the first crossing, where the
+    # phase is already past -180 degrees, so a later crossing has the least margin
+    resonance = 1 / (1 + 1j * FREQ / (50 * 3e4) - (FREQ / 3e4) ** 2)
+    ratio = two_pole(100)(FREQ) * resonance
+    crossings = np.sum(np.diff(np.sign(np.abs(ratio) - 1)) != 0)
+    assert crossings == 3
+    found = loop.margins(FREQ, ratio)
+    first = loop.margins(FREQ, two_pole(100)(FREQ))
+    assert found.phase_margin_deg < first.phase_margin_deg
+
+
+def test_loop_gain_below_one_does_not_regulate():
+    with pytest.raises(NotRegulating, match="-6.0 dB"):
+        loop.margins(FREQ, 0.5 / (1 + 1j * FREQ))
+    with pytest.raises(NotRegulating, match="positively"):
+        loop.margins(FREQ, -100 / (1 + 1j * FREQ))
+
+
+def test_loop_gain_above_one_everywhere_has_no_crossing():
+    with pytest.raises(NoCrossing):
+        loop.margins(FREQ, 100 + 0 * FREQ)
+
+
+# LEAST OVER POINTS
+def margins(phase, gain):
+    return Margins(40.0, 1e4, phase, gain, 1e5)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_least_of_unequal_points_in_both_orders(order):
+    points = {"a": margins(60.0, 8.0), "b": margins(45.0, 12.0)}
+    phase, gain = loop.least({name: points[name] for name in order})
+    assert phase == (45.0, "b")
+    assert gain == (8.0, "a")
+
+
+def test_least_margins_just_either_side_of_the_rows():
+    phase, gain = loop.least({"a": margins(49.99, 10.01), "b": margins(50.01, 9.99)})
+    assert phase[0] < 50 and gain[0] < 10
+
+
+@pytest.mark.parametrize("failure", [NotRegulating("railed"), NoCrossing("flat"), LoopError("garbled")])
+def test_a_point_without_margins_fails_the_least(failure):
+    with pytest.raises(LoopError, match="b: "):
+        loop.least({"a": margins(60.0, 12.0), "b": failure, "c": margins(70.0, 20.0)})
+
+
+def test_no_points_fail_the_least():
+    with pytest.raises(LoopError, match="no bias point"):
+        loop.least({})
+
+
+# THE BREAK
+def changed_lines(original, broken):
+    """Lines of broken that are not in original at the same place, and original lines that were dropped."""
+    old, new = original.split("\n"), broken.split("\n")
+    added = [line for line in new if line not in old]
+    removed = [line for line in old if line not in new]
+    return added, removed
+
+
+def check_break(original, drivers_expected):
+    broken, drivers = loop.break_net(original)
+    added, removed = changed_lines(original, broken)
+    assert sorted(word.lower() for word in drivers) == sorted(drivers_expected)
+
+    # The probe and the moved drivers are all that differ
+    probe = [line for line in added if line.startswith(("Vloop ", "Iloop "))]
+    assert probe == ["Vloop G1 G1_DRIVE DC 0 AC 1", "Iloop 0 G1_DRIVE DC 0 AC 0"]
+    moved = [line for line in added if line not in probe]
+    assert len(moved) == len(removed) == len(drivers)
+    for before, after in zip(removed, moved):
+        old, new = before.split(), after.split()
+        assert len(old) == len(new)
+        assert [index for index, (a, b) in enumerate(zip(old, new)) if a != b] in ([1], [3])
+        assert {b for a, b in zip(old, new) if a != b} == {"G1_DRIVE"}
+    assert len(broken.split("\n")) == len(original.split("\n")) + 2
+
+    # Nothing else keeps a diffusion on G1, and every gate, plate and wire capacitor on G1 stays
+    on_g1 = [line for line in broken.split("\n") if re.search(r"\sg1(\s|$)", line, re.IGNORECASE)]
+    assert len(on_g1) == len([line for line in original.split("\n")
+                              if re.search(r"\sg1(\s|$)", line, re.IGNORECASE)]) - len(drivers) + 1
+    return broken
+
+
+def test_schematic_break_moves_the_drains_of_mat_and_mpac(rectifier_netlist):
+    broken = check_break(rectifier_netlist.read_text(), ["xmat", "xmpac"])
+    assert re.search(r"(?m)^XMAT G1_DRIVE VBT NA VSS ", broken)
+    assert re.search(r"(?m)^XMPAC G1_DRIVE VBPC NPA VDD ", broken)
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    done = subprocess.run(["signoff", "extract", str(RECTIFIER.relative_to(ROOT))], cwd=ROOT, capture_output=True,
+                          text=True)
+    path = ROOT / "build" / "extracted" / "rectifier.spice"
+    assert done.returncode == 0 and path.is_file(), done.stdout + done.stderr
+    return path.read_text()
+
+
+def test_extracted_break_moves_the_nfet_on_vbt_and_the_pfet_on_vbpc(extracted):
+    lines = {line.split()[0].lower(): line.split() for line in extracted.split("\n") if line.startswith("X")}
+    expected = [name for name, words in lines.items()
+                if "g1" in (words[1], words[3]) and words[2] in ("vbt", "vbpc")]
+    assert len(expected) == 2
+    assert {lines[name][5] for name in expected} == {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"}
+    broken = check_break(extracted, expected)
+    # The wire capacitance of G1 stays on the load side
+    assert len(re.findall(r"(?m)^Cw\d+ .*\bg1\b", broken)) == len(re.findall(r"(?m)^Cw\d+ .*\bg1\b", extracted)) > 10
+    assert not re.search(r"(?m)^Cw\d+ .*G1_DRIVE", broken)
+
+
+def test_schematic_miller_break_moves_the_end_of_rz_and_opens_the_main_break(rectifier_netlist):
+    original = rectifier_netlist.read_text()
+    broken, drivers = loop.break_miller(original)
+    assert [word.lower() for word in drivers] == ["xrz"]
+    added, removed = changed_lines(original, broken)
+    assert sorted(added) == sorted([
+        "Lopen G1 G1_DRIVE 1e+21", "Copen G1_DRIVE VSS 1", "Vmiller NC NC_DRIVE DC 0 AC 1",
+        "Imiller 0 NC_DRIVE DC 0 AC 0", *(line.replace(" G1 ", " G1_DRIVE ", 1) for line in removed
+                                          if line.startswith(("XMAT", "XMPAC"))),
+        *(line.replace("XRZ NC ", "XRZ NC_DRIVE ") for line in removed if line.startswith("XRZ"))])
+    assert len(removed) == 3
+    assert "XCC G1 NC " in broken
+
+
+def test_schematic_hold_moves_the_gate_of_mn2c_alone(rectifier_netlist):
+    original = rectifier_netlist.read_text()
+    held, moved = loop.hold_gate(original)
+    assert [word.lower() for word in moved] == ["xmn2c"]
+    added, removed = changed_lines(original, held)
+    assert removed == [line for line in original.split("\n") if line.startswith("XMN2C ")]
+    assert sorted(added) == sorted(["Lhold VBA VBA_HELD 1e+21", "Chold VBA_HELD VSS 1",
+                                    removed[0].replace("XMN2C G2 VBA N2", "XMN2C G2 VBA_HELD N2")])
+
+
+def test_extracted_hold_and_miller_break_find_their_devices(extracted):
+    _, moved = loop.hold_gate(extracted)
+    _, drivers = loop.break_miller(extracted)
+    assert len(moved) == 1 and len(drivers) == 1
+
+
+@pytest.mark.parametrize("edit, call, message", [
+    (("VBA", "VBB"), loop.hold_gate, "no transistor of rectifier has its gate on VBA"),
+    (("XM1 X G1", "XM1 VBA_HELD G1"), loop.hold_gate, "already has a net VBA_HELD"),
+    (("XRZ NC G2", "XRZ NQ G2"), loop.break_miller, "no device of rectifier has a moving end on NC")])
+def test_views_refuse_netlists_without_their_devices(edit, call, message):
+    text = NETLIST.replace(".ends", "XMN2C G2 VBA N2 VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=4 nf=1\n"
+                                    "XRZ NC G2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=180\n.ends")
+    call(text)  # the unedited netlist passes
+    with pytest.raises(LoopError, match=message):
+        call(text.replace(*edit))
+
+
+NETLIST = """* cell
+.subckt rectifier VDD VSS VIN IBIAS IOUT
+XMAT G1 VBT NA VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=4 nf=1
+XM1 X G1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=4 nf=1
+XCC G1 NC sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+.ends
+"""
+
+
+@pytest.mark.parametrize("text, message", [
+    (NETLIST.replace(".subckt rectifier", ".subckt other"), "defines rectifier 0 times"),
+    (NETLIST + NETLIST, "defines rectifier 2 times"),
+    (NETLIST.replace(".ends\n", ""), "no .ends"),
+    (NETLIST.replace("G1", "G5"), "no net G1"),
+    (NETLIST.replace("XM1 X G1", "XM1 G1_DRIVE G1"), "already has a net G1_DRIVE"),
+    (NETLIST.replace("XMAT G1 VBT", "XMAT NB VBT"), "no transistor"),
+    (NETLIST.replace("nf=1\nXM1", "\n+ nf=1\nXM1"), "continues an element")])
+def test_netlists_the_break_refuses(text, message):
+    with pytest.raises(LoopError, match=message):
+        loop.break_net(text)
+
+
+def test_break_keeps_gates_and_plates_on_g1():
+    broken, drivers = loop.break_net(NETLIST)
+    assert drivers == ["XMAT"]
+    assert "XM1 X G1 VSS VSS" in broken and "XCC G1 NC" in broken
+    assert "XMAT G1_DRIVE VBT NA VSS" in broken
