@@ -82,3 +82,12 @@ def test_small_coupling_runs_one_start_besides_the_reference(simulate):
     assert done.status == 0, done.text
     assert done.count("startup", "settle_error_pct") == 1
     assert printed(done) == pytest.approx([0], abs=CLOSE)
+
+
+# KICK AT REST
+@pytest.mark.parametrize("cell, expected", [("full_wave", 0), ("kick_preset", 8.96), ("kick_charge", 20)])
+def test_kick_reads_what_it_leaves_after_a_millisecond(simulate, cell, expected):
+    done = start_up(simulate, CASES / f"{cell}.spice", "kick=1")
+    assert done.status == 0, done.text
+    assert done.count("startup", "settle_error_pct") == 1
+    assert printed(done) == pytest.approx([expected], abs=0.2), done.text

@@ -1,7 +1,8 @@
 rectifier start-up from a cold supply
 .include ../../cells/rectifier/rectifier.params.spice
 .param iout_v=0 iout_top=0
-.param ramp=1u bias_on=0 bias_ramp=1u release=1m coupling=1p small=0
+.param ramp=1u bias_on=0 bias_ramp=1u release=1m coupling=1p small=0 kick=0
+.param awake=0 kick_at=1 kicked=0 kick_ua=1 preset=1
 
 * No starting guess is given. Every transient starts with all nodes at 0 V (uic). Steps are at
 * most 3 us, because with 5 us three Monte Carlo samples at tt, -40 C, 1.2 V ran off into a false
@@ -10,8 +11,8 @@ rectifier start-up from a cold supply
 .option rshunt=1e15 method=gear klu gmin=1e-15
 
 * SUPPLIES
-* VDD rises from 20 us on
-Vdd VDD 0 PWL(0 0 20u 0 {20u + ramp} {vdd})
+* VDD rises from 20 us on, or is up from the start where awake = 1
+Vdd VDD 0 PWL(0 {awake * vdd} 20u {awake * vdd} {20u + ramp} {vdd})
 Vss VSS 0 0
 Eout LOAD 0 VDD 0 0.5
 Vout LOAD IOUT 0
@@ -19,7 +20,7 @@ Vout LOAD IOUT 0
 * BIAS GENERATOR
 * The sink loses its current below about 50 mV across it, as a transistor sink would, so it can
 * be switched on while VDD is still at 0 V
-Venable ENABLE 0 PWL(0 0 {bias_on} 0 {bias_on + bias_ramp} 1)
+Venable ENABLE 0 PWL(0 {awake} {bias_on} {awake} {bias_on + bias_ramp} 1)
 Bbias IBIAS 0 I = {ibias} * v(enable) * tanh(max(v(ibias), 0) / 0.05)
 
 * INPUT
@@ -30,6 +31,19 @@ Ecopy COPY 0 xdut.x 0 1
 Shold COPY VIN HOLD 0 hold
 Vhold HOLD 0 PWL(0 1 {release} 1 {release + 1u} 0)
 .model hold sw vt=0.5 vh=0.1 ron=1 roff=1e15
+
+* KICK
+* With kick = 1 the transient starts from the operating point, where Cin holds VIN at the rest
+* level of X. G2 is set to 0.25 V for 1 us from kick_at + 1 us, and kick_ua (1 uA) flows into X
+* for 20 us after that. kick_at lies past every other run, so its edges place no time steps there.
+* With preset = 0 and a small kick_ua the kick is a small signal, for the loop study.
+Ikick 0 xdut.x PWL(0 0 {kick_at + 2u} 0 {kick_at + 2.01u} {kicked * kick_ua * 1u} {kick_at + 22u}
++ {kicked * kick_ua * 1u} {kick_at + 22.01u} 0)
+Vpreset PRESET 0 0.25
+Spreset PRESET xdut.g2 PRESETON 0 hold
+Vpreseton PRESETON 0 PWL(0 0 {kick_at + 1u} 0 {kick_at + 1.01u} {kicked * preset} {kick_at + 2u} {kicked * preset}
++ {kick_at + 2.01u} 0)
+Vkick KICK 0 {kick}
 
 * With small = 1 the six starts become one, with VIN on 10 pF as an on-chip coupling capacitor
 * would leave it, a supply ramp of 100 us with IBIAS and VIN let go at once
@@ -47,11 +61,6 @@ let case = 0
 compose ramps values 1e-6 1e-6 1e-6 1e-6 1e-3 1e-3 1e-3
 compose starts values 20e-6 0 20e-6 121e-6 0 20e-6 1.12e-3
 compose lengths values 1e-6 1e-6 1e-6 1e-6 1e-6 1e-3 1e-6
-
-* START-UP CASES
-* Supply ramps of 1 us and 1 ms, with IBIAS switched on before the supply, with it, and 100 us
-* after it. VIN is let go 200 us after both are up, and the last 0.5 ms of the 1 ms after that
-* are measured.
 let cases = 7
 let coupled = 10u
 let small = 0
@@ -60,6 +69,76 @@ if @vsmall[dc] gt 0.5
   let const.coupled = 10p
   let const.small = 1
 end
+
+* KICK AT REST
+* The supply and IBIAS are up from the start, and the rest current is the output at the
+* operating point, checked and retried as in the other benches. The output is then measured
+* over 0.5 ms from about 1 ms after the kick ends, and the start-up cases are left out.
+if @vkick[dc] gt 0.5
+  option gminsteps=0 noopiter
+  alterparam awake = 1
+  alterparam release = 1u
+  alterparam kick_at = 2u
+  alterparam coupling = 10u
+  alterparam kicked = 1
+  let gmin = 0
+  reset
+  op
+  let level = v(xdut.x)
+  let const.rest = i(vout)
+  if level le 0 or level ge v(vdd) or const.rest lt 1n or const.rest gt 1u
+    echo "Retried: X rested at $&level V and the output at $&const.rest A"
+    let const.gmin = 1
+    option gminsteps=1
+    reset
+    op
+    let level = v(xdut.x)
+    let const.rest = i(vout)
+    if level le 0 or level ge v(vdd) or const.rest lt 1n or const.rest gt 1u
+      echo "Error: X rests at $&level V and the output at $&const.rest A"
+    end
+  end
+  echo "rest: output $&const.rest A, X at $&level V"
+  destroy all
+  reset
+  if const.gmin eq 1
+    option gminsteps=1
+  end
+  tran 1u 1.53m 0 3u
+  let iout = i(vout)
+  meas tran least min iout from=1.03m to=1.53m
+  meas tran most max iout from=1.03m to=1.53m
+  meas tran level avg v(xdut.x) from=1.03m to=1.53m
+  meas tran charge integ iout from=1.03m to=1.53m
+  let mean = charge / 0.5m
+  let error = 100 * max(abs(most - const.rest), abs(least - const.rest)) / const.rest
+  echo "settle_error_pct = $&error"
+  * Ringing in the window, for the loop study: the cycles between the first and the last crossing
+  * of the window's mean output over the time between them, or 0 where the output crosses its mean
+  * less than twice or moves by less than 1% of rest
+  let inside = (time ge 1.03m) * (time le 1.53m)
+  let above = iout gt mean
+  let count = length(above)
+  let steps = abs(above[1,count-1] - above[0,count-2]) * inside[1,count-1]
+  let crossings = mean(steps) * (count - 1)
+  let first = vecmin(time[1,count-1] * steps + (1 - steps))
+  let last = vecmax(time[1,count-1] * steps)
+  let ring = 0
+  if crossings ge 2 and most - least ge 0.01 * const.rest
+    let ring = (crossings - 1) / 2 / (last - first)
+  end
+  echo "ring_hz = $&ring"
+  if abs(mean - const.rest) gt 0.5 * const.rest or level le 0 or level ge vecmax(v(vdd))
+    echo "Error: after the kick the output ends at $&mean A on average against $&const.rest A at rest, with X at $&level V"
+  end
+  let const.cases = 0
+  destroy all
+end
+
+* START-UP CASES
+* Supply ramps of 1 us and 1 ms, with IBIAS switched on before the supply, with it, and 100 us
+* after it. VIN is let go 200 us after both are up, and the last 0.5 ms of the 1 ms after that
+* are measured.
 repeat $&cases
   setplot const
   let supply = ramps[case]
@@ -112,6 +191,19 @@ repeat $&cases
   else
     let error = 100 * max(abs(most - const.rest), abs(least - const.rest)) / const.rest
     echo "settle_error_pct = $&error"
+    * Ringing in the window, as after the kick
+    let inside = (time ge from) * (time le stop)
+    let above = iout gt mean
+    let count = length(above)
+    let steps = abs(above[1,count-1] - above[0,count-2]) * inside[1,count-1]
+    let crossings = mean(steps) * (count - 1)
+    let first = vecmin(time[1,count-1] * steps + (1 - steps))
+    let last = vecmax(time[1,count-1] * steps)
+    let ring = 0
+    if crossings ge 2 and most - least ge 0.01 * const.rest
+      let ring = (crossings - 1) / 2 / (last - first)
+    end
+    echo "ring_hz = $&ring"
     if abs(mean - const.rest) gt 0.5 * const.rest or level le 0 or level ge vecmax(v(vdd))
       echo "Error: in case $&const.case the output ends at $&mean A on average against $&const.rest A at rest, with X at $&level V"
     end
