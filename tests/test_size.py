@@ -120,7 +120,7 @@ def test_the_rectifier_spec_reads():
     assert spec.top_side == {"process": "ss", "temp": -40.0, "vdd": 1.08}
     assert spec.targets["asymmetry_3sigma"].spread == 1.2
     assert {t.row for t in spec.targets.values()} <= {"rectified_error", "asymmetry", "asymmetry_mc",
-                                                      "overshoot", "quiescent", "area"}
+                                                      "loop_phase_margin", "quiescent", "area"}
 
 
 def edited(tmp_path, old, new):
@@ -135,13 +135,14 @@ def edited(tmp_path, old, new):
     ('kit = "sky130A"', 'kit = "nokit"', "unknown kit 'nokit'"),
     ("max = 10800.0", "max = 12000.1", "looser than the row area's max 12000 um2"),
     ("max = 1.2\n", "max = 1.6\n", "looser than the row quiescent's max 1.5 uA"),
-    ('row = "overshoot"', 'row = "ringing"', "serves row 'ringing', which the sign-off does not have"),
+    ('row = "loop_phase_margin"', 'row = "ringing"', "serves row 'ringing', which the sign-off does not have"),
+    ("min = 50.0", "min = 49.9", "looser than the row loop_phase_margin's min 50 deg"),
     ("spread = 1.2", "spread = 0.9", "spread 0.9, below 1"),
     ("ibias_na = 40.0", "ibias_na = -40.0", "bias.ibias_na = -40.0 must be above 0"),
     ("r_in_kohm = 25.0", 'r_in_kohm = "25"', "bias.r_in_kohm = '25' is not a number"),
     ('process = "ff"', 'process = "xx"', "corners.low_side.process 'xx' is not one of"),
     ("temp = -40.0, vdd", "temp = -30.0, vdd", "corners.top_side.temp -30 C is not a table temperature"),
-    ("min = 45.0", "min = 45.0\nmax = 90.0", "needs one of min and max"),
+    ("min = 50.0", "min = 50.0\nmax = 90.0", "needs one of min and max"),
     ('name = "area"', 'name = "quiescent"', "a target needs a name of its own"),
     ('unit = "deg"', 'units = "deg"', "unknown keys units"),
     ("[bias]", "[bias]\nextra = 1\n[other]", "unknown keys other"),
@@ -177,12 +178,12 @@ def test_a_missing_or_garbled_spec_is_refused(tmp_path):
 
 TARGETS = {
     "quiescent": size.Target("quiescent", "quiescent", "uA", "max", 1.2),
-    "phase_margin": size.Target("phase_margin", "overshoot", "deg", "min", 45.0),
+    "phase_margin": size.Target("phase_margin", "loop_phase_margin", "deg", "min", 50.0),
     "asymmetry_3sigma": size.Target("asymmetry_3sigma", "asymmetry_mc", "%", "max", 10.0, spread=1.2),
 }
 
 
-def candidate(name, area, quiescent=1.0, phase=50.0, mc=(2.0, 5.0)):
+def candidate(name, area, quiescent=1.0, phase=55.0, mc=(2.0, 5.0)):
     return size.Candidate(name, area, {"quiescent": quiescent, "phase_margin": phase, "asymmetry_3sigma": mc})
 
 
@@ -194,7 +195,7 @@ def test_least_area_picks_the_smaller_in_either_order():
 
 @pytest.mark.parametrize("figures, missed", [
     (dict(quiescent=1.2001), "quiescent 1.2 against at most 1.2"),
-    (dict(phase=44.99), "phase_margin 44.99 against at least 45"),
+    (dict(phase=49.99), "phase_margin 49.99 against at least 50"),
     # |mean| + 1.2 x 3 sigma just past 10: a mean of either sign counts
     (dict(mc=(2.0, 6.667)), "asymmetry_3sigma 10 against at most 10"),
     (dict(mc=(-2.0, 6.667)), "asymmetry_3sigma 10 against at most 10"),
@@ -207,7 +208,7 @@ def test_a_candidate_just_past_a_target_is_refused(figures, missed):
 
 
 def test_a_candidate_just_inside_every_target_is_taken():
-    inside = candidate("inside", 1000.0, quiescent=1.2, phase=45.0, mc=(2.0, 6.666))
+    inside = candidate("inside", 1000.0, quiescent=1.2, phase=50.0, mc=(2.0, 6.666))
     assert size.least_area([candidate("other", 2000.0), inside], TARGETS).name == "inside"
 
 
