@@ -1,7 +1,7 @@
 Design review of the rectifier
 ==============================
 
-The table holds every fault found in the plan of the rectifier and in its circuit, with the case that shows it. Rows 1 to 12 come from the review of the plan before any design was run. Rows 13 and 14 are the cases of the second review of the plan. Rows 15 to 18 were found in transient and operating-point runs of the schematic while the first sizing was made. Rows 19 to 26 come from a review of the changed circuit, made with the benches of this repository and DC operating points on the schematic. Row 27 was found in the first whole sign-off runs on the extracted netlist. Rows 28 and 29 come from the start-up analysis that settled row 27. Rows 30 to 35 come from a fresh review of the circuit after row 26 and of the start-up change, made with the benches of this repository and decks of its own. A row whose fix is not built yet names the issue part that will build it, and a row whose figure is still unmet stands in ``signoff/pending``.
+The table holds every fault found in the plan of the rectifier and in its circuit, with the case that shows it. Rows 1 to 12 come from the review of the plan before any design was run. Rows 13 and 14 are the cases of the second review of the plan. Rows 15 to 18 were found in transient and operating-point runs of the schematic while the first sizing was made. Rows 19 to 26 come from a review of the changed circuit, made with the benches of this repository and DC operating points on the schematic. Row 27 was found in the first whole sign-off runs on the extracted netlist. Rows 28 and 29 come from the start-up analysis that settled row 27. Rows 30 to 35 come from a fresh review of the circuit after row 26 and of the start-up change, made with the benches of this repository and decks of its own. Rows 36 to 39 are the cases of the review of the stability plan, before the loop bench was written; its fifth case, that a mend could make a pending row worse, goes with the mend. A row whose fix is not built yet names the issue part that will build it, and a row whose figure is still unmet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,23 @@ The table holds every fault found in the plan of the rectifier and in its circui
      - costs effort
      - The port table states the wake-up time set by the system's coupling capacitor, or the system must precharge it. The start-up bench holds VIN at X until the cell is up, which stands for a charged capacitor.
      - the port table of ``doc/rectifier/design.md``.
+   * - 36
+     - The plan's loop bench drove VIN through R_in from a source only. With VIN on a coupling capacitor alone, X adds a second integrator, and a positive half of one integrator keeps about atan(omega_u R_in C_in) of phase margin: 8 degrees at 10 pF, 25 at 100 pF, 42 at 300 pF and 66 at 1 nF, which follows the runs of row 31. A bench that never loads VIN that way cannot see row 31.
+     - costs a row
+     - The loop bench has a second load, VIN on 10 pF with the DC input from a current source beside it, with rows of its own. On the extracted netlist it reads -17.5 to -41.5 degrees and -12.2 to -25.3 dB, with -2 uA unstable at every corner. The 10 pF start-up run rings at 115 to 130 kHz, against the bench's -180 degree crossings of 92 to 111 kHz at the unstable points at tt, 27 C, 1.2 V (Stability of the rectifier, row 31).
+     - rows ``loop_phase_margin_small_coupling`` and ``loop_gain_margin_small_coupling``, listed in ``signoff/pending``; ``startup_small_coupling``.
+   * - 37
+     - G1 is no single-wire break. CC joins G1 and G2, so with CC on the driving side the feed-forward loop G1, CC, G2, M2, M3 and M4, X, MA, G1 stays closed inside the opened network and is positive, and at -20 nA the opened network has a right-half-plane pole near 9e3 rad/s. A margin read there means nothing.
+     - costs a row
+     - The break is the wire from the drains of MAT and MPAC to the rest of G1. Every gate on G1, the plate of CC and all of G1's wire capacitance stay on the load side, and a test holds that the copy of the netlist differs only there. The Miller loop G1, MN2, G2, RZ, CC stays closed and is measured alone (the bench's ``miller`` view): 71.8 degrees and 19.1 dB or more at every corner where it has gain, and a gain under 0.61 at the positive points.
+     - ``tests/test_loop.py``: a two-stage Miller loop that reads its closed form with CC on the load side and misreads with CC drawn on the driving side, the Miller view against its closed form, and the break on the schematic and extracted netlists.
+   * - 38
+     - The slow oscillation of row 28 is large-signal. At tt, 27 C, 1.2 V on the extracted netlist one operating point ends 1.3% from rest when started from its operating point and 14 to 17% after a cold start, so it has two amplitudes, and no AC margin can show that. Its period fits the slewing of G2 by the trip-offset current, about 0.4 pF x 0.23 V / 1.3 nA per edge.
+     - costs a row
+     - A kick case of the start-up bench at rest: 1 uA into X for 20 us after G2 is set to 0.25 V, which must be within 2% of rest from 1 ms on. On the extracted netlist it reads 25.0 and 32.4% at tt, -40 C and 8.0 and 13.9% at ff, -40 C, 0.4% at ss, -40 C and under 0.1% elsewhere. The stability note gives the slewing estimate (92 us per edge by hand) and calls the loop rows necessary and not sufficient.
+     - row ``startup_kick``, listed in ``signoff/pending``.
+   * - 39
+     - The plan took the loop at rest, +-20 nA and +-4 uA only, so nothing between, and at -4 uA both stages rail and no crossing exists, so that point would have dropped out of the least. A loop of an integrator and one pole at 45 degrees overshoots a step by 23.3%, over the 20% of the overshoot row.
+     - costs a row
+     - The bench takes rest, the six points of the step bench and +-4 uA. A point that does not regulate prints ``not regulating`` and fails the run, and so does one with no unity-gain crossing. The rows ask for 50 degrees (18.1% by the same relation), and the sizing target follows them. At -4 uA every corner fails today (X 0.38 to 0.71 V below VSS, row 32).
+     - rows ``loop_phase_margin`` and ``loop_gain_margin``, listed in ``signoff/pending``; ``overshoot``; ``tests/test_loop.py`` (a railed stage and a loop without a crossing each fail, the least over unequal points in both orders).

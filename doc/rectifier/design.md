@@ -38,7 +38,7 @@ These come from transient runs of the schematic at 1 kHz.
 - The 2 mV tone loses 3 to 5%, mostly in the hand-over at each zero crossing, where X moves by about 0.6 mV while G2 swings 0.35 V.
 - Tones of 1 mV and below (the stretch row) lose 6 to 36%.
 - The mirrors are 16 um2 (NMOS) and 72 um2 (PMOS), so the mismatch row misses by a factor of two to three.
-- The positive-half loop rings on small steps at -40 C (row 23).
+- The positive-half loop rings on small steps at -40 C (row 23). Its return ratio at G1 has a second path through the gate of MN2C into VBA, which takes 36 to 43 degrees of phase margin at +20 nA and holds the loop gain near 0 dB at rest from a few kilohertz up (Stability of the rectifier). No corner meets the loop rows.
 - ngspice holds the xhigh_po resistors constant over temperature with the kit's combined models (row 22). With the kit's coefficient applied by the `_rtc` rows, the asymmetry at ff, 85 C reads 6.4 to 6.6% against 5% on the extracted netlist.
 - The Monte Carlo row needs mirror areas that slow the Av1 loop (G1 capacitance), so the sizing must trade the two.
 - With VIN on a charged coupling capacitor the cell oscillates slowly at rest, through the gate of MN2C into VBA (design review row 28). After a cold start the output ends up to 42% from its rest current at tt, -40 C (Start-up and states of the rectifier). The cell has one DC state at every corner, so it needs no start-up device.

@@ -48,6 +48,10 @@ A fresh review found the same loop from the operating point with no input at all
 
 The loop that oscillates runs through the gate of MN2C. G2 and N2 swing by 0.1 to 0.2 V at rest, where MN2C leaves and re-enters saturation, and its gate capacitance (4 x 4 um) couples that swing into VBA. X follows VBA one for one through the common-gate stage MA, and with VIN held the change in X drives a current through R_in of 40 nA per mV. That current moves G1, and Av2 turns a millivolt on G1 into a large swing of G2, which closes the loop with positive feedback. The same feedback speeds up the hand-over between the halves, so the 2 mV tone depends on it today.
 
+## The kick at rest
+
+The loop at rest has a return ratio that levels off near 0 dB above a few kilohertz, through the gate of MN2C into VBA, and above it at -40 C (Stability of the rectifier). That explains why the cell leaves rest, but not where it ends, because the cycle it falls into is large-signal: G2 parks at one of its levels and drifts back with a current of the order of the trip offset. The start-up bench therefore has a kick case (`kick = 1`, row `startup_kick`). It starts from the operating point with VIN on 10 uF, sets G2 to 0.25 V for 1 us, then drives 1 uA into X for 20 us, and measures the output from 1.03 to 1.53 ms against the rest current. On the extracted netlist (`signoff sim signoff/rectifier.toml startup --samples 0 --at kick=1 --at temp=-40,27,85 --at vdd=1.08,1.2 -j 4`) it reads 25.0 and 32.4% at tt, -40 C (1.08 and 1.2 V), 8.0 and 13.9% at ff, -40 C, 0.40 and 0.42% at ss, -40 C, and under 0.1% at every point at 27 and 85 C, against 2%.
+
 ## Attempts at a mend
 
 Each change below was run as the power-up of the start-up bench on the schematic, at the 18 corner points and at 80 Monte Carlo samples, except where the table says fewer (40 at tt, -40 C, 1.2 V and 40 at tt, 27 C, 1.08 V). Those runs and the transfer runs beside them were made by hand from edited netlists and are not part of the repository. A run counts as oscillating where the output moves by more than 1% in the last 2 ms of a 4 ms run.
