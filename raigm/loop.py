@@ -36,7 +36,7 @@ POINTS = (("rest", 0.0), ("+20 nA", 20e-9), ("-20 nA", -20e-9), ("+200 nA", 200e
           ("+2 uA", 2e-6), ("-2 uA", -2e-6), ("+4 uA", 4e-6), ("-4 uA", -4e-6))
 SMALL_COUPLING = 10e-12
 LARGE_COUPLING = 1.0  # a short from 1 mHz up: R_in C is near 7 hours
-SWEEP = "dec 40 1m 1g"
+SWEEP = "dec 20 1m 1g"  # 40 a decade moved no margin of the 36 runs at the corners by more than 0.25 degrees
 
 TRANSISTOR = re.compile(r"[np]fet", re.IGNORECASE)
 RESISTOR = re.compile(r"res_", re.IGNORECASE)

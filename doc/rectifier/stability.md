@@ -22,7 +22,7 @@ signoff sim signoff/rectifier.toml loop --at hold=1 --at small=0 --at temp=-40,2
 python3 doc/rectifier/stability_study.py table build/sim_loop_ext
 ```
 
-Every figure below comes from these runs on the extracted netlist, with the cell as committed on 2026-12-23, unless it names the schematic.
+Every figure below comes from these runs on the extracted netlist unless it names the schematic. They were made with 40 points a decade. The bench now sweeps 20 a decade, which is cheaper, and taking every other point of the same 36 runs moved no phase margin by more than 0.25 degrees and no gain margin by more than 0.04 dB, nor any Nyquist count.
 
 ## The loops
 
