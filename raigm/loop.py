@@ -179,8 +179,9 @@ def deck(header, netlist, root, small, points, gmin=False, net=NET, drive=DRIVE,
              "Xdut VDD VSS VIN IBIAS IOUT rectifier", f".include {root / NODESET}"]
 
     # The first AC run of a point finds its operating point by source stepping alone, as the other
-    # benches do, and keeps it (keepopinfo) for the check. The second starts Newton from it, which
-    # takes a few iterations where the positive half is on, and falls back to source stepping where not.
+    # benches do. The second tries Newton from the guess first, which converges where the positive
+    # half is on and falls back to source stepping where not. Both keep their operating point
+    # (keepopinfo), and the check holds the second to the first.
     save = f"v(xdut.{drive.lower()}) v(xdut.{net.lower()}) i(v.xdut.v{probe})"
     control = [".control", "set wr_singlescale", "set wr_vecnames", "option keepopinfo"]
     for number, (_, idc) in enumerate(points):
@@ -190,10 +191,9 @@ def deck(header, netlist, root, small, points, gmin=False, net=NET, drive=DRIVE,
                         *([f"alter iin dc = {idc:g}"] if inject == 0 else []),
                         f"alter @v.xdut.v{probe}[acmag] = {1 - inject}", f"alter @i.xdut.i{probe}[acmag] = {inject}",
                         f"ac {SWEEP}", f"wrdata point{number}_{run}.txt {save}"]
-            if inject == 0:
-                control += ["setplot previous", "let level = v(xdut.x)", "let idle = -i(vout)",
-                            'echo "operating point in $curplot: x = $&level, output = $&idle"']
-            control.append("destroy all")
+            control += ["setplot previous", "let level = v(xdut.x)", "let idle = -i(vout)",
+                        f'echo "operating point of the {run} run in $curplot: x = $&level, output = $&idle"',
+                        "destroy all"]
     return "\n".join(lines + control + ['echo "section end"', ".endc", ".end", ""])
 
 
@@ -373,7 +373,9 @@ def describe(name, result, words="loop"):
             f"phase margin {result.phase_margin_deg:.2f} degrees, {gain}, {closed}")
 
 
-OPERATING = re.compile(r"^operating point in op\d+: x = (\S+), output = (\S+)\s*$", re.MULTILINE)
+OPERATING = re.compile(r"^operating point of the (\w+) run in op\d+: x = (\S+), output = (\S+)\s*$", re.MULTILINE)
+SAME_X = 1e-3  # V, between the operating points of a point's two runs
+SAME_OUTPUT = 0.01  # of the output
 SECTION = re.compile(r"^section (\w+)\s*$", re.MULTILINE)
 
 
@@ -385,19 +387,27 @@ def sections(output):
     return {mark.group(1): output[mark.end():after.start()] for mark, after in zip(marks, marks[1:])}
 
 
+class FalsePoint(LoopError):
+    pass
+
+
 def _operating_point(text, vdd, idc):
-    """Check the point's X and output from the deck's echo; a NotRegulating says what is off."""
+    """Check the point's X and output from the deck's echoes; a NotRegulating says what is off, and a
+    FalsePoint that the two runs of the point did not start from the same operating point."""
     found = OPERATING.findall(text)
-    if len(found) != 1:
-        raise LoopError(f"the deck printed {len(found)} operating points, not one")
+    if [run for run, _, _ in found] != list(RUNS):
+        raise LoopError(f"the deck printed the operating points of {[run for run, _, _ in found]}, not of {list(RUNS)}")
     try:
-        level, idle = (float(value) for value in found[0])
+        (level, idle), (other_level, other_idle) = ((float(x), float(out)) for _, x, out in found)
     except ValueError:
-        raise LoopError(f"unreadable operating point {found[0]}") from None
+        raise LoopError(f"unreadable operating point in {found}") from None
     if not 0 < level < vdd:
         raise NotRegulating(f"X sits at {level:.4g} V, outside the supplies")
     if not 1e-9 <= idle <= 1e-6 + 2 * abs(idc):
         raise NotRegulating(f"the output sits at {idle:.4g} A")
+    if abs(other_level - level) > SAME_X or abs(other_idle - idle) > SAME_OUTPUT * idle:
+        raise FalsePoint(f"the current run started from X at {other_level:.6g} V and the output at {other_idle:.4g} A, "
+                         f"the voltage run from {level:.6g} V and {idle:.4g} A")
 
 
 def _point(parts, folder, number, vdd, idc):
@@ -447,7 +457,7 @@ def measure(folder, header, netlist, root, vdd, small, points=POINTS, view="main
     for number, (name, idc) in enumerate(points):
         try:
             found[name] = _point(parts, folder / "points", number, vdd, idc)
-        except (NotRegulating, spice.SpiceError):
+        except (NotRegulating, FalsePoint, spice.SpiceError):
             retry = folder / f"retry{number}"
             try:
                 found[name] = _point(run(retry, [(name, idc)], True), retry, 0, vdd, idc)

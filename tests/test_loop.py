@@ -430,3 +430,33 @@ def test_break_keeps_gates_and_plates_on_g1():
     assert drivers == ["XMAT"]
     assert "XM1 X G1 VSS VSS" in broken and "XCC G1 NC" in broken
     assert "XMAT G1_DRIVE VBT NA VSS" in broken
+
+
+# OPERATING POINTS
+def echoes(voltage=("0.138", "6.5e-08"), current=("0.138", "6.5e-08")):
+    return "\n".join(f"operating point of the {run} run in op{number}: x = {x}, output = {out}"
+                     for number, (run, (x, out)) in enumerate(zip(loop.RUNS, (voltage, current)), start=1) if x)
+
+
+@pytest.mark.parametrize("current", [("0.1389", "6.5e-08"), ("0.1371", "6.5e-08"), ("0.138", "6.564e-08"),
+                                     ("0.138", "6.436e-08")])
+def test_runs_within_the_limits_share_their_operating_point(current):
+    loop._operating_point(echoes(current=current), 1.2, 0.0)
+
+
+@pytest.mark.parametrize("current", [("0.1391", "6.5e-08"), ("0.1369", "6.5e-08"), ("0.138", "6.566e-08"),
+                                     ("0.138", "6.434e-08")])
+def test_runs_just_past_the_limits_are_a_false_point(current):
+    with pytest.raises(loop.FalsePoint, match="the current run started from"):
+        loop._operating_point(echoes(current=current), 1.2, 0.0)
+
+
+@pytest.mark.parametrize("text, error, message", [
+    (echoes(voltage=("-0.5", "3.5e-06")), NotRegulating, "X sits at -0.5 V"),
+    (echoes(voltage=("0.138", "2e-06")), NotRegulating, "the output sits at"),
+    (echoes(current=("", "")), LoopError, "printed the operating points of \\['voltage'\\]"),
+    (echoes(current=("0.138", "6.5e-08")) + "\n" + echoes(), LoopError, "printed the operating points of"),
+    (echoes(voltage=("0.1x8", "6.5e-08")), LoopError, "unreadable operating point")])
+def test_operating_points_the_check_refuses(text, error, message):
+    with pytest.raises(error, match=message):
+        loop._operating_point(text, 1.2, 0.0)
