@@ -22,7 +22,7 @@ The output between 0.1 and 0.45 ms (0.05 and 0.2 ms in the halves bench) is the 
 - The quiescent figure is the current from VDD alone. The reference drawn out of IBIAS already comes from VDD through MPB.
 - The start-up bench powers the cell from 0 V with no starting guess, for supply ramps of 1 us and 1 ms and IBIAS on 20 us before, with, or 100 us after the supply. VIN sits on 10 uF, held at X by an ideal copy until 200 us after both are up, and the last 0.5 ms of the next 1 ms are compared with a reference run whose VIN stays at X. `settle_error_pct` is the largest distance from that rest current, in percent of it.
 - With `kick = 1` the start-up bench starts from the operating point instead, with VIN on 10 uF at the rest level of X. G2 is set to 0.25 V for 1 us, then 1 uA (`kick_ua`) flows into X for 20 us, and the output from 1.03 to 1.53 ms is compared with the rest current of the same operating point. With `preset = 0` and a small `kick_ua` the kick is a small signal, for the stability note. `ring_hz` counts the crossings of the window's mean output and gives the cycles between the first and last crossing over the time between them, or 0 where the output crosses fewer than two times or moves by less than 1% of rest. It reads a clean oscillation, such as that of VIN on 10 pF, and only half a cycle of a relaxation with bursts far apart.
-- The loop bench (`python3 -m raigm.loop`) moves the drains of MAT and MPAC off G1 in a copy of the cell's netlist and joins the two sides with a probe. At rest and at DC inputs of +-20 nA, +-200 nA, +-2 uA and +-4 uA from a current source beside VIN, it runs an AC sweep from 1 mHz to 1 GHz at 20 points a decade with 1 V in series and one with 1 A into the driving side, and combines them into Tian's return ratio. VIN sees 1 F, or 10 pF with `small = 1`. All points run in one ngspice process. The first sweep of a point finds its operating point by source stepping and the second starts Newton from the guess, and a point whose operating point fails or is false is run again alone with gmin stepping. A point with X outside the supplies or a loop gain below 1 or of the wrong sign at 1 mHz prints `not regulating`, one with no unity crossing says so, and either fails the run. `miller = 1` measures the Miller loop alone and `hold = 1` the loop with the gate of MN2C held still (Stability of the rectifier).
+- The loop bench (`python3 -m raigm.loop`) moves the drains of MAT and MPAC off G1 in a copy of the cell's netlist and joins the two sides with a probe. At rest and at DC inputs of +-20 nA, +-200 nA, +-2 uA and +-4 uA from a current source beside VIN, it runs an AC sweep from 1 mHz to 1 GHz at 20 points a decade with 1 V in series and one with 1 A into the driving side, and combines them into Tian's return ratio. VIN sees 1 F, or 10 pF with `small = 1`. All points run in one ngspice process. The first sweep of a point finds its operating point by source stepping and the second tries Newton from the guess first. A point whose operating point fails or is false, or whose two sweeps start from operating points more than 1 mV apart at X or 1% apart at the output, is run again alone with gmin stepping. A point with X outside the supplies or a loop gain below 1 or of the wrong sign at 1 mHz prints `not regulating`, one with no unity crossing says so, and either fails the run. `miller = 1` measures the Miller loop alone and `hold = 1` the loop with the gate of MN2C held still (Stability of the rectifier).
 - The equilibria bench holds X with a voltage source, sweeps it from -0.3 to 1.5 V in 20 mV steps with VIN open, and writes the current into the cell to `sweep_x.txt`. `python3 -m raigm.equilibria`, run by the sign-off after the deck, counts the sign changes of that current and calls one stable where the current rises with X.
 - The step bench drives VIN from a voltage source at the rest level of X plus `idc` times 25 kOhm, for `idc` of +-20 nA, +-200 nA and +-2 uA. It steps the input by +10% and back, then by -10% and back, holding each level for one span. The span is 300 us at 20 nA and shrinks as 1/sqrt(idc), with the time step at 1/300 of it, because the loop is faster at higher currents and a 1 us step overstated the overshoot at +-2 uA by up to 4 points. The overshoot is the excursion past the final output, relative to the output step.
 
