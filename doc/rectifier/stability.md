@@ -38,7 +38,7 @@ The positive and negative halves both close through MA and G1, so the break at G
 
 ## Hand calculation at tt, 27 C, 1.2 V
 
-The small-signal values come from the operating point of the loop bench's deck at rest on the schematic (`signoff sim signoff/rectifier.toml loop --schematic --corner tt --at temp=27,-40 --at vdd=1.2 --at small=0`, deck `points/run.sp` of that run, with `op` and the devices' `gm`, `gmbs`, `gds`, `cgs`, `cgd` and `cgg` printed).
+The small-signal values come from the operating point at rest on the schematic, in a copy of the loop bench's deck (`points/run.sp` of `signoff sim signoff/rectifier.toml loop --schematic --corner tt --at temp=27,-40 --at vdd=1.2 --at small=0`) whose control part was replaced by hand with an `op` that prints each device's `gm`, `gmbs`, `gds`, `cgs`, `cgd` and `cgg`. R_in is the drop across it with 1 uA of DC input over that current, and CC the value that ngspice's `show` gives for it in the same deck.
 
 | quantity | value |
 |---|---|
