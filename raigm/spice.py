@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -37,12 +38,17 @@ def run(deck, folder, on_line=None, spiceinit=True, check=True):
     if spiceinit:
         (folder / ".spiceinit").write_text(SPICEINIT)
         env["SPICE_USERINIT_DIR"] = str(folder)
+    if shutil.which("ngspice", path=env.get("PATH")) is None:
+        raise SpiceError("ngspice is not on the PATH")
     lines = []
     try:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
+        # ngspice's notes go to stderr unbuffered and its echoes to stdout in blocks, so through one
+        # pipe a note could land inside an echoed line; stdout is therefore line-buffered
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, env=env,
+                                   stdin=subprocess.DEVNULL,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
     except FileNotFoundError:
-        raise SpiceError("ngspice is not on the PATH") from None
+        raise SpiceError("stdbuf is not on the PATH") from None
     with process:
         for line in process.stdout:
             lines.append(line)

@@ -53,3 +53,20 @@ def test_an_ngspice_error_fails_the_run(tmp_path):
     deck = "* unknown subcircuit\nX1 a 0 nokit_device\nV1 a 0 1\n.control\nop\n.endc\n.end\n"
     with pytest.raises(spice.SpiceError, match="ngspice failed"):
         spice.run(deck, tmp_path)
+
+
+def test_a_note_on_stderr_does_not_split_an_echoed_line(tmp_path):
+    # 4000 bytes of padding put the end of the stdout block inside the marker, and the source
+    # stepping of op writes a note to stderr right after it
+    marker = "marker " + "y" * 200 + " end"
+    deck = "\n".join(["interleave", "V1 a 0 1", "R1 a 0 1k", ".option noopiter gminsteps=0", ".control",
+                      f'echo "{"x" * 4000}"', f'echo "{marker}"', "op", ".endc", ".end", ""])
+    output = spice.run(deck, tmp_path)
+    assert marker in output.split("\n")
+    assert "Note: Starting source stepping" in output
+
+
+def test_missing_ngspice_is_named(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="ngspice is not on the PATH"):
+        spice.run("empty\n.end\n", tmp_path / "run")
