@@ -57,7 +57,7 @@ The small-signal values come from the operating point at rest on the schematic, 
 
 **Miller capacitance and the dominant pole.** G2 sees MN2 under MN2C in triode, r_o,MN2 (1 + (gm + gmb)_MN2C / gds_MN2C) + 1 / gds_MN2C = 54.2 MOhm, against 6.56 GOhm of the PMOS load, so Av2 = 1.585 uS x 53.8 MOhm = 85.3. CC multiplied by 1 + Av2 gives 17.8 pF, and G1 carries 18.0 pF with its gates. The dominant pole is then 1 / (2 pi R_G1 C_G1) = 3.6 Hz, and the unity-gain frequency of this path alone is f_u0 = T0 x 3.6 Hz = 422 Hz.
 
-**Path through VBA.** MN2C is in triode at rest, so N2 follows G2: N2 / G1 = (gds_MN2C Av2 + gm_MN2) / (gm + gmb + gds of MN2C + gds_MN2) = -41.4 against -85.3 for G2. Both couple into VBA, through cgd and cgs of MN2C, as a charge of 39.5 fF x 85.3 + 35.7 fF x 41.4 = 4.85 pF per volt on G1. VBA is the diode MBA on XB, which RX holds with MBA and MNS both on it, so XB follows VBA by (gm_MBA + gm_MNS) / (1 / RX + sum of gm + gmb) = 0.655, and VBA looks like 1 / (gm_MBA - (gm + gmb)_MBA x 0.655) = 4.09 MOhm. A volt on G1 therefore moves VBA by -j omega K, with K = 4.85 pF x 4.09 MOhm = 1.98e-5 s. MA turns that into a current into G1 with gm_MA, while the main path reaches MA through X with (gm + gmb)_MA gm_M1 R_in. The two cancel at f_z = (gm + gmb)_MA gm_M1 R_in / (2 pi gm_MA K) = 377 Hz, a right-half-plane zero, and above it T no longer falls but levels off at
+**Path through VBA.** MN2C is in triode at rest, so N2 follows G2: N2 / G1 = -(gds_MN2C Av2 + gm_MN2) / (gm + gmb + gds of MN2C + gds_MN2) = -41.4 against -85.3 for G2. Both couple into VBA, through cgd and cgs of MN2C, as a charge of 39.5 fF x 85.3 + 35.7 fF x 41.4 = 4.85 pF per volt on G1. VBA is the diode MBA on XB, which RX holds with MBA and MNS both on it, so XB follows VBA by (gm_MBA + gm_MNS) / (1 / RX + sum of gm + gmb) = 0.655, and VBA looks like 1 / (gm_MBA - (gm + gmb)_MBA x 0.655) = 4.09 MOhm. A volt on G1 therefore moves VBA by -j omega K, with K = 4.85 pF x 4.09 MOhm = 1.98e-5 s. MA turns that into a current into G1 with gm_MA, while the main path reaches MA through X with (gm + gmb)_MA gm_M1 R_in. The two cancel at f_z = (gm + gmb)_MA gm_M1 R_in / (2 pi gm_MA K) = 377 Hz, a right-half-plane zero, and above it T no longer falls but levels off at
 
 rho = f_u0 / f_z = gm_MA K / C_G1 = 1.12,
 
