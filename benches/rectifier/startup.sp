@@ -62,6 +62,7 @@ compose ramps values 1e-6 1e-6 1e-6 1e-6 1e-3 1e-3 1e-3
 compose starts values 20e-6 0 20e-6 121e-6 0 20e-6 1.12e-3
 compose lengths values 1e-6 1e-6 1e-6 1e-6 1e-6 1e-3 1e-6
 let cases = 7
+let kicking = 0
 let coupled = 10u
 let small = 0
 if @vsmall[dc] gt 0.5
@@ -72,8 +73,9 @@ end
 
 * KICK AT REST
 * The supply and IBIAS are up from the start, and the rest current is the output at the
-* operating point, checked and retried as in the other benches. The output is then measured
-* over 0.5 ms from about 1 ms after the kick ends, and the start-up cases are left out.
+* operating point, checked and retried as in the other benches. The kick then runs as the one
+* case below, from that operating point, and is measured over 0.5 ms from about 1 ms after it
+* ends.
 if @vkick[dc] gt 0.5
   option gminsteps=0 noopiter
   alterparam awake = 1
@@ -100,39 +102,9 @@ if @vkick[dc] gt 0.5
   end
   echo "rest: output $&const.rest A, X at $&level V"
   destroy all
-  reset
-  if const.gmin eq 1
-    option gminsteps=1
-  end
-  tran 1u 1.53m 0 3u
-  let iout = i(vout)
-  meas tran least min iout from=1.03m to=1.53m
-  meas tran most max iout from=1.03m to=1.53m
-  meas tran level avg v(xdut.x) from=1.03m to=1.53m
-  meas tran charge integ iout from=1.03m to=1.53m
-  let mean = charge / 0.5m
-  let error = 100 * max(abs(most - const.rest), abs(least - const.rest)) / const.rest
-  echo "settle_error_pct = $&error"
-  * Ringing in the window, for the loop study: the cycles between the first and the last crossing
-  * of the window's mean output over the time between them, or 0 where the output crosses its mean
-  * less than twice or moves by less than 1% of rest
-  let inside = (time ge 1.03m) * (time le 1.53m)
-  let above = iout gt mean
-  let count = length(above)
-  let steps = abs(above[1,count-1] - above[0,count-2]) * inside[1,count-1]
-  let crossings = mean(steps) * (count - 1)
-  let first = vecmin(time[1,count-1] * steps + (1 - steps))
-  let last = vecmax(time[1,count-1] * steps)
-  let ring = 0
-  if crossings ge 2 and most - least ge 0.01 * const.rest
-    let ring = (crossings - 1) / 2 / (last - first)
-  end
-  echo "ring_hz = $&ring"
-  if abs(mean - const.rest) gt 0.5 * const.rest or level le 0 or level ge vecmax(v(vdd))
-    echo "Error: after the kick the output ends at $&mean A on average against $&const.rest A at rest, with X at $&level V"
-  end
-  let const.cases = 0
-  destroy all
+  let const.cases = 1
+  let const.case = 1
+  let const.kicking = 1
 end
 
 * START-UP CASES
@@ -141,37 +113,49 @@ end
 * are measured.
 repeat $&cases
   setplot const
-  let supply = ramps[case]
-  let bias = starts[case]
-  let rise = lengths[case]
-  if small eq 1 and case eq 1
-    let supply = 100u
-    let bias = 20u
-    let rise = 100u
+  if kicking eq 1
+    let stop = 1.53m
+    let from = stop - 0.5m
+  else
+    let supply = ramps[case]
+    let bias = starts[case]
+    let rise = lengths[case]
+    if small eq 1 and case eq 1
+      let supply = 100u
+      let bias = 20u
+      let rise = 100u
+    end
+    let awake = 20u + supply
+    if bias + rise gt awake
+      let awake = bias + rise
+    end
+    let free = awake + 200u
+    let stop = free + 1m
+    let from = stop - 0.5m
+    let load = coupled
+    let letgo = free
+    if case eq 0
+      let letgo = stop + 1m
+      let load = 1p
+    end
+    if small eq 1 and case eq 1
+      let letgo = 1u
+    end
+    alterparam ramp = $&supply
+    alterparam bias_on = $&bias
+    alterparam bias_ramp = $&rise
+    alterparam release = $&letgo
+    alterparam coupling = $&load
   end
-  let awake = 20u + supply
-  if bias + rise gt awake
-    let awake = bias + rise
-  end
-  let free = awake + 200u
-  let stop = free + 1m
-  let from = stop - 0.5m
-  let load = coupled
-  let letgo = free
-  if case eq 0
-    let letgo = stop + 1m
-    let load = 1p
-  end
-  if small eq 1 and case eq 1
-    let letgo = 1u
-  end
-  alterparam ramp = $&supply
-  alterparam bias_on = $&bias
-  alterparam bias_ramp = $&rise
-  alterparam release = $&letgo
-  alterparam coupling = $&load
   reset
-  tran 3u $&stop 0 3u uic
+  if kicking eq 1
+    if gmin eq 1
+      option gminsteps=1
+    end
+    tran 1u $&stop 0 3u
+  else
+    tran 3u $&stop 0 3u uic
+  end
   let iout = i(vout)
   meas tran least min iout from=$&from to=$&stop
   meas tran most max iout from=$&from to=$&stop
@@ -191,7 +175,9 @@ repeat $&cases
   else
     let error = 100 * max(abs(most - const.rest), abs(least - const.rest)) / const.rest
     echo "settle_error_pct = $&error"
-    * Ringing in the window, as after the kick
+    * Ringing in the window, for the loop study: the cycles between the first and the last
+    * crossing of the window's mean output over the time between them, or 0 where the output
+    * crosses its mean less than twice or moves by less than 1% of rest
     let inside = (time ge from) * (time le stop)
     let above = iout gt mean
     let count = length(above)
