@@ -31,9 +31,9 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import scipy.linalg
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from raigm import loop  # noqa: E402
+from raigm import loop
 
 LINE = re.compile(r"^(?:loop|Miller loop|loop with the gate of MN2C held) at (?P<point>[^:]+): (?P<rest>.*)$")
 FIGURES = re.compile(r"gain (?P<gain>\S+) dB, unity (?P<unity>\S+) Hz, phase margin (?P<pm>\S+) degrees, "
@@ -163,7 +163,6 @@ def fit_zeros(support, known, weights):
     pencil[0, 1:], pencil[1:, 0], pencil[1:, 1:] = weights * known, 1, np.diag(support)
     scale = np.eye(size)
     scale[0, 0] = 0
-    import scipy.linalg
     found = scipy.linalg.eigvals(pencil, scale)
     return found[np.isfinite(found)]
 
