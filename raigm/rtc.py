@@ -1,8 +1,9 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from . import spice
 
 SHEET = "sw_sky130_fd_pr__res_xhigh_po_rs"
 TC1_BASE = -1.47e-3
@@ -11,8 +12,6 @@ TC2 = 2.7e-6
 TNOM = 25.0
 
 FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*\S+\s*$")
-TROUBLE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no simulations run",
-                     re.IGNORECASE | re.MULTILINE)
 
 
 class RtcError(Exception):
@@ -84,20 +83,13 @@ def environment(name):
 def run(deck):
     folder = Path(environment("SIGNOFF_DIR"))
     text = deck_text(deck, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), environment("SIGNOFF_TEMP"))
-    (folder / "rtc.sp").write_text(text)
-    with open(folder / "rtc.log", "w") as log:
-        try:
-            done = subprocess.run(["ngspice", "-b", "rtc.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL)
-        except FileNotFoundError:
-            raise RtcError("ngspice is not on the PATH") from None
-    output = (folder / "rtc.log").read_text(errors="replace")
-    if done.returncode != 0 or TROUBLE.search(output):
-        trouble = [line.strip() for line in output.split("\n") if TROUBLE.search(line)]
-        raise RtcError(f"ngspice failed on {folder}/rtc.sp (exit {done.returncode}): {'; '.join(trouble[:3])}")
+    try:
+        output = spice.run(text, folder, spiceinit=False)
+    except spice.SpiceError as error:
+        raise RtcError(str(error)) from None
     figures = [line.strip() for line in output.split("\n") if FIGURE.match(line)]
     if not figures:
-        raise RtcError(f"{folder}/rtc.sp printed no figures")
+        raise RtcError(f"{folder}/run.sp printed no figures")
     return figures
 
 
