@@ -23,11 +23,11 @@ MILLER_NET = "NC"
 MILLER_DRIVE = "NC_DRIVE"
 MILLER_PROBE = "miller"
 OPEN_HENRY = 1e21
-# The path through the gate of MN2C: that gate moves to a copy of VBA that the same inductor joins to
-# VBA at DC and 1 F holds still at every swept frequency
+# The path through the gate of MN2C: that gate moves to a copy of VBN that the same inductor joins to
+# VBN at DC and 1 F holds still at every swept frequency
 HOLD_DRAIN = "G2"
-HOLD_GATE = "VBA"
-HELD = "VBA_HELD"
+HOLD_GATE = "VBN"
+HELD = "VBN_HELD"
 PARAMS = Path("cells/rectifier/rectifier.params.spice")
 NODESET = Path("benches/rectifier/nodeset.spice")
 
@@ -193,7 +193,7 @@ def deck(header, netlist, root, small, points, gmin=False, net=NET, drive=DRIVE,
                         f"ac {SWEEP}", f"wrdata point{number}_{run}.txt {save}"]
             control += ["setplot previous", "let level = v(xdut.x)", "let idle = -i(vout)",
                         f'echo "operating point of the {run} run in $curplot: x = $&level, output = $&idle"',
-                        "destroy all"]
+                        "print all", "destroy all"]
     return "\n".join(lines + control + ['echo "section end"', ".endc", ".end", ""])
 
 
@@ -376,6 +376,9 @@ def describe(name, result, words="loop"):
 OPERATING = re.compile(r"^operating point of the (\w+) run in op\d+: x = (\S+), output = (\S+)\s*$", re.MULTILINE)
 SAME_X = 1e-3  # V, between the operating points of a point's two runs
 SAME_OUTPUT = 0.01  # of the output
+# Every node of the operating point, from print all; names with # are device and branch values
+NODE = re.compile(r"^([^\s#=]+) = (\S+)\s*$", re.MULTILINE)
+NODE_MARGIN = 0.15  # V beyond either supply
 SECTION = re.compile(r"^section (\w+)\s*$", re.MULTILINE)
 
 
@@ -410,6 +413,23 @@ def _operating_point(text, vdd, idc):
                          f"the voltage run from {level:.6g} V and {idle:.4g} A")
 
 
+def _inner_nodes(text, vdd):
+    """A FalsePoint where any node of the operating points sits outside the supplies.
+
+    Source stepping took points with X and the output right and the joints of RS2, RZ and S2 near
+    1e8 V, where the kit's resistor model turns over, and the sweep from there read nonsense."""
+    nodes = NODE.findall(text)
+    if not nodes:
+        raise LoopError("the deck printed no node voltages of the operating point")
+    for name, value in nodes:
+        try:
+            volts = float(value)
+        except ValueError:
+            raise LoopError(f"unreadable node voltage {name} = {value}") from None
+        if not -NODE_MARGIN <= volts <= vdd + NODE_MARGIN:
+            raise FalsePoint(f"node {name} sits at {volts:.4g} V, outside the supplies")
+
+
 def _point(parts, folder, number, vdd, idc):
     text = parts.get(f"point{number}")
     if text is None:
@@ -417,7 +437,10 @@ def _point(parts, folder, number, vdd, idc):
     if _trouble(text):
         raise spice.SpiceError(_trouble(text))
     _operating_point(text, vdd, idc)
-    return margins(*return_ratio(*(read_run(folder / f"point{number}_{run}.txt") for run in RUNS)))
+    # A loop that does not regulate says so before a railed node calls its point false
+    found = margins(*return_ratio(*(read_run(folder / f"point{number}_{run}.txt") for run in RUNS)))
+    _inner_nodes(text, vdd)
+    return found
 
 
 def _trouble(text):

@@ -9,9 +9,9 @@ BOUND = 0.05  # relative; a factor of two or a lost 24 nA branch falls outside
 NARROW_GAIN = 1.2  # W = 1 um devices carry about 20% more than their W ratio
 
 # Branches from VDD at rest. The IBIAS mirrors copy the reference diode MPB. MPBC is fed by
-# MNS, which copies MBA and so the current of MPX. The diode M3 carries the negative half,
-# which is off at rest, and M4D has its gate at VDD.
-IBIAS_MIRRORS = ("MPX", "MPT", "MPIB", "MPA", "MPL2", "MPL2B")
+# MNS, which copies MBA and so the current of MPX. MPN feeds the cascode bias diode MBN. The
+# diode M3 carries the negative half, which is off at rest, and M4D has its gate at VDD.
+IBIAS_MIRRORS = ("MPX", "MPT", "MPIB", "MPA", "MPL2", "MPL2B", "MPN")
 
 
 def ratio(device):
@@ -53,11 +53,11 @@ def test_bound_just_past_each_side(simulated, expected):
 def test_hand_sum_of_a_known_sizing(tmp_path):
     text = "[bias]\nibias_na = 40.0\n"
     for name, w, l in [("MPB", 2, 8), ("MPX", 2, 8), ("MPT", 4, 8), ("MPIB", 1, 8), ("MPA", 2, 8),
-                       ("MPL2", 2, 4), ("MPL2B", 1, 8), ("MBA", 8, 4), ("MNS", 8, 4)]:
+                       ("MPL2", 2, 4), ("MPL2B", 1, 8), ("MPN", 2, 8), ("MBA", 8, 4), ("MNS", 8, 4)]:
         text += f"[device.{name}]\nw = {w}\nl = {l}\n"
     (tmp_path / "sizing.toml").write_text(text)
     hand = hand_supply_ua(sizing.read(tmp_path / "sizing.toml"))
-    assert hand == pytest.approx(0.040 * (1 + 1 + 2 + 0.6 + 1 + 2 + 0.6 + 1))
+    assert hand == pytest.approx(0.040 * (1 + 1 + 2 + 0.6 + 1 + 2 + 0.6 + 1 + 1))
 
 
 def test_sizing_without_a_branch_fails(tmp_path):

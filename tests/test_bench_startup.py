@@ -53,9 +53,9 @@ def test_every_start_reads_its_distance_from_rest(simulate, cell, expected):
 
 
 # MEAN OUTPUT FAR FROM REST
-def test_mean_output_60_percent_from_rest_fails(simulate):
+def test_mean_output_60_percent_from_rest_reads_as_its_figure(simulate):
     done = start_up(simulate, CASES / "startup_mean_60.spice")
-    assert done.status != 0 and "Error: in case" in done.text, done.text
+    assert done.status == 0, done.text
     assert every_start(done, 60), done.text
 
 

@@ -124,7 +124,7 @@ def test_main_view_of_the_miller_case_keeps_cc_on_the_load_side(simulate):
     assert abs(done.only("loop", "phase_margin_deg") - phase_margin(miller_alone)) > 10
 
 
-def test_held_view_cuts_the_path_through_the_gate_on_vba(simulate):
+def test_held_view_cuts_the_path_through_the_gate_on_vbn(simulate):
     path = loop_run(simulate, "loop_held")
     held = loop_run(simulate, "loop_held", "hold=1")
     assert path.status == 0 and held.status == 0, path.text + held.text
@@ -133,7 +133,7 @@ def test_held_view_cuts_the_path_through_the_gate_on_vba(simulate):
 
 
 @pytest.mark.parametrize("at, message", [(("miller=1", "hold=1"), "two views"), (("small=2",), "takes 0 or 1"),
-                                         (("hold=1",), "no transistor of rectifier has its gate on VBA")])
+                                         (("hold=1",), "no transistor of rectifier has its gate on VBN")])
 def test_views_the_bench_refuses(simulate, at, message):
     done = loop_run(simulate, "loop_two_pole", *at)
     assert done.status != 0
@@ -381,8 +381,8 @@ def test_schematic_hold_moves_the_gate_of_mn2c_alone(rectifier_netlist):
     assert [word.lower() for word in moved] == ["xmn2c"]
     added, removed = changed_lines(original, held)
     assert removed == [line for line in original.split("\n") if line.startswith("XMN2C ")]
-    assert sorted(added) == sorted(["Lhold VBA VBA_HELD 1e+21", "Chold VBA_HELD VSS 1",
-                                    removed[0].replace("XMN2C G2 VBA N2", "XMN2C G2 VBA_HELD N2")])
+    assert sorted(added) == sorted(["Lhold VBN VBN_HELD 1e+21", "Chold VBN_HELD VSS 1",
+                                    removed[0].replace("XMN2C G2 VBN N2", "XMN2C G2 VBN_HELD N2")])
 
 
 def test_extracted_hold_and_miller_break_find_their_devices(extracted):
@@ -392,11 +392,11 @@ def test_extracted_hold_and_miller_break_find_their_devices(extracted):
 
 
 @pytest.mark.parametrize("edit, call, message", [
-    (("VBA", "VBB"), loop.hold_gate, "no transistor of rectifier has its gate on VBA"),
-    (("XM1 X G1", "XM1 VBA_HELD G1"), loop.hold_gate, "already has a net VBA_HELD"),
+    (("VBN", "VBB"), loop.hold_gate, "no transistor of rectifier has its gate on VBN"),
+    (("XM1 X G1", "XM1 VBN_HELD G1"), loop.hold_gate, "already has a net VBN_HELD"),
     (("XRZ NC G2", "XRZ NQ G2"), loop.break_miller, "no device of rectifier has a moving end on NC")])
 def test_views_refuse_netlists_without_their_devices(edit, call, message):
-    text = NETLIST.replace(".ends", "XMN2C G2 VBA N2 VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=4 nf=1\n"
+    text = NETLIST.replace(".ends", "XMN2C G2 VBN N2 VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=4 nf=1\n"
                                     "XRZ NC G2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=180\n.ends")
     call(text)  # the unedited netlist passes
     with pytest.raises(LoopError, match=message):
@@ -460,3 +460,39 @@ def test_runs_just_past_the_limits_are_a_false_point(current):
 def test_operating_points_the_check_refuses(text, error, message):
     with pytest.raises(error, match=message):
         loop._operating_point(text, 1.2, 0.0)
+
+
+# INNER NODES
+def printed(**nodes):
+    return echoes() + "\n" + "\n".join(f"{name} = {value}" for name, value in nodes.items()) + \
+        "\nm.xdut.x4.msky130_fd_pr__nfet_01v8_lvt#body = 5e+03\nvdd#branch = -4e-07"
+
+
+@pytest.mark.parametrize("volts", ["-0.149", "1.349", "0.6"])
+def test_nodes_just_inside_the_supplies_pass(volts):
+    loop._inner_nodes(printed(**{"xdut.s2": volts, "xdut.x": "0.138"}), 1.2)
+
+
+@pytest.mark.parametrize("volts", ["-0.151", "1.351", "1.6909e+08", "-1.76e+09"])
+def test_a_node_just_past_the_supplies_is_a_false_point(volts):
+    with pytest.raises(loop.FalsePoint, match="node xdut.rs2_1 sits at"):
+        loop._inner_nodes(printed(**{"xdut.x": "0.138", "xdut.rs2_1": volts}), 1.2)
+
+
+def test_the_first_node_outside_is_named_in_either_order():
+    with pytest.raises(loop.FalsePoint, match="xdut.nc"):
+        loop._inner_nodes(printed(**{"xdut.nc": "2e+08", "xdut.s2": "0.0"}), 1.2)
+    with pytest.raises(loop.FalsePoint, match="xdut.nc"):
+        loop._inner_nodes(printed(**{"xdut.s2": "0.0", "xdut.nc": "2e+08"}), 1.2)
+
+
+@pytest.mark.parametrize("text, message", [(echoes(), "printed no node voltages"),
+                                           (printed(**{"xdut.s2": "nan0"}), "unreadable node voltage xdut.s2")])
+def test_missing_or_garbled_node_voltages_fail(text, message):
+    with pytest.raises(LoopError, match=message):
+        loop._inner_nodes(text, 1.2)
+
+
+def test_the_deck_prints_every_node_of_each_operating_point():
+    text = loop.deck("h.spice", "n.spice", ".", False, [("rest", 0.0)])
+    assert text.count("print all") == len(loop.RUNS)

@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 1620 200 0 1 {name=l92 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=MN2C W="tcleval($::raigm(MN2C,w))" L="tcleval($::raigm(MN2C,l))" nf="tcleval($::raigm(MN2C,nf))" mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 170 0 1 {name=l93 lab=G2}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l94 lab=N2}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l95 lab=VBA}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l95 lab=VBN}
 C {devices/lab_pin.sym} 1820 200 0 1 {name=l96 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 200 0 0 {name=M2 W="tcleval($::raigm(M2,w))" L="tcleval($::raigm(M2,l))" nf="tcleval($::raigm(M2,nf))" mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 170 0 1 {name=l97 lab=N2B}
@@ -158,7 +158,7 @@ C {devices/lab_pin.sym} 200 370 0 1 {name=l116 lab=XB}
 C {devices/lab_pin.sym} 200 430 0 1 {name=l117 lab=VSS}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l118 lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 400 0 0 {name=RZ L="tcleval($::raigm(RZ,l))" model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 370 0 1 {name=l119 lab=G2}
+C {devices/lab_pin.sym} 400 370 0 1 {name=l119 lab=S2}
 C {devices/lab_pin.sym} 400 430 0 1 {name=l120 lab=NC}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l121 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 400 0 0 {name=CC W="tcleval($::raigm(CC,w))" L="tcleval($::raigm(CC,l))" MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -192,3 +192,17 @@ C {devices/lab_pin.sym} 1820 570 0 1 {name=l142 lab=N4D}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=l143 lab=G2}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l144 lab=VBPC}
 C {devices/lab_pin.sym} 1820 600 0 1 {name=l145 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=MPN W="tcleval($::raigm(MPN,w))" L="tcleval($::raigm(MPN,l))" nf="tcleval($::raigm(MPN,nf))" mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 570 0 1 {name=l146 lab=VDD}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=l147 lab=VBN}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l148 lab=IBIAS}
+C {devices/lab_pin.sym} 2020 600 0 1 {name=l149 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 600 0 0 {name=MBN W="tcleval($::raigm(MBN,w))" L="tcleval($::raigm(MBN,l))" nf="tcleval($::raigm(MBN,nf))" mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 570 0 1 {name=l150 lab=VBN}
+C {devices/lab_pin.sym} 2220 630 0 1 {name=l151 lab=XN}
+C {devices/lab_pin.sym} 2180 600 0 0 {name=l152 lab=VBN}
+C {devices/lab_pin.sym} 2220 600 0 1 {name=l153 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2600 600 0 0 {name=RXN L="tcleval($::raigm(RXN,l))" model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2600 570 0 1 {name=l156 lab=XN}
+C {devices/lab_pin.sym} 2600 630 0 1 {name=l157 lab=VSS}
+C {devices/lab_pin.sym} 2580 600 0 0 {name=l158 lab=VSS}

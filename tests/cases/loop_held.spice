@@ -1,5 +1,5 @@
-* The two-pole loop of tests/cases/loop_two_pole.spice with a second path from G1 to B through VBA
-* and a device with its gate on VBA and its drain on G2, as MN2C sits on the rectifier. The path
+* The two-pole loop of tests/cases/loop_two_pole.spice with a second path from G1 to B through VBN
+* and a device with its gate on VBN and its drain on G2, as MN2C sits on the rectifier. The path
 * makes the loop read far from the two-pole closed form; with the gate of that device held still
 * (the bench's held view) the loop is the two-pole loop again.
 .subckt rectifier VDD VSS VIN IBIAS IOUT
@@ -14,10 +14,10 @@ C1 G1 REF 1.5915n
 G2 REF B G1 REF 10u
 R2 B REF 1meg
 C2 B REF 15.915p
-* The second path: G1 moves VBA, the device on VBA drives G2, and G2 drives B in the same sense
-Gva REF VBA G1 REF 1u
-Rva VBA REF 1meg
-XMN2C G2 VBA REF VSS behavioural_nfet gm=1u rout=1meg
+* The second path: G1 moves VBN, the device on VBN drives G2, and G2 drives B in the same sense
+Gva REF VBN G1 REF 1u
+Rva VBN REF 1meg
+XMN2C G2 VBN REF VSS behavioural_nfet gm=1u rout=1meg
 Gg2 B REF G2 REF 100u
 .ends
 

@@ -6,7 +6,7 @@ Every bench holds VDD at `{vdd}`, draws the reference `{ibias}` out of IBIAS wit
 |---|---|---|
 | transfer | `error_pct` | one value for each tone of 2, 3, 5, 10, 20, 50 and 100 mV |
 | transfer_low | `error_pct` | one value for each tone of 0.3, 0.5 and 1 mV |
-| halves | `asymmetry_pct` | one value for the 10 mV tone |
+| halves | `asymmetry_pct` | one value for the tone of `amp` (10 mV, or 100 mV for `asymmetry_full_scale`) |
 | quiescent | `supply_ua` | current from VDD with no input |
 | step | `overshoot_pct` | one value for each of 4 edges at 6 operating points |
 | startup | `settle_error_pct`, `ring_hz` | one value each for each of 6 cold starts, for 1 with `small = 1`, or for the kick at rest with `kick = 1` |
@@ -22,7 +22,7 @@ The output between 0.1 and 0.45 ms (0.05 and 0.2 ms in the halves bench) is the 
 - The quiescent figure is the current from VDD alone. The reference drawn out of IBIAS already comes from VDD through MPB.
 - The start-up bench powers the cell from 0 V with no starting guess, for supply ramps of 1 us and 1 ms and IBIAS on 20 us before, with, or 100 us after the supply. VIN sits on 10 uF, held at X by an ideal copy until 200 us after both are up, and the last 0.5 ms of the next 1 ms are compared with a reference run whose VIN stays at X. `settle_error_pct` is the largest distance from that rest current, in percent of it.
 - With `kick = 1` the start-up bench starts from the operating point instead, with VIN on 10 uF at the rest level of X. G2 is set to 0.25 V for 1 us, then 1 uA (`kick_ua`) flows into X for 20 us, and the output from 1.03 to 1.53 ms is compared with the rest current of the same operating point. With `preset = 0` and a small `kick_ua` the kick is a small signal, for the stability note. `ring_hz` counts the crossings of the window's mean output and gives the cycles between the first and last crossing over the time between them, or 0 where the output crosses fewer than two times or moves by less than 1% of rest. It reads a clean oscillation, such as that of VIN on 10 pF, and only half a cycle of a relaxation with bursts far apart.
-- The loop bench (`python3 -m raigm.loop`) moves the drains of MAT and MPAC off G1 in a copy of the cell's netlist and joins the two sides with a probe. At rest and at DC inputs of +-20 nA, +-200 nA, +-2 uA and +-4 uA from a current source beside VIN, it runs an AC sweep from 1 mHz to 1 GHz at 20 points a decade with 1 V in series and one with 1 A into the driving side, and combines them into Tian's return ratio. VIN sees 1 F, or 10 pF with `small = 1`. All points run in one ngspice process. The first sweep of a point finds its operating point by source stepping and the second tries Newton from the guess first. A point whose operating point fails or is false, or whose two sweeps start from operating points more than 1 mV apart at X or 1% apart at the output, is run again alone with gmin stepping. A point with X outside the supplies or a loop gain below 1 or of the wrong sign at 1 mHz prints `not regulating`, one with no unity crossing says so, and either fails the run. `miller = 1` measures the Miller loop alone and `hold = 1` the loop with the gate of MN2C held still (Stability of the rectifier).
+- The loop bench (`python3 -m raigm.loop`) moves the drains of MAT and MPAC off G1 in a copy of the cell's netlist and joins the two sides with a probe. At rest and at DC inputs of +-20 nA, +-200 nA, +-2 uA and +-4 uA from a current source beside VIN, it runs an AC sweep from 1 mHz to 1 GHz at 20 points a decade with 1 V in series and one with 1 A into the driving side, and combines them into Tian's return ratio. VIN sees 1 F, or 10 pF with `small = 1`. All points run in one ngspice process. The first sweep of a point finds its operating point by source stepping and the second tries Newton from the guess first. A point whose operating point fails or is false, whose two sweeps start from operating points more than 1 mV apart at X or 1% apart at the output, or any of whose nodes lies more than 0.15 V outside the supplies at the operating point, is run again alone with gmin stepping. The node check came with the compensation on S2: source stepping took a point at +4 uA, tt, -40 C, 1.2 V with X and the output right and the joints of RS2, RZ and S2 near 1e8 V, and the sweep from there read a gain margin of -36.8 dB. A point with X outside the supplies or a loop gain below 1 or of the wrong sign at 1 mHz prints `not regulating`, one with no unity crossing says so, and either fails the run. `miller = 1` measures the Miller loop alone and `hold = 1` the loop with the gate of MN2C held still (Stability of the rectifier).
 - The equilibria bench holds X with a voltage source, sweeps it from -0.3 to 1.5 V in 20 mV steps with VIN open, and writes the current into the cell to `sweep_x.txt`. `python3 -m raigm.equilibria`, run by the sign-off after the deck, counts the sign changes of that current and calls one stable where the current rises with X.
 - The step bench drives VIN from a voltage source at the rest level of X plus `idc` times 25 kOhm, for `idc` of +-20 nA, +-200 nA and +-2 uA. It steps the input by +10% and back, then by -10% and back, holding each level for one span. The span is 300 us at 20 nA and shrinks as 1/sqrt(idc), with the time step at 1/300 of it, because the loop is faster at higher currents and a 1 us step overstated the overshoot at +-2 uA by up to 4 points. The overshoot is the excursion past the final output, relative to the output step.
 
@@ -33,7 +33,7 @@ The cell is hard for ngspice to bias, and a bad operating point does not always 
 - X outside the supplies, or an output at rest below 1 nA or above 1 uA, at the operating point. The benches retry such a point once with gmin stepping. The tone benches pause the transient proper after its operating point and its first time step (`stop after 2`) and check that point. A right one resumes the same transient; a wrong one is dropped, and the transient starts again from a fresh circuit (reset) with gmin stepping, and is checked again at its start. The first time step is 0.1 fs (`tran 0.01p ...`, the first step being a hundredth of the print step), because a transient that starts from a false point can stop at its first step, as one halves run did with the first step of 30 ns that the print step of 3 us gives. Op is no guide, because in one Monte Carlo sample it took the right point where the transient did not. Until this bench change the tone benches ran a separate transient of 10 ps first and started the transient proper afresh after it, which solved the operating point twice; a pause after the operating point alone (`stop after 1`) solves it again on resuming, and then the 2 mV tone read 0.35 points and the 0.3 mV tone 2.2 points apart at tt, 27 C, 1.2 V. The step bench keeps gmin stepping for its steps once it has needed it.
 - More than 1 uV across R_in at the start of a tone, which means the operating point came from the transient fallback and Cin is charged.
 - In the step bench, an output that has not settled before the first step, or that moves by less than half the input step. A loop in a limit cycle fails this way.
-- In the start-up bench, a reference run whose output moves by more than 0.5% or lies outside 1 nA to 1 uA, and a start whose output ends more than 50% from rest or with X outside the supplies. The kick case fails the same way after the kick, and checks its operating point and retries it once with gmin stepping, as the step bench does.
+- In the start-up bench, a reference run whose output moves by more than 0.5% or lies outside 1 nA to 1 uA. A start whose output ends more than 50% from rest or with X outside the supplies still prints its figure, which then reads the miss, and says so in the run's log. The kick case checks its operating point and retries it once with gmin stepping, as the step bench does.
 - In the equilibria bench, a sweep that is missing or garbled, or in which the current never changes sign.
 
 Every tone and step deck includes `nodeset.spice`, a starting guess near the rest point for the inner nets, and sets `gminsteps=0 noopiter`, so that the operating point is found by source stepping alone. Direct Newton iteration overflowed the resistor body model at ss, 27 C, 1.08 V and in 13 of 720 Monte Carlo runs even with the guess. Without the guess, 52 of 720 Monte Carlo runs and every bench at ff, 27 C, 1.2 V aborted in the kit's resistor model during the operating point on the extracted netlist. Every deck also sets `rshunt=1e15`, which puts 1e15 ohm from every node to ground. Source stepping reported false operating points in which a joint between two segments of one resistor sat at 1e12 to 1e15 V, and the runs then stopped at their first time point (design review row 29). The shunt carries 1.2 fA at 1.2 V, moved the halves figure at tt, 27 C, 1.2 V from 3.148 to 3.150%, and removed some of these, but in a whole sign-off 7 of 720 Monte Carlo halves runs and one step run still found one, which the guard above catches and the retry with gmin stepping mends. Gmin stepping alone is no better: it took false points in 7 other Monte Carlo runs and one IOUT-low run. Without the reset a transient that followed op landed on another point, and the 2 mV tone at tt, 27 C, 1.2 V moved by 0.3 points. Raising the source-stepping limit (itl6=200) moved it by 0.4 points. The rest output of the extracted netlist wanders (design review row 28), so the figures depend on the exact rest point by that much. The layout names each joint (RS2_1, RX_1 and so on) so that it can be probed on the extracted netlist. The start-up bench takes steps of at most 3 us, because with 5 us three Monte Carlo samples ran off into a false state of the resistor model in mid-run, with the inner nodes of RS5 near -48 V. The decks use the KLU solver, which took 14% less time than the default solver in one halves run on the extracted netlist. The tone benches integrate with Gear, because trapezoidal time steps collapsed at rest in two Monte Carlo samples of the halves bench, and one of those runs did not finish in 30 minutes. Their figures move by less than 0.01 points with it. The step bench keeps trapezoidal integration, which does not damp ringing. It finds its operating point at zero input and ramps the DC input in over a third of a span, because an operating point solved at -2 uA landed with X at -5.7 V at ss. The start-up bench starts every run from all nodes at 0 V (uic), and the tone benches therefore rely on the start-up bench to show that a cold supply reaches the same rest point.
