@@ -1,7 +1,7 @@
 Design review of the rectifier
 ==============================
 
-The table holds every fault found in the plan of the rectifier and in its circuit, with the case that shows it. Rows 1 to 12 come from the review of the plan before any design was run. Rows 13 and 14 are the cases of the second review of the plan. Rows 15 to 18 were found in transient and operating-point runs of the schematic while the first sizing was made. Rows 19 to 26 come from a review of the changed circuit, made with the benches of this repository and DC operating points on the schematic. Row 27 was found in the first whole sign-off runs on the extracted netlist. Rows 28 and 29 come from the start-up analysis that settled row 27. Rows 30 to 35 come from a fresh review of the circuit after row 26 and of the start-up change, made with the benches of this repository and decks of its own. Rows 36 to 39 are the cases of the review of the stability plan, before the loop bench was written; its fifth case, that a mend could make a pending row worse, goes with the mend. A row whose fix is not built yet names the issue part that will build it, and a row whose figure is still unmet stands in ``signoff/pending``.
+The table holds every fault found in the plan of the rectifier and in its circuit, with the case that shows it. Rows 1 to 12 come from the review of the plan before any design was run. Rows 13 and 14 are the cases of the second review of the plan. Rows 15 to 18 were found in transient and operating-point runs of the schematic while the first sizing was made. Rows 19 to 26 come from a review of the changed circuit, made with the benches of this repository and DC operating points on the schematic. Row 27 was found in the first whole sign-off runs on the extracted netlist. Rows 28 and 29 come from the start-up analysis that settled row 27. Rows 30 to 35 come from a fresh review of the circuit after row 26 and of the start-up change, made with the benches of this repository and decks of its own. Rows 36 to 39 are the cases of the review of the stability plan, before the loop bench was written, and row 40 is its fifth case, which goes with the mend. Rows 41 to 48 come from a fresh review of the first version of the loop mend, and rows 49 to 56 from a second fresh review of the mend as built, both made with the benches of this repository and decks of their own. A row whose fix is not built yet names the issue part that will build it, and a row whose figure is still unmet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,88 @@ The table holds every fault found in the plan of the rectifier and in its circui
      - costs a row
      - The bench takes rest, the six points of the step bench and +-4 uA. A point that does not regulate prints ``not regulating`` and fails the run, and so does one with no unity-gain crossing. The rows ask for 50 degrees (18.1% by the same relation), and the sizing target follows them. At -4 uA every corner fails today (X 0.38 to 0.71 V below VSS, row 32).
      - rows ``loop_phase_margin`` and ``loop_gain_margin``, listed in ``signoff/pending``; ``overshoot``; ``tests/test_loop.py`` (a railed stage and a loop without a crossing each fail, the least over unequal points in both orders).
+   * - 40
+     - A mend of the loops could make a pending row worse, or leave the start-up rows out of reach by calling them outside the port's condition, so that a cell that oscillates at rest would still be signed off.
+     - costs a row
+     - Only the rows with VIN on 10 pF may stand as out of reach. The start-up rows within the port's condition (``startup``, ``startup_mc``, ``startup_kick``) stay binding, and the mend is judged by the worst figure of every row before and after it, on the extracted netlist.
+     - the before-and-after table of the mend (Stability of the rectifier, The mend), and rows ``startup``, ``startup_mc`` and ``startup_kick``.
+   * - 41
+     - After the first version of the mend, 74 of 108 cold starts on the schematic missed 2%, the worst 17.7% at tt, 85 C, 1.08 V, and ff, 85 C read 14.6 to 16.0% against 0.0 to 1.1% before. ``ring_hz`` reads 0, so no oscillation is left: VIN is let go while X is still 0.44 mV from its final rest, which leaves about 14 nA of input on Cin for R_in Cin. GP3 is still 0.1 V from its rest then, because the M3 diode recovers on the sub-nanoamp current of M2.
+     - blocks a release
+     - Not fixed. Traces of the cold start confirm GP3 (1.07 to 1.18 V over 1 ms after the start). A standing current of 5 nA through M3, with a matching current into G2, brings GP3 to rest within 20 us, but X still moves by 0.1 to 0.3 mV at the release, through the slow settling of G1 at rest after M2 has fired once in the power-up. That variant read 16.6% and failed a step run on settling, so it was not kept. As built, the 1 us ramps end up to 22.6% from rest and the 1 ms ramps up to 6.1% (Start-up and states of the rectifier, After the loop mend).
+     - rows ``startup`` and ``startup_mc``, listed in ``signoff/pending``.
+   * - 42
+     - The first version of the mend cost the 2 mV tone 2.4 to 2.7 points (-9.07% at worst on the schematic, -9.39% on the extracted netlist). Doubling MC2 and MC5 cost 1.1 to 1.3 points and the direct capacitor from G1 to G2 1.0 to 1.5, and MC2 and MC5 carry the 4 uA peak at their first width too.
+     - costs a row
+     - MC2 and MC5 are back at W = 20 um. The direct capacitor is gone, and CC from G1 to S2 is 31 x 31 um alone, which keeps the negative half above 60 degrees at -20 nA.
+     - ``rectified_error`` and the IOUT rows at every corner.
+   * - 43
+     - Row 33 is still open after the mend and has a worse tail: over 40 samples at tt, 27 C, 1.2 V on the schematic, 19 read below -10% at 2 mV, the worst -18.7%.
+     - blocks a release
+     - None in the mend, which does not touch the trip-offset mirrors. The mirrors grow with the sizing.
+     - row ``rectified_error_mc``, listed in ``signoff/pending``.
+   * - 44
+     - With VIN on 10 pF the mended loop is worse than before (-30.6 to -74.1 degrees, every negative point unstable), and at the port's 1 nF it stays stable but below 50 degrees in places (38.2 degrees at rest at ff, -40 C, 1.08 V on the schematic, from a deck of the review).
+     - costs effort
+     - None yet. The 10 pF rows lie outside the port's condition and stand as out of reach. The coupling range of the port goes with the VIN coupling repair, which should add loop rows at the least capacitance of the range.
+     - rows ``loop_phase_margin_small_coupling`` and ``loop_gain_margin_small_coupling``, listed in ``signoff/pending``.
+   * - 45
+     - With the clip of row 32 mended, the 100 mV tone shows row 21: +15.2% asymmetry at ff, 85 C, 1.08 V on the schematic, from a positive half that reads +15.2% at +4 uA DC, where M1 is near triode with X low.
+     - costs a row
+     - None in the mend. Raising X or widening M1 and M6 belongs to the sizing.
+     - row ``asymmetry_full_scale``, listed in ``signoff/pending``.
+   * - 46
+     - The sizing comment put VBN 40 to 80 mV above VBA, while the operating points read 0 to 77 mV, so the trip offset moved with VBN and with the resistors' temperature coefficient (``asymmetry_rtc`` 8.13% against 6.48% before).
+     - costs effort
+     - VBN is now a replica of VBA (three MPX, three MBA and a copy of RX), so it sits within a millivolt of VBA and follows RX. Raising it by 24 or 48 mV lowered G2 at rest but raised ``asymmetry_rtc`` to 6.9 and 7.5%.
+     - ``asymmetry_rtc``; the operating points of the stability note.
+   * - 47
+     - At the -4 uA peak, M2 sits 35 to 113 mV below its saturation voltage at 1.08 V at several corners, against the comment on RS2 and RS5.
+     - costs effort
+     - The comment now says what holds: M5 sits there alike, so the output still copies the peak, and the loop at -4 uA keeps 53 degrees or more.
+     - the loop bench at -4 uA; ``asymmetry_full_scale``.
+   * - 48
+     - With M4 at 48 um the leakage into X doubled at 85 C (9.41 nA at ff, 85 C against 9.20 nA in the replica), so the residual of the replica grew.
+     - costs effort
+     - M3, M4 and the replica are back at 24 um.
+     - ``rectified_error`` at 85 C.
+   * - 49
+     - The loop is weakest at the hand-over, between the bench's points. On the extracted netlist at tt, -40 C, 1.2 V the phase margin is 43.8 degrees at -0.8 nA, and at ff, -40 C, 1.08 V the gain margin is 9.75 dB at -1.2 nA, while every -20 nA point keeps 64 degrees. Near the trip M2 carries about a nanoamp, S2 hardly follows G2, and CC acts as a capacitor to ground rather than as a Miller capacitor.
+     - costs a row
+     - Not fixed. A capacitor from G1 to G2 would act there (reasoned, not run at these points). Added as 33 fF to the cell as built, it cost the 2 mV tone 1.4 points (-8.81% at worst) and left one step run unsettled at +20 nA, ss, -40 C, 1.08 V. The bench's points stay those of the step bench and +-4 uA, so the loop rows do not see this band.
+     - a listed miss; the points at -0.3 to -3 nA of the review's deck, not a row.
+   * - 50
+     - Mismatch puts rest into the band of row 49. Over 20 samples at tt, -40 C, 1.2 V, sample 9 rests with M2 conducting (63.1 dB of low-frequency gain against 43.7 dB nominal), at 44.7 degrees and 13.5 dB. The kick case still settles in 9 samples (0.016 to 0.103%).
+     - costs a row
+     - None. The trip offset survives mismatch only with the larger mirrors of the sizing (row 33). No row runs the loop over mismatch.
+     - ``startup_mc`` and ``rectified_error_mc``, listed in ``signoff/pending``; a listed miss for the loop.
+   * - 51
+     - The loop bench took a false operating point at +4 uA, tt, -40 C, 1.2 V in a whole sign-off, with X and the output right but the joints of RS2, RZ and S2 near 1e8 V, and printed a gain margin of -36.8 dB. CC now hangs on those joints, so a false joint corrupts the compensation itself.
+     - blocks a release
+     - The bench prints every node of each operating point and treats one more than 0.15 V outside the supplies as a false point, which it runs again with gmin stepping. The same point then reads 24.9 dB.
+     - ``tests/test_loop.py`` (nodes just inside and just past each supply, the first bad node named in either order, missing and garbled node lists, the deck prints every node); rows ``loop_phase_margin`` and ``loop_gain_margin``.
+   * - 52
+     - The gain margin at rest depends on the layout's wiring. At ff, 27 C, 1.2 V the schematic reads 9.15 dB and the extracted netlist 23.8 dB. With CC on S2, G1 carries only about 2 pF at rest, and the gate-drain capacitance of MAT couples G1 into VBT, XB and VBA, the bias path of row 23. 1 F on VBT, VBA or XB lifts the schematic to 49 to 52 dB, and 16.8 fF of G1 to G2 wiring in the extracted netlist is part of what the layout adds.
+     - costs effort
+     - None in this change. A decoupled VBT, or a capacitor from G1 to G2 drawn on purpose, belongs with the sizing. The loop rows read the extracted netlist.
+     - rows ``loop_phase_margin`` and ``loop_gain_margin`` on the extracted netlist; the schematic figure in Stability of the rectifier, The mend.
+   * - 53
+     - One Monte Carlo sample at tt, 85 C, 1.2 V took a false point with GP3 at -0.58 V, and its transient stopped before the first time step at the joint of RS5, so ``rectified_error_mc`` and ``asymmetry_mc`` printed an error and hid 19 of 39 samples below -10%.
+     - blocks a release
+     - The starting guess now puts NC at 0 V, where RZ holds it on S2, and gives VBN and XN, the new nets. All 40 samples then run, and the row reads its figure.
+     - rows ``rectified_error_mc`` and ``asymmetry_mc``, listed in ``signoff/pending``.
+   * - 54
+     - The mend raised the 3 sigma of the 10 mV asymmetry over mismatch from 26.3% to 36.9% at ss, -40 C, 1.2 V (sigma 7.4 to 11.3%).
+     - costs a row
+     - Not fixed; the cause is not isolated. At tt, 27 C, 1.2 V the row reads 31.1% as built, 26.1% with a 33 fF capacitor from G1 to G2, 24.7% with VBN on the first long diode and 30.5% with RS2 and RS5 at 45 kOhm. At ss, -40 C, 1.2 V the capacitor gives 31.2%. The capacitor leaves a step run unsettled (row 49), the long diode read 8.1% on ``asymmetry_rtc`` in attempt 2 of the mend, and 45 kOhm brings back the clip of row 32.
+     - row ``asymmetry_mc``, listed in ``signoff/pending``.
+   * - 55
+     - The 0.8 V stretch row got worse: ``rectified_error_0v8`` reads 60.9% at ss, -40 C against 21.3% before the mend, and ss, 27 C now reads 10.3%.
+     - costs effort
+     - None yet. The likely cause, not run, is that the replica VBN no longer follows VBA once MNS starves at 0.8 V (row 25).
+     - the stretch row ``rectified_error_0v8``.
+   * - 56
+     - The replica bias of MN2C draws three times the reference, so the quiescent current rose from 0.304 to 0.426 uA at ff, 85 C, 1.2 V.
+     - costs effort
+     - None. It stays under the 1.5 uA of the row. A single copy with RXN three times the length of RX would save 80 nA for more resistor area.
+     - row ``quiescent``.

@@ -22,23 +22,23 @@ The IOUT range is part of the interface. A load that lets IOUT fall below 0.45 V
 - Av1 is a common-gate NMOS stage with its source at X. The CG device is cascoded (MA under MAT) and sits under a cascoded PMOS load (MPA, MPAC), so its gain is in the thousands. That gain is needed because the positive-half loop gain is only Av1 times V_in,min / (n UT), about Av1 / 34.
 - M6 copies M1 to IOUT through the cascode MC6.
 - Av2 is the inverting stage MN2 with its cascode MN2C under the PMOS load MPL2, MPL2B, MPL2C. MN2 shares G1 with M1, so at rest it carries I_rest. MPL2 and MPL2B are device-for-device copies of MPA and MPIB, so the load equals I_rest at every corner (narrow-width effects and finger counts made a single scaled device drift by 5% between ss and ff). The long, narrow MN2X beside MN2 adds 1 to 2% to the pull-down side, which sets the trip offset, so G2 rests low and M2 is cut off.
+- The gate of MN2C sits on VBN, a bias of its own. MPN and MBN are three copies of MPX and MBA, and the source of MBN sits on XN, which RXN, a copy of RX, holds where RX holds XB. VBN therefore equals VBA at every corner and follows it when the resistors change with temperature, while no signal node reaches VBA. With the gate on VBA, as first drawn, the swing of G2 and N2 reached MA through the gate capacitance of MN2C and closed a loop of positive feedback that oscillated at rest (Stability of the rectifier).
 - M4D and MC4D are an off copy of M4 and MC4 that feeds G2. Their leakage cancels that of M4 into X (4.7 nA at ff, 85 C), which would otherwise lift the rest current of M1 above the trip point. The cascode on MN2 raises Av2 to several hundred. With a plain MN2 the finite gain alone moved G1 by about 5 mV at the hand-over, which cost M1 about 8 nA and the 2 mV tone 10%.
 - In the negative half, M2 (cascode MC2, source degeneration RS2) draws current through M3, and M4 sources it into X. M3 and M4 form a low-voltage cascode mirror (MC3, MC4 with gates at VBPC), so that the drain of M4 follows that of M3. Without it the mirror drains sat 0.6 V apart and the negative half lost 12%.
-- M5 copies M2 to IOUT through MC5, with RS5 matching RS2. The degeneration caps the gain of M2 at microamp currents, where the negative-half loop would otherwise ring, and does nothing at nanoamp currents. MC2, MC5 and MC6 share the gate bias VBT, so the drains of M2, M5 and M6 sit at the same level.
-- CC with RZ from G2 back to G1 compensates the negative-half loop, which has high-impedance nodes at G1 and G2.
+- M5 copies M2 to IOUT through MC5, with RS5 matching RS2. RS2 and RS5 are about 25 kOhm, low enough that the negative half carries the 4 uA peak of the 100 mV tone at ss, -40 C, 1.08 V. MC2, MC5 and MC6 share the gate bias VBT, so the drains of M2, M5 and M6 sit at the same level.
+- CC with RZ runs from G1 to S2, the source of M2. While M2 is off, S2 stays at VSS, so the hand-over between the halves moves no charge through CC and G2 slews on its own small capacitance. Once M2 conducts, S2 follows G2 and CC becomes a Miller capacitor around MN2 and M2. At microamps that sets the unity-gain frequency of the negative half near gm_MA R_in / (2 pi RS2 CC), whatever the current.
 
 ## Bias
 
 The reference enters the PMOS diode MPB. MPX and MPT copy it into the NMOS diodes MBA and MBT, whose sources meet at XB. RX holds XB near 0.15 V, and because MA matches MBA, X sits at about the level of XB. MBT is narrow, so VBT is about 0.15 V above VBA and the node between MA and MAT sits about 0.1 V above X. MNS mirrors MBA into the narrow PMOS diode MPBC, which makes VBPC for every PMOS cascode.
 
-## Known weaknesses of the first sizing
+## Known weaknesses
 
-These come from transient runs of the schematic at 1 kHz.
-
-- The 2 mV tone loses 3 to 5%, mostly in the hand-over at each zero crossing, where X moves by about 0.6 mV while G2 swings 0.35 V.
-- Tones of 1 mV and below (the stretch row) lose 6 to 36%.
-- The mirrors are 16 um2 (NMOS) and 72 um2 (PMOS), so the mismatch row misses by a factor of two to three.
-- The positive-half loop rings on small steps at -40 C (row 23). Its return ratio at G1 has a second path through the gate of MN2C into VBA, which takes 36 to 43 degrees of phase margin at +20 nA and holds the loop gain near 0 dB at rest from a few kilohertz up (Stability of the rectifier). No corner meets the loop rows.
-- ngspice holds the xhigh_po resistors constant over temperature with the kit's combined models (row 22). With the kit's coefficient applied by the `_rtc` rows, the asymmetry at ff, 85 C reads 6.4 to 6.6% against 5% on the extracted netlist.
-- The Monte Carlo row needs mirror areas that slow the Av1 loop (G1 capacitance), so the sizing must trade the two.
-- With VIN on a charged coupling capacitor the cell oscillates slowly at rest, through the gate of MN2C into VBA (design review row 28). After a cold start the output ends up to 42% from its rest current at tt, -40 C (Start-up and states of the rectifier). The cell has one DC state at every corner, so it needs no start-up device.
+- Tones of 1 mV and below (the stretch row) lose 7.5 to 29%.
+- The mirrors are 16 um2 (NMOS) and 72 um2 (PMOS), so the mismatch rows miss by a factor of three to four. Sized up to the areas the mismatch row needs, the mended cell's negative half loses its phase margin (Sizing of the rectifier, A first scale-up), so the sizing must trade the two.
+- After a cold start with a supply ramp of 1 us, the output ends up to 22.6% from rest, with no oscillation left: the coupling capacitor is let go while X still settles and keeps a few nanoamps of input for R_in C_in (Start-up and states of the rectifier).
+- At 100 mV the positive half gains up to 17% at ff, 85 C, where M1 is near triode with X low (design review rows 21 and 45).
+- ngspice holds the xhigh_po resistors constant over temperature with the kit's combined models (row 22). With the kit's coefficient applied by the `_rtc` rows, the asymmetry at ff, 85 C reads 5.5% against 5% on the extracted netlist.
+- With VIN on 10 pF, below the port's 1 nF, the loop is unstable and the cell relaxes (row 31).
+- On the schematic the gain margin at rest is 9.2 dB at ff, 27 C, 1.2 V, through the gate-drain capacitance of MAT into the bias (Stability of the rectifier, The mend). The row on the extracted netlist reads 16.5 dB or more at rest, with the layout's wiring.
+- The loop is weakest at the hand-over, between the bench's points: 43.8 degrees at -0.8 nA at tt, -40 C, 1.2 V (design review row 49).

@@ -79,3 +79,16 @@ To see what the larger mirrors do to the rest of the table before the sizing tra
 | quiescent supply_ua | | 0.279 (run with MN2X at 0.42 x 8 um, a first try) |
 
 The scaled cell misses the rectified-current row at 2 mV and at 50 mV. At DC it still copies within 3%: an operating point with 2 uA drawn out of VIN gave 2.025 uA out (M3 and M4 below VDSAT, 0.125 V against 0.209 V, but with equal drains), and with 2 uA pushed in 2.118 uA out against 2.059 uA (rest plus input; M6's drain sits 60 mV above M1's). So the losses are in the transient, where G1 and G2 now carry about 20 times the gate: the hand-over at each zero crossing is slower, and at 50 mV the negative half carries about 25% more charge than the positive one. Neither cause was probed further. The sizing has to hold the phase margin and the hand-over time together with the mismatch target. Sized for the mismatch target alone, this cell fails its binding row.
+
+## The scale-up on the mended circuit
+
+The same sizes were run on the mended circuit (gate of MN2C on the VBA replica, CC on S2, RS2 and RS5 at 25 kOhm), in a scratch copy of the schematic netlist that is not committed, at tt, 27 C, 1.2 V (`signoff sim signoff/rectifier.toml BENCH --schematic --corner tt --at temp=27 --at vdd=1.2`). MPN, three copies of MPX, went to three 20 x 20 um devices with it.
+
+| figure | mended cell as drawn | scaled |
+|---|---|---|
+| transfer error_pct, 2 / 3 / 5 / 10 / 20 / 50 / 100 mV | -3.38 / -2.32 / -1.46 / -0.67 / -0.18 / 0.39 / 1.20 | -9.96 / -8.53 / -5.37 / -2.39 / -0.41 / 1.94 / 7.73 |
+| halves asymmetry_pct at 10 mV | 2.40 | -4.41 |
+| halves asymmetry_pct at 50 mV (`--at amp=0.05`) | | -4.41 to -4.53 (IOUT at vdd/2, 0.45 V and VDD - 0.15 V) |
+| loop: least phase margin, least gain margin (`loop --at small=0`) | 67.1 degrees (-20 nA), 10.0 dB (rest) | 2.4 degrees, 2.0 dB (-4 uA) |
+
+The mend takes away the 25% excess of the negative half at 50 mV that the first scale-up showed, and the transfer row holds, if by 0.04 points at 2 mV, where the scaled cell loses 6.6 points against the cell as drawn. The loop does not: with about 20 times the gate on G1 and G2, the negative half keeps 2.4 to 9.0 degrees from -20 nA to -4 uA and would ring. CC on S2 sets the unity-gain frequency near gm_MA R_in / (2 pi RS2 CC) at microamps, while the G2 pole falls with the gate of M2 and M5, so the sizing has to grow CC with the mirrors. The scaled sizes are therefore not the cell's sizing.

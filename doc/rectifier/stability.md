@@ -13,7 +13,7 @@ The bench measures the loop at rest, at the six DC inputs of the step bench (+-2
 
 A loop of an integrator and one pole overshoots a step by 18.1% at 50 degrees, by 20.2% at 48 and by 23.3% at 45, so 50 degrees is the round figure under the 20% of the `overshoot` row.
 
-Two more views serve this note and the mend, and no row reads them. With `miller = 1` the main break is joined by 1e21 H and its driving side held by 1 F, which closes it at DC and opens it over the sweep, and the probe sits at the end of RZ on NC, so the bench measures the Miller loop alone. With `hold = 1` the gate of MN2C moves to a copy of VBA that the same inductor joins to VBA at DC and 1 F holds still, which cuts the path through that gate and leaves the rest of the loop as drawn.
+Two more views serve this note and the mend, and no row reads them. With `miller = 1` the main break is joined by 1e21 H and its driving side held by 1 F, which closes it at DC and opens it over the sweep, and the probe sits at the end of RZ on NC, so the bench measures the Miller loop alone. With `hold = 1` the gate of MN2C moves to a copy of its bias net that the same inductor joins to that net at DC and 1 F holds still, which cuts the path through that gate and leaves the rest of the loop as drawn. Before the mend that net was VBA. Since the mend it is VBN, and the Miller view's RZ runs from NC to S2.
 
 ```
 signoff sim signoff/rectifier.toml loop -j 6 --out build/sim_loop_ext
@@ -23,6 +23,8 @@ python3 doc/rectifier/stability_study.py table build/sim_loop_ext
 ```
 
 Every figure below comes from these runs on the extracted netlist unless it names the schematic. They were made with 40 points a decade. The bench now sweeps 20 a decade, which is cheaper, and taking every other point of the same 36 runs moved no phase margin by more than 0.25 degrees and no gain margin by more than 0.04 dB, nor any Nyquist count.
+
+The sections from here to "What a mend must change" analyse the cell before the mend, with the gate of MN2C on VBA and CC with RZ from G1 to G2. The last section gives the mend and its figures.
 
 ## The loops
 
@@ -147,3 +149,92 @@ The loop rows are necessary for rest and not sufficient. A loop that meets them 
 - The negative half at -2 uA keeps 44.8 to 57.6 degrees with the gate held, and misses 50 degrees at ff below 85 C. This note has no hand figure for that loop yet. Its poles lie at G2 and at the mirror M3 and M4, and RS2 sets the gain of M2 at microamps.
 - At -4 uA the negative half clips (row 32), and the loop does not exist there until RS2 and RS5 are lowered or MC2 and MC5 get more headroom.
 - With VIN on 10 pF the second integrator at X takes 90 degrees, so only a much faster positive half or a minimum coupling capacitance, as the port table states, can help. The margin there is atan(omega_u R_in C_in), which with 10 pF needs a unity-gain frequency near 0.8 MHz for 50 degrees (design review row 36).
+
+## The mend
+
+The mend changes three things and keeps every block of the paper.
+
+- The gate of MN2C sits on VBN, a bias of its own. MPN and MBN are three copies of MPX and MBA, and the source of MBN sits on XN, which RXN, a copy of RX, holds where RX holds XB. VBN equals VBA within a millivolt (0.52874 V against 0.52939 V at tt, 27 C, 1.2 V) and follows RX over temperature, but no gate on a signal node reaches VBA any more. MA's own gate, with its source on X, is the last coupling into VBA, and X is the regulated node.
+- CC with RZ runs from G1 to S2, the source of M2, instead of to G2. While M2 is off, S2 sits at VSS through RS2, so the hand-over between the halves moves no charge through CC. Before the mend the hand-over had to move CC by the 0.19 V step of G2, and that charge came through Av1, so X left its level by up to 0.94 mV for about 75 us at each crossing (a trace of the 2 mV tone at ss, 85 C, 1.2 V with the gate of MN2C on its own bias and CC still on G2). The lost input charge is CC x dV_G2 / (gm_MA R_in), about 40 times the charge on CC. The path through VBA had hidden this, because it fed the same step of G2 into MA, which is why every attempt that cut that path cost the 2 mV tone 10% or more.
+- RS2 and RS5 are shorter (L = 3 um, 21.6 kOhm at tt, 27 C), so the negative half carries the 4 uA peak of the 100 mV tone. With 45 kOhm, M2 sat between 0.15 V of degeneration and MC2, and X left the supplies at -4 uA (row 32).
+
+Once M2 conducts, S2 follows G2 by alpha = gm2 RS2 / (1 + (gm2 + gmb2) RS2), and CC becomes a Miller capacitor of alpha CC around MN2 and M2. The current through M2 is then alpha / RS2 times the swing of G2, so at microamps the unity-gain frequency of the negative half is
+
+f_u = gm_MA R_in / (2 pi RS2 CC),
+
+whatever the current and whatever M2's transconductance. At -2 uA at tt, 27 C, 1.2 V on the schematic (gm_MA 1.018 uS, R_in 24.86 kOhm, RS2 21.57 kOhm as the drop over the current, CC 1.941 pF as ngspice lists it, gm2 26.0 uS, gmb2 5.1 uS, so alpha 0.336) that is 96 kHz, against 119.5 kHz from the bench (`signoff sim signoff/rectifier.toml loop --schematic --corner tt --at temp=27 --at vdd=1.2 --at small=0`), and 107 kHz at -4 uA. The G2 pole at tens of nanoamps limits how large f_u may grow, and a CC of 1.94 pF keeps the phase margin at -4 uA above 50 degrees at ff, where M2 sits closest to triode.
+
+At rest and in the positive half, S2 is at VSS and CC is simply part of C_G1, which is now about 2.2 pF against 18 pF of Miller capacitance before. By hand the main path then crosses unity near 3.5 kHz at tt, 27 C, 1.2 V (T0 of 117.5 over 2 pi x 2.46 GOhm x 2.18 pF). The bench reads 13.3 kHz on the schematic, with a gain margin of 10.0 dB at 42 kHz, and 9.15 dB at ff, 27 C, 1.2 V. With only 2 pF on G1, the gate-drain capacitance of MAT couples G1 into VBT, XB and VBA, the bias path of design review row 23, and T levels off at +3 to +5 dB from 1.5 to 6 kHz. Holding VBT, VBA or XB with 1 F lifts that gain margin to 49 to 52 dB, while holding VBN, VBPC, IBIAS or S2 changes nothing (decks of the second fresh review, design review row 52). On the extracted netlist the layout's wiring, 16.8 fF of it from G1 to G2, lifts the least gain margin at rest to 16.5 dB.
+
+### Least margins after the mend
+
+From the whole sign-off on the extracted netlist that this note's figures come from (`signoff run signoff/rectifier.toml`, with `python3 doc/rectifier/stability_study.py table` on its folder), with VIN driven through R_in:
+
+| corner | least phase margin (point, unity Hz) | least gain margin (point, Hz) |
+|---|---|---|
+| ff, -40 C, 1.08 V | 62.1 (-4 uA, 1.09e+05) | 17.3 (-2 uA, 9.466e+05) |
+| ff, -40 C, 1.2 V | 63.2 (-200 nA, 1.2e+05) | 17.1 (-2 uA, 9.558e+05) |
+| ff, 27 C, 1.08 V | 55.9 (-4 uA, 9.22e+04) | 19.4 (-2 uA, 8.343e+05) |
+| ff, 27 C, 1.2 V | 59.6 (-4 uA, 9.85e+04) | 19.2 (-2 uA, 8.413e+05) |
+| ff, 85 C, 1.08 V | 53.7 (-4 uA, 8e+04) | 16.7 (rest, 1.243e+05) |
+| ff, 85 C, 1.2 V | 56.4 (-4 uA, 8.54e+04) | 16.5 (rest, 1.242e+05) |
+| ss, -40 C, 1.08 V | 66.4 (-20 nA, 8.14e+04) | 12.9 (-2 uA, 1.015e+06) |
+| ss, -40 C, 1.2 V | 66.1 (-20 nA, 8.21e+04) | 12.8 (-2 uA, 1.024e+06) |
+| ss, 27 C, 1.08 V | 67.8 (-20 nA, 6.72e+04) | 15.2 (-2 uA, 9.308e+05) |
+| ss, 27 C, 1.2 V | 67.6 (-20 nA, 6.74e+04) | 15.0 (-2 uA, 9.351e+05) |
+| ss, 85 C, 1.08 V | 72.5 (-20 nA, 4.76e+04) | 17.1 (-2 uA, 8.331e+05) |
+| ss, 85 C, 1.2 V | 72.4 (-20 nA, 4.77e+04) | 16.8 (-2 uA, 8.355e+05) |
+| tt, -40 C, 1.08 V | 64.3 (-20 nA, 8.07e+04) | 15.0 (-2 uA, 9.993e+05) |
+| tt, -40 C, 1.2 V | 64.1 (-20 nA, 8.09e+04) | 14.8 (-2 uA, 1.007e+06) |
+| tt, 27 C, 1.08 V | 68.7 (-4 uA, 9.25e+04) | 17.3 (-2 uA, 9.013e+05) |
+| tt, 27 C, 1.2 V | 68.9 (-200 nA, 1.02e+05) | 17.1 (-2 uA, 9.071e+05) |
+| tt, 85 C, 1.08 V | 64.6 (-4 uA, 7.93e+04) | 18.9 (-2 uA, 7.927e+05) |
+| tt, 85 C, 1.2 V | 67.1 (-200 nA, 8.54e+04) | 18.5 (rest, 1.084e+05) |
+
+Every point regulates, -4 uA included, and no point is unstable by the Nyquist count. The least phase margin sits at -4 uA at ff, and the least gain margin at -2 uA at ss, -40 C. With VIN on 10 pF the mended loop is worse than before (-25.1 to -65.5 degrees and -31.0 to -35.7 dB, all at -20 nA, against -17.5 to -41.5 degrees and -12.2 to -25.3 dB at -2 uA before), because the second integrator at X now meets a negative half that is faster at tens of nanoamps. Those rows lie outside the port's condition and stand as out of reach in `signoff/pending`.
+
+### Before and after
+
+The worst figure of every rectifier row on the extracted netlist, before the mend (the last whole sign-off before it) and after it (the sign-off above):
+
+| row | before | after |
+|---|---|---|
+| `rectified_error` | -6.376% (ff -40 1.08) | -7.384% (ss 85 1.2) |
+| `asymmetry` | 3.963% (ff 27 1.08) | 3.367% (ff 27 1.08) |
+| `asymmetry_mc` | 26.27% (ss -40 1.2, 3sigma of 40 samples) | 36.86% (ss -40 1.2, 3sigma of 40 samples) |
+| `quiescent` | 0.304 uA (ff 85 1.2) | 0.4263 uA (ff 85 1.2) |
+| `area` | 5492 um2 (the bounding box of rectifier) | 8418 um2 (the bounding box of rectifier) |
+| `overshoot` | 36.64% (ss -40 1.2) | 0.6297% (ss 85 1.08) |
+| `rectified_error_iout_low` | -6.719% (ff iout_v=0.45 -40 1.08) | -6.634% (ss iout_v=0.45 85 1.2) |
+| `rectified_error_iout_high` | 5.217% (ff iout_top=0.15 85 1.08) | -7.443% (ss iout_top=0.15 85 1.2) |
+| `asymmetry_iout_low` | 3.949% (ff iout_v=0.45 27 1.08) | 3.369% (ff iout_v=0.45 27 1.08) |
+| `asymmetry_iout_high` | 3.98% (ff iout_top=0.15 27 1.08) | 3.375% (ff iout_top=0.15 27 1.08) |
+| `startup` | 60.06% (ss -40 1.2) | 22.56% (ss -40 1.2) |
+| `asymmetry_full_scale` | no row | 16.78% (ff amp=0.1 85 1.2) |
+| `rectified_error_mc` | no row | -33.2% (tt 85 1.2 sample 39) |
+| `startup_mc` | 100.4% (tt -40 1.2 sample 5) | 17.14% (tt -40 1.2 sample 15) |
+| `startup_small_coupling` | no figure (16 of 18 runs failed) | no figure (1 of 18 runs failed) |
+| `startup_kick` | 32.43% (tt kick=1 -40 1.2) | 0.05117% (ss kick=1 27 1.2) |
+| `startup_states` | 1 (at least 1, at most 1) at tt temp=-40 | 1 (at least 1, at most 1) at tt temp=-40 |
+| `loop_phase_margin` | no figure (18 of 18 runs failed) | 53.74 degrees (ff 85 1.08) |
+| `loop_gain_margin` | no figure (18 of 18 runs failed) | 12.77 dB (ss -40 1.2) |
+| `loop_phase_margin_small_coupling` | no figure (18 of 18 runs failed) | -65.49 degrees (ff small=1 85 1.2) |
+| `loop_gain_margin_small_coupling` | no figure (18 of 18 runs failed) | -35.66 dB (ff small=1 85 1.2) |
+| `rectified_error_rtc` | 8.896% (ff 85 1.08) | 8.413% (ff 85 1.08) |
+| `asymmetry_rtc` | 6.483% (ff 85 1.08) | 5.487% (ff 85 1.08) |
+
+The loop rows had no figure before, because every run failed at -4 uA. Every row met before is still met. Of the pending rows, `overshoot`, `startup_kick`, `loop_phase_margin` and `loop_gain_margin` are now met, `startup`, `startup_mc` and `asymmetry_rtc` improved, and `asymmetry_mc` grew from 26.3 to 36.9%, which breaks the mend's condition that no pending figure grows (design review row 54). The rows with VIN on 10 pF read worse, and `rectified_error` lost a point at ss, 85 C while it stays met.
+
+### Attempts
+
+Each attempt below was built from source (schematic, layout and extraction) in a scratch copy that is not in the repository and run with `signoff sim` over all 18 points on the extracted netlist, except the first, which ran on the schematic.
+
+| attempt | change | loop margins | 2 mV tone | asymmetry with the coefficient | start-up |
+|---|---|---|---|---|---|
+| 1 | gate of MN2C on a long, narrow diode of its own; CC still on G2 | 52.4 degrees, 10.4 dB (schematic, without -4 uA) | -12.0% | not run | kick 0.18% (schematic) |
+| 2 | as 1, with CC (25 x 25 um) on S2 through RZ, a 33 fF capacitor from G1 to G2, RS2 and RS5 at 25 kOhm, M3, M4 and the replica at 48 um, MC2 and MC5 at 40 um | 44.4 degrees, 14.7 dB | -9.14% | 8.13% | 36.1%, Monte Carlo 32.3%, kick 0.06% |
+| 3 | as 2, with VBN a replica of VBA, the mirrors and cascodes back at their first widths, no capacitor from G1 to G2, CC at 31 x 31 um and RZ at 40 um (as built) | 53.7 degrees, 12.8 dB | -7.38% | 5.49% | 22.6%, Monte Carlo 17.1%, kick 0.05% |
+| 3a | as 3, with 5 nA standing in M3 and the same current into G2 | 53.8 degrees, 12.6 dB | -8.33% | not run | 16.6%, and one step run at +-20 nA did not settle |
+| 3b | as 3, with VBN 24 or 48 mV above VBA | not run on the extracted netlist | -8.50 / -9.54% | 6.90 / 7.51% | not run |
+
+The start-up rows still miss after the third attempt, with no oscillation left (Start-up and states of the rectifier, After the loop mend).

@@ -1,6 +1,6 @@
 # Start-up and states of the rectifier
 
-The rectifier has one DC state at every corner, temperature and supply, so it needs no start-up circuit. It does have two other states that a DC analysis cannot see, both oscillations. With VIN held by a charged coupling capacitor, as in the system, the cell can fall into a slow oscillation about rest, and after a cold start it usually does (design review rows 28 and 30). With only 10 pF at VIN it can fall into a relaxation oscillation of microamps (row 31). Neither is mended yet, so the rows `startup`, `startup_mc` and `startup_small_coupling` stand in `signoff/pending` with their figures.
+The rectifier has one DC state at every corner, temperature and supply, so it needs no start-up circuit. It does have two other states that a DC analysis cannot see, both oscillations. With VIN held by a charged coupling capacitor, as in the system, the cell can fall into a slow oscillation about rest, and after a cold start it usually does (design review rows 28 and 30). With only 10 pF at VIN it can fall into a relaxation oscillation of microamps (row 31). The loop mend (Stability of the rectifier, The mend) removed the first, and the kick at rest now settles, but a cold start still leaves the output off rest for another reason (After the loop mend). The rows `startup`, `startup_mc` and `startup_small_coupling` stand in `signoff/pending` with their figures. The sections before the last describe the cell before the mend.
 
 ## DC states
 
@@ -77,3 +77,37 @@ The runs that aborted in the last sign-off were false operating points, not a se
 - all 40 halves samples at tt, -40 C, 1.08 V: 3 sigma of 25.2%, which still misses `asymmetry_mc`.
 
 The tone and step benches keep their starting guess (`nodeset.spice`) and source stepping first. The start-up bench does not use them, and its reference run reaches the same rest point from a cold supply (X within 0.1 mV of the operating point of the quiescent bench at tt, 27 C, 1.2 V). With VIN held by a charged coupling capacitor the cell does not stay there, as the table above shows.
+
+## After the loop mend
+
+With the gate of MN2C on its own bias and CC on S2, the whole sign-off on the extracted netlist (`signoff run signoff/rectifier.toml`, the run of the mend's closing figures) reads, in the order of the first table:
+
+| corner | rest current | settle_error_pct |
+|---|---|---|
+| tt, -40 C, 1.08 V | 64.33 nA | 11.7, 12.1, 12.1, 0.9, 0.6, 12.2 |
+| tt, -40 C, 1.2 V | 64.43 nA | 12.0, 12.4, 12.4, 0.9, 0.1, 12.4 |
+| tt, 27 C, 1.08 V | 65.33 nA | 3.5, 3.1, 3.1, 2.0, 4.3, 3.3 |
+| tt, 27 C, 1.2 V | 65.40 nA | 3.0, 2.6, 2.7, 2.1, 4.4, 2.9 |
+| tt, 85 C, 1.08 V | 67.59 nA | 13.1, 12.8, 12.9, 2.9, 0.6, 13.1 |
+| tt, 85 C, 1.2 V | 67.66 nA | 11.9, 11.6, 11.6, 3.7, 2.7, 11.7 |
+| ss, -40 C, 1.08 V | 62.97 nA | 21.2, 21.5, 21.5, 0.7, 0.5, 21.5 |
+| ss, -40 C, 1.2 V | 63.10 nA | 22.2, 22.6, 22.5, 0.4, 0.9, 22.5 |
+| ss, 27 C, 1.08 V | 64.11 nA | 3.3, 3.8, 3.8, 2.5, 5.2, 3.7 |
+| ss, 27 C, 1.2 V | 64.19 nA | 4.9, 5.4, 5.4, 2.6, 5.3, 5.3 |
+| ss, 85 C, 1.08 V | 65.60 nA | 10.3, 9.9, 10.1, 3.6, 1.4, 10.5 |
+| ss, 85 C, 1.2 V | 65.68 nA | 7.4, 7.0, 7.2, 4.9, 6.1, 7.5 |
+| ff, -40 C, 1.08 V | 65.79 nA | 1.3, 1.7, 1.7, 0.6, 1.1, 1.7 |
+| ff, -40 C, 1.2 V | 65.88 nA | 1.5, 1.9, 1.9, 0.6, 1.0, 1.8 |
+| ff, 27 C, 1.08 V | 66.90 nA | 7.4, 7.1, 7.3, 2.6, 4.9, 7.3 |
+| ff, 27 C, 1.2 V | 66.96 nA | 7.4, 7.1, 7.2, 2.8, 5.1, 7.2 |
+| ff, 85 C, 1.08 V | 73.80 nA | 13.0, 12.8, 12.7, 2.6, 0.5, 14.7 |
+| ff, 85 C, 1.2 V | 73.85 nA | 13.0, 12.7, 12.6, 2.6, 0.8, 14.5 |
+
+`ring_hz` is 0 in every start, so no start ends in an oscillation. The kick at rest settles to within 0.06% at every point (`startup_kick`, met), against up to 32.4% before. The Monte Carlo starts at tt, -40 C, 1.2 V read up to 17.1% (sample 15), against 100.4% before.
+
+What is left is a DC input on the coupling capacitor. The bench lets VIN go 200 us after the supply is up, and from then on Cin holds whatever the copy of X held at that moment, for R_in C_in of about 0.25 s. Traces of the 1 us ramp with IBIAS before the supply (a copy of the run's deck that writes the nodes out, not committed) show how X is still moving then:
+
+- At tt, 27 C, 1.2 V, G1 overshoots to 0.60 V while the supply comes up, and on its way back it passes the trip of Av2 near 120 us. M2 fires, G2 rises to 0.44 V and falls back on the trip-offset current by about 200 us. X moves by 0.7 mV over that time and is still 0.2 mV below its final level when VIN is let go, which leaves about 3 nA of input, so the output ends 2.6 to 3.0% from rest there and up to 22.6% at ss, -40 C.
+- GP3, the gate of the M3 diode, recovers on the tens of picoamps that M2 carries at rest, from 1.02 to 1.13 V between 160 and 400 us, and M4 leaks the difference into X while it does. A standing current of 5 nA through M3, with the same current into G2 (attempt 3a of the mend), brought GP3 to rest within 20 us but left X moving through the slow settling of G1 (16.6% at worst), and it cost a step run its settling, so it was not kept.
+
+The positive half at rest crosses unity at a few kilohertz, so X settles with a time constant of tens of microseconds, and the excursion after M2 has fired needs several of them. A cell that meets the row would have to keep M2 from firing during the power-up, or settle G1 at rest an order of magnitude faster. Neither is in this circuit, and the three recorded attempts of the mend (Stability of the rectifier, Attempts) leave the start-up rows open.
