@@ -35,7 +35,7 @@ The reference enters the PMOS diode MPB. MPX and MPT copy it into the NMOS diode
 ## Known weaknesses
 
 - Tones of 1 mV and below (the stretch row) lose 7.5 to 29%.
-- The mirrors are 16 um2 (NMOS) and 72 um2 (PMOS), so the mismatch rows miss by a factor of three to four. Sized up to the areas the mismatch row needs, the mended cell's negative half loses its phase margin (Sizing of the rectifier, A first scale-up), so the sizing must trade the two.
+- The mirrors are 16 um2 (NMOS) and 72 um2 (PMOS), so the mismatch rows miss by a factor of three to four. Sized up to the areas the mismatch row needs, the mended cell's negative half loses its phase margin (Sizing of the rectifier, The scale-up on the mended circuit), so the sizing must trade the two.
 - After a cold start with a supply ramp of 1 us, the output ends up to 22.6% from rest, with no oscillation left: the coupling capacitor is let go while X still settles and keeps a few nanoamps of input for R_in C_in (Start-up and states of the rectifier).
 - At 100 mV the positive half gains up to 17% at ff, 85 C, where M1 is near triode with X low (design review rows 21 and 45).
 - ngspice holds the xhigh_po resistors constant over temperature with the kit's combined models (row 22). With the kit's coefficient applied by the `_rtc` rows, the asymmetry at ff, 85 C reads 5.5% against 5% on the extracted netlist.

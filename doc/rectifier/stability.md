@@ -168,7 +168,7 @@ At rest and in the positive half, S2 is at VSS and CC is simply part of C_G1, wh
 
 ### Least margins after the mend
 
-From the whole sign-off on the extracted netlist that this note's figures come from (`signoff run signoff/rectifier.toml`, with `python3 doc/rectifier/stability_study.py table` on its folder), with VIN driven through R_in:
+From the whole sign-off of the mend on the extracted netlist (`signoff run signoff/rectifier.toml`, then `python3 doc/rectifier/stability_study.py table` on its folder), with VIN driven through R_in. The figures after the mend in this section come from that run.
 
 | corner | least phase margin (point, unity Hz) | least gain margin (point, Hz) |
 |---|---|---|
