@@ -162,16 +162,15 @@ def hold_gate(text, cell="rectifier", drain=HOLD_DRAIN, gate=HOLD_GATE, held=HEL
 
 
 # DECKS
-def deck(header, netlist, root, small, points, gmin=False, net=NET, drive=DRIVE, probe=PROBE):
+def deck(header, netlist, root, coupling, points, gmin=False, net=NET, drive=DRIVE, probe=PROBE):
     """One deck for a list of (name, idc) bias points: their operating points, then an AC run with each injection.
 
-    A current source beside VIN feeds the DC input, and VIN sees either a source through a
-    coupling capacitor that is a short at every swept frequency, or the small coupling capacitor
-    alone. Each point's vectors are destroyed after it, so a failed analysis can't leave an older
-    point's values to be read as its own.
+    A current source beside VIN feeds the DC input, and VIN sees a capacitor of `coupling` farads
+    to ground: a source through a coupling capacitor, since the source is a short at every swept
+    frequency. Each point's vectors are destroyed after it, so a failed analysis can't leave an
+    older point's values to be read as its own.
     """
     root = Path(root).resolve()
-    coupling = SMALL_COUPLING if small else LARGE_COUPLING
     lines = ["rectifier loop gain", f".include {header}", f".include {netlist}", f".include {root / PARAMS}",
              f".option gminsteps={1 if gmin else 0} noopiter rshunt=1e15 klu",
              "Vdd VDD 0 {vdd}", "Vss VSS 0 0", "Ibias IBIAS 0 {ibias}", "Vout IOUT 0 {vdd/2}",
@@ -459,7 +458,7 @@ def broken_copy(text, view):
     return break_net(text)[0]
 
 
-def measure(folder, header, netlist, root, vdd, small, points=POINTS, view="main"):
+def measure(folder, header, netlist, root, vdd, coupling, points=POINTS, view="main"):
     """Margins at every bias point, or the LoopError that stopped a point, by name.
 
     Every point runs in one ngspice process. A point whose operating point fails or is false is run
@@ -471,7 +470,7 @@ def measure(folder, header, netlist, root, vdd, small, points=POINTS, view="main
     copy.write_text(broken_copy(Path(netlist).read_text(), view))
 
     def run(where, chosen, gmin):
-        output = spice.run(deck(header, copy, root, small, chosen, gmin, net, drive, probe), where,
+        output = spice.run(deck(header, copy, root, coupling, chosen, gmin, net, drive, probe), where,
                            spiceinit=False, check=False)
         return sections(output)
 
@@ -500,6 +499,23 @@ def _flag(name):
     return number == 1.0
 
 
+def _coupling(small):
+    """The capacitance at VIN: 10 pF with small = 1, the `coupling` parameter of the sign-off's
+    environment in farads where it is given, and otherwise 1 F."""
+    value = os.environ.get("SIGNOFF_COUPLING", "")
+    if not value:
+        return SMALL_COUPLING if small else LARGE_COUPLING
+    if small:
+        raise LoopError("small and coupling are two loads at VIN; ask for one")
+    try:
+        farads = float(value)
+    except ValueError:
+        raise LoopError(f"coupling = {value}, and the bench takes a capacitance in farads") from None
+    if not 0 < farads < math.inf:
+        raise LoopError(f"coupling = {value}, and the bench takes a positive capacitance")
+    return farads
+
+
 def environment(name):
     value = os.environ.get(name, "")
     if not value:
@@ -511,7 +527,8 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv:
         print("usage: python3 -m raigm.loop, as a sign-off command bench (SIGNOFF_SMALL=1 for VIN on 10 pF, "
-              "SIGNOFF_MILLER=1 for the Miller loop alone, SIGNOFF_HOLD=1 with the gate of MN2C held)",
+              "SIGNOFF_COUPLING=C for VIN on C farads, SIGNOFF_MILLER=1 for the Miller loop alone, "
+              "SIGNOFF_HOLD=1 with the gate of MN2C held)",
               file=sys.stderr)
         return 2
     try:
@@ -519,8 +536,9 @@ def main(argv=None):
         if miller and hold:
             raise LoopError("miller and hold are two views; ask for one")
         view = "miller" if miller else "held" if hold else "main"
+        coupling = _coupling(small)
         found = measure(environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                        Path.cwd(), float(environment("SIGNOFF_VDD")), small, view=view)
+                        Path.cwd(), float(environment("SIGNOFF_VDD")), coupling, view=view)
     except (LoopError, spice.SpiceError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

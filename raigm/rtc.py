@@ -52,7 +52,26 @@ def coefficient_card(header, temp):
     return f".param {SHEET} = {{{sheet} * (1 + {tc1} * {delta} + {TC2:g} * {delta} * {delta})}}"
 
 
-def deck_text(deck, header, netlist, temp):
+def deck_parameters(cards):
+    """Names of the parameters that the deck's own .param cards define, in their order."""
+    names = []
+    for card in cards:
+        words = card.split()
+        if words and words[0].lower() == ".param":
+            for word in " ".join(words[1:]).replace(" =", "=").replace("= ", "=").split():
+                name = word.split("=")[0]
+                if "=" in word and name not in names:
+                    names.append(name)
+    return names
+
+
+def deck_text(deck, header, netlist, temp, given=None):
+    """The deck behind the run header, the coefficient card and the netlist.
+
+    given maps parameters of the run (the sign-off's SIGNOFF_<NAME>) to their values. Those that
+    the deck defines are set again after its body, as the sign-off does for a deck of its own,
+    because ngspice keeps the last definition.
+    """
     deck = Path(deck)
     if not deck.is_file():
         raise RtcError(f"deck {deck} does not exist")
@@ -69,6 +88,12 @@ def deck_text(deck, header, netlist, temp):
             if not path.is_absolute():
                 card = f".include {(deck.parent / path).resolve()}"
         body.append(card)
+    settings = [f".param {name}={given[name]}" for name in deck_parameters(cards) if name in (given or {})]
+    if settings:
+        ends = [index for index, card in enumerate(body) if card.strip().lower() == ".end"]
+        if not ends:
+            raise RtcError(f"{deck} has no .end line to set {', '.join(settings)} before")
+        body[ends[-1]:ends[-1]] = settings
     return "\n".join([title, f".include {header}", coefficient_card(header, temp),
                       f".include {netlist}", *body]) + "\n"
 
@@ -82,7 +107,12 @@ def environment(name):
 
 def run(deck):
     folder = Path(environment("SIGNOFF_DIR"))
-    text = deck_text(deck, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), environment("SIGNOFF_TEMP"))
+    deck = Path(deck)
+    cards = deck.read_text().split("\n") if deck.is_file() else []
+    given = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in deck_parameters(cards)
+             if os.environ.get(f"SIGNOFF_{name.upper()}")}
+    text = deck_text(deck, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), environment("SIGNOFF_TEMP"),
+                     given)
     try:
         output = spice.run(text, folder, spiceinit=False)
     except spice.SpiceError as error:

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from conftest import CASES
@@ -20,6 +22,43 @@ def test_full_wave_has_no_error(simulate):
     assert within(done.span("halves", "asymmetry_pct"), 0)
     assert done.count("transfer", "error_pct") == TONES
     assert done.count("transfer_low", "error_pct") == LOW_TONES
+
+
+# COUPLING CAPACITOR
+def steady_loss(rin, cin):
+    """Error of a steady 1 kHz tone through cin into rin, in percent of the source's amplitude."""
+    k = 2 * math.pi * 1e3 * rin * cin
+    return 100 * (k / math.sqrt(1 + k * k) - 1)
+
+
+def test_source_error_is_the_vin_error_through_10_uf(simulate):
+    done = simulate("transfer", case=CASES / "full_wave.spice")
+    assert done.status == 0, done.text
+    assert within(done.span("transfer", "source_error_pct"), 0, 0.01)
+    assert done.count("transfer", "source_error_pct") == TONES
+
+
+def test_coupling_that_takes_the_tone_shows_in_the_source_error_only(simulate):
+    # w Rin Cin = 3 at 25 kOhm: 3 / sqrt(10) - 1 = -5.13% against the source, nothing against VIN.
+    # The first half cycle of each tone lands Cin on the new tone's charge; at the mean of the two
+    # amplitudes, as with 10 uF, they read -5.9 to -7.8% here (an integration of the RC alone, run
+    # once and not kept).
+    done = simulate("transfer", case=CASES / "full_wave.spice", at=("coupling=19.0986n",))
+    assert done.status == 0, done.text
+    assert steady_loss(25e3, 19.0986e-9) == pytest.approx(-5.132, abs=0.001)
+    assert within(done.span("transfer", "source_error_pct"), steady_loss(25e3, 19.0986e-9), 0.02)
+    assert within(done.span("transfer", "error_pct"), 0, 0.01)
+
+
+@pytest.mark.parametrize("rin", [18.27e3, 33.4e3])
+def test_coupling_row_holds_at_the_ends_of_the_rin_range(simulate, tmp_path, rin):
+    # The first half cycles assume 25 kOhm; at the port's 62 nF the smallest and largest R_in of the
+    # corners read within 0.15 points of a steady tone
+    cell = tmp_path / "rin.spice"
+    cell.write_text((CASES / "full_wave.spice").read_text().replace("Rin VIN x 25k", f"Rin VIN x {rin:g}"))
+    done = simulate("transfer", case=cell, at=("coupling=62n",))
+    assert done.status == 0, done.text
+    assert within(done.span("transfer", "source_error_pct"), steady_loss(rin, 62e-9), 0.15)
 
 
 # HALF-WAVE RECTIFIERS

@@ -494,5 +494,40 @@ def test_missing_or_garbled_node_voltages_fail(text, message):
 
 
 def test_the_deck_prints_every_node_of_each_operating_point():
-    text = loop.deck("h.spice", "n.spice", ".", False, [("rest", 0.0)])
+    text = loop.deck("h.spice", "n.spice", ".", loop.LARGE_COUPLING, [("rest", 0.0)])
     assert text.count("print all") == len(loop.RUNS)
+
+
+# LOAD AT VIN
+@pytest.mark.parametrize("small, expected", [(False, loop.LARGE_COUPLING), (True, loop.SMALL_COUPLING)])
+def test_load_at_vin_without_a_coupling_parameter(monkeypatch, small, expected):
+    monkeypatch.delenv("SIGNOFF_COUPLING", raising=False)
+    assert loop._coupling(small) == expected
+
+
+def test_coupling_parameter_sets_the_load_at_vin(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_COUPLING", "6.2e-08")
+    assert loop._coupling(False) == 6.2e-8
+    assert "Cvin VIN 0 6.2e-08" in loop.deck("h.spice", "n.spice", ".", 6.2e-8, [("rest", 0.0)]).split("\n")
+
+
+@pytest.mark.parametrize("value, message", [("0", "positive"), ("-6.2e-08", "positive"), ("nan", "positive"),
+                                            ("inf", "positive"), ("62n", "in farads"), ("6.2e-08 F", "in farads")])
+def test_coupling_parameter_that_is_no_capacitance_fails(monkeypatch, value, message):
+    monkeypatch.setenv("SIGNOFF_COUPLING", value)
+    with pytest.raises(LoopError, match=message):
+        loop._coupling(False)
+
+
+def test_coupling_parameter_with_small_coupling_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_COUPLING", "6.2e-08")
+    with pytest.raises(LoopError, match="two loads"):
+        loop._coupling(True)
+
+
+def test_coupling_parameter_through_the_bench(simulate):
+    done = loop_run(simulate, "loop_two_pole", "coupling=6.2e-8")
+    assert done.status == 0, done.text
+    assert done.only("loop", "phase_margin_deg") == pytest.approx(phase_margin(two_pole(100)), abs=CLOSE_DEG)
+    decks = list((done.out / "spec" / "loop").glob("*/points/run.sp"))
+    assert len(decks) == 1 and "\nCvin VIN 0 6.2e-08\n" in decks[0].read_text(), decks

@@ -145,3 +145,36 @@ def test_missing_ngspice_fails(signoff_run, monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("PATH", str(tmp_path))
     assert rtc.main([str(deck)]) == 1
     assert "ngspice is not on the PATH" in capsys.readouterr().err
+
+
+# PARAMETERS OF THE RUN
+def test_parameters_of_the_deck_are_read_from_its_param_cards():
+    cards = [".param iout_v=0 iout_top=0 coupling=10u", ".param carry = {exp(-0.5m / (25k * coupling))}",
+             "* .param commented=1", ".PARAM x = 1 y=2"]
+    assert rtc.deck_parameters(cards) == ["iout_v", "iout_top", "coupling", "carry", "x", "y"]
+
+
+def test_given_parameters_the_deck_defines_are_set_again_after_its_body(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("bench\n.param empty=0 level=0\nR1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    text = rtc.deck_text(deck, kit_files(tmp_path), tmp_path / "cells.spice", 85, {"empty": "1", "amp": "0.1"})
+    lines = text.split("\n")
+    assert lines.index(".param empty=1") > lines.index(".param empty=0 level=0")
+    assert lines.index(".param empty=1") == lines.index(".end") - 1
+    assert "amp" not in text
+
+
+def test_given_parameter_with_no_end_line_fails(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("bench\n.param empty=0\nR1 a 0 1k\n")
+    with pytest.raises(RtcError, match="no .end line"):
+        rtc.deck_text(deck, kit_files(tmp_path), tmp_path / "cells.spice", 85, {"empty": "1"})
+
+
+def test_run_takes_the_deck_parameters_from_the_environment(signoff_run, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_SCALE", "3")
+    path = signoff_run('let drop = v(a)\necho "drop_v = $&drop"')
+    path.write_text(path.read_text().replace("I1 0 a 1\n", ".param scale=1\nI1 0 a {scale}\n"))
+    assert rtc.main([str(path)]) == 0
+    value = float(capsys.readouterr().out.strip().split(" = ")[1])
+    assert value == pytest.approx(3 * 2000 * HOT, rel=1e-4)

@@ -2,7 +2,7 @@ rectifier start-up from a cold supply
 .include ../../cells/rectifier/rectifier.params.spice
 .param iout_v=0 iout_top=0
 .param ramp=1u bias_on=0 bias_ramp=1u release=1m coupling=1p small=0 kick=0
-.param awake=0 kick_at=1 kicked=0 kick_ua=1 preset=1
+.param awake=0 kick_at=1 kicked=0 kick_ua=1 preset=1 empty=0 level=0 held=1 pinned=0 rest_x=0 charge=0
 
 * No starting guess is given. Every transient starts with all nodes at 0 V (uic). Steps are at
 * most 3 us, because with 5 us three Monte Carlo samples at tt, -40 C, 1.2 V ran off into a false
@@ -24,12 +24,19 @@ Venable ENABLE 0 PWL(0 {awake} {bias_on} {awake} {bias_on + bias_ramp} 1)
 Bbias IBIAS 0 I = {ibias} * v(enable) * tanh(max(v(ibias), 0) / 0.05)
 
 * INPUT
-* Cin stands for the system's coupling capacitor, already charged. Until the release an ideal
-* copy of X holds VIN, so no DC flows in R_in while the cell wakes up.
-Cin VIN 0 {coupling}
-Ecopy COPY 0 xdut.x 0 1
+* Cin stands for the system's coupling capacitor, at the largest capacitance of the port's range
+* (270 nF), which holds a charge longest, in front of a low-impedance source at VSS (or at VDD with
+* level = 1). In the six starts it has charged to the rest level of X, and until the release a
+* source at that level (rest_x, from the reference run) holds VIN there, so the power-up moves no
+* charge on it (pinned = 1). Elsewhere an ideal copy of X holds VIN until the release, so no DC
+* flows in R_in. A copy behind the switch's 1 ohm was the hold of the six starts with 10 uF; with
+* 270 nF it lags X by 0.27 us, which puts about -11 pF on X (1 ohm x 270 nF / R_in), and the held
+* cell then swung X from 0.07 to 0.64 V every 19 us at tt, 27 C, 1.2 V in the fourth start.
+Esource SOURCE 0 VDD 0 {level}
+Cin VIN SOURCE {coupling} ic={charge}
+Bcopy COPY 0 V = {pinned} > 0.5 ? {rest_x} : v(xdut.x)
 Shold COPY VIN HOLD 0 hold
-Vhold HOLD 0 PWL(0 1 {release} 1 {release + 1u} 0)
+Vhold HOLD 0 PWL(0 {held} {release} {held} {release + 1u} 0)
 .model hold sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
 * KICK
@@ -49,6 +56,15 @@ Vkick KICK 0 {kick}
 * would leave it, a supply ramp of 100 us with IBIAS and VIN let go at once
 Vsmall SMALL 0 {small}
 
+* WAKE-UP
+* With empty = 1 the six starts become three wake-ups with 270 nF: from an empty capacitor with the
+* source at VSS and then at VDD, and from one charged to the rest level of X with the source at VSS,
+* which the unpowered cell drains before the supply comes up. VIN is free from the start, and the
+* supply ramps in 1 us after IBIAS, as in the second start. The run goes on for 120 ms after the
+* supply is up, and wake_ms is the time from then until the output last lies more than 2% from the
+* rest current of the reference run.
+Vempty EMPTY 0 {empty}
+
 Xdut VDD VSS VIN IBIAS IOUT rectifier
 
 .control
@@ -57,18 +73,24 @@ Xdut VDD VSS VIN IBIAS IOUT rectifier
 * in R_in, so the cell settles where it draws nothing from its input. That is its one DC
 * equilibrium (the equilibria bench), and its output is the rest current.
 let rest = 0
+let xrest = 0
 let case = 0
 compose ramps values 1e-6 1e-6 1e-6 1e-6 1e-3 1e-3 1e-3
 compose starts values 20e-6 0 20e-6 121e-6 0 20e-6 1.12e-3
 compose lengths values 1e-6 1e-6 1e-6 1e-6 1e-6 1e-3 1e-6
 let cases = 7
 let kicking = 0
-let coupled = 10u
+let coupled = 270n
 let small = 0
+let empty = 0
 if @vsmall[dc] gt 0.5
   let const.cases = 2
   let const.coupled = 10p
   let const.small = 1
+end
+if @vempty[dc] gt 0.5
+  let const.cases = 4
+  let const.empty = 1
 end
 
 * KICK AT REST
@@ -81,7 +103,7 @@ if @vkick[dc] gt 0.5
   alterparam awake = 1
   alterparam release = 1u
   alterparam kick_at = 2u
-  alterparam coupling = 10u
+  alterparam coupling = 270n
   alterparam kicked = 1
   let gmin = 0
   reset
@@ -134,13 +156,39 @@ repeat $&cases
     let from = stop - 0.5m
     let load = coupled
     let letgo = free
+    let side = 0
+    let grip = 1
+    let pin = 1
+    let stored = 0
     if case eq 0
       let letgo = stop + 1m
       let load = 1p
+      let pin = 0
     end
     if small eq 1 and case eq 1
       let letgo = 1u
+      let pin = 0
     end
+    if empty eq 1 and case gt 0
+      let supply = ramps[1]
+      let bias = starts[1]
+      let rise = lengths[1]
+      let awake = 20u + supply
+      let stop = awake + 120m
+      let from = stop - 0.5m
+      let letgo = 1u
+      let side = case eq 2
+      let grip = 0
+      let pin = 0
+      if case eq 3
+        let stored = const.xrest
+      end
+    end
+    alterparam level = $&side
+    alterparam held = $&grip
+    alterparam pinned = $&pin
+    alterparam rest_x = $&const.xrest
+    alterparam charge = $&stored
     alterparam ramp = $&supply
     alterparam bias_on = $&bias
     alterparam bias_ramp = $&rise
@@ -167,12 +215,30 @@ repeat $&cases
   * X off the supplies) still prints its figure, so the row reads the miss.
   if const.case eq 0
     let const.rest = (least + most) / 2
+    let const.xrest = level
     let spread = 100 * (most - least) / const.rest
     echo "rest: output $&const.rest A, spread $&spread %, X at $&level V"
     if spread gt 0.5 or const.rest lt 1n or const.rest gt 1u or level le 0 or level ge vecmax(v(vdd))
       echo "Error: with VIN held at X the output ends between $&least and $&most A, with X at $&level V"
     end
-  else
+  end
+  if const.case gt 0 and empty eq 1
+    * The last time step on which the output lies more than 2% from rest. An output still out at
+    * the end prints the whole 120 ms, which misses any limit below it, and says so.
+    let away = abs(iout - const.rest) gt 0.02 * const.rest
+    let count = length(away)
+    let last = vecmax(time * away)
+    let wake = 1e3 * (last - awake)
+    let final = iout[count - 1]
+    if away[count - 1] gt 0.5
+      echo "Not awake: in case $&const.case the output still lies at $&final A against $&const.rest A at rest after 120 ms"
+    end
+    if wake lt 0
+      let wake = 0
+    end
+    echo "wake_ms = $&wake"
+  end
+  if const.case gt 0 and empty eq 0
     let error = 100 * max(abs(most - const.rest), abs(least - const.rest)) / const.rest
     echo "settle_error_pct = $&error"
     * Ringing in the window, for the loop study: the cycles between the first and the last

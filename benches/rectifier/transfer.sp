@@ -1,6 +1,6 @@
 rectifier transfer
 .include ../../cells/rectifier/rectifier.params.spice
-.param iout_v=0 iout_top=0
+.param iout_v=0 iout_top=0 coupling=10u
 
 * The operating point skips direct Newton iteration and goes straight to source stepping. Direct
 * Newton overflowed the kit's resistor body model in some corners and samples, and dynamic gmin
@@ -19,16 +19,27 @@ Ibias IBIAS 0 {ibias}
 Vout IOUT 0 {iout_v > 0 ? iout_v : (iout_top > 0 ? vdd - iout_top : vdd/2)}
 
 * INPUT
-* Seven tones of 2 to 100 mV follow each other in one run, from 0.5 ms on, 1.5 ms each. The first
-* half cycle of each runs at the mean of the old and new amplitude, which leaves the charge on Cin
-* without a mean, and the full cycle after it is measured.
-Venv ENV 0 PWL(0m 0 0.5m 0 0.5001m 1m 1m 1m 1.0001m 2m 2m 2m 2.0001m 2.5m 2.5m 2.5m 2.5001m 3m
-+ 3.5m 3m 3.5001m 4m 4m 4m 4.0001m 5m 5m 5m 5.0001m 7.5m 5.5m 7.5m 5.5001m 10m 6.5m 10m
-+ 6.5001m 15m 7m 15m 7.0001m 20m 8m 20m 8.0001m 35m 8.5m 35m 8.5001m 50m 9.5m 50m 9.5001m 75m
-+ 10m 75m 10.0001m 100m 11m 100m)
+* Seven tones of 2 to 100 mV follow each other in one run, from 0.5 ms on, 1.5 ms each, and the
+* second millisecond of each is measured. Cin is 10 uF, which takes nothing from the tone, unless
+* coupling sets another value (the least capacitance of the port's range for
+* rectified_error_coupling). At a zero crossing of the source, Cin holds a charge proportional to
+* the amplitude of the tone, opposite in sign at the start and the end of a half cycle, and a
+* charge away from that level decays by carry = exp(-0.5 ms / (R_in Cin)) over a half cycle. The
+* first half cycle of each tone therefore runs at (new + carry old) / (1 + carry), which lands Cin
+* on the charge of the new tone, so no DC input rides on the measured cycle. With 10 uF that is
+* the mean of the two amplitudes within 0.05% of the step. R_in is taken as 25 kOhm here: at the
+* 62 nF of the coupling row, an R_in from 18 to 34 kOhm leaves Cin off by under 0.15% of the tone.
+.param carry = {exp(-0.5m / (25k * coupling))}
+Venv ENV 0 PWL(0m 0 0.5m 0 0.5001m {2m/(1+carry)} 1m {2m/(1+carry)} 1.0001m 2m 2m 2m
++ 2.0001m {(3m+carry*2m)/(1+carry)} 2.5m {(3m+carry*2m)/(1+carry)} 2.5001m 3m 3.5m 3m
++ 3.5001m {(5m+carry*3m)/(1+carry)} 4m {(5m+carry*3m)/(1+carry)} 4.0001m 5m 5m 5m
++ 5.0001m {(10m+carry*5m)/(1+carry)} 5.5m {(10m+carry*5m)/(1+carry)} 5.5001m 10m 6.5m 10m
++ 6.5001m {(20m+carry*10m)/(1+carry)} 7m {(20m+carry*10m)/(1+carry)} 7.0001m 20m 8m 20m
++ 8.0001m {(50m+carry*20m)/(1+carry)} 8.5m {(50m+carry*20m)/(1+carry)} 8.5001m 50m 9.5m 50m
++ 9.5001m {(100m+carry*50m)/(1+carry)} 10m {(100m+carry*50m)/(1+carry)} 10.0001m 100m 11m 100m)
 Btone SOURCE 0 V = v(env) * sin(6.283185307179586e3 * (time - 0.5m))
 Vtone SOURCE TONE 0
-Cin TONE VIN 10u
+Cin TONE VIN {coupling}
 
 Xdut VDD VSS VIN IBIAS IOUT rectifier
 .include nodeset.spice
@@ -103,14 +114,21 @@ repeat 7
   meas tran sizeint integ size from=$&begin to=$&finish
   meas tran top max v(vin) from=$&begin to=$&finish
   meas tran bottom min v(vin) from=$&begin to=$&finish
+  meas tran crest max v(source) from=$&begin to=$&finish
+  meas tran trough min v(source) from=$&begin to=$&finish
   let mean = outint / 1m
   let rin = dropint / sizeint
   let peak = (top - bottom) / 2
+  let amplitude = (crest - trough) / 2
 
-  * ERROR AGAINST 2 VPK / (PI RIN)
+  * ERROR AGAINST 2 VPK / (PI RIN), with Vpk the amplitude at VIN and, for source_error_pct, that
+  * of the source before Cin, so that a coupling capacitor that takes part of the tone counts
   let expected = 2 * peak / (3.14159265358979 * rin)
   let error = 100 * ((mean - rest) / expected - 1)
   echo "error_pct = $&error"
+  let expected = 2 * amplitude / (3.14159265358979 * rin)
+  let error = 100 * ((mean - rest) / expected - 1)
+  echo "source_error_pct = $&error"
   let begin = begin + 1.5m
 end
 .endc

@@ -1,8 +1,10 @@
-* Cell whose output is 40 nA plus the current into VIN, where 10 uV across Rin is 1% of rest
-* x falls by 400 uV at 0.6 ms and again at 1.5 ms, and a start that has let go of VIN ends 40% above rest
+* Cell that runs 40% above rest once VIN has been let go
+* The output is 40 nA until VIN is let go. 4 nA into VIN then charges Cin, and the current in Rin
+* passes 40 pA about 70 us after a release onto 270 nF, which it never does while VIN is held.
 .subckt rectifier VDD VSS VIN IBIAS IOUT
 Rin VIN x 25k
-Vhold x VSS PWL(0 0.3 0.6m 0.3 0.605m 0.2996 1.5m 0.2996 1.505m 0.2992)
+Vhold x VSS 0.3
 Rbias VDD IBIAS 1meg
-Bout IOUT VSS I = 40n + i(Vhold)
+Iprobe VDD VIN 4n
+Bout IOUT VSS I = 40n * (1 + 0.4 * (1 + tanh((abs(i(Vhold)) - 40p) / 5p)) / 2)
 .ends

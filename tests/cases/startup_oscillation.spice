@@ -1,9 +1,10 @@
-* Cell whose output is 40 nA plus the current into VIN, with x swinging by 100 uV at 4 kHz from 0.6 to 1.1 ms
-* and from 1.6 ms on, which moves the output of a start that has let go of VIN by +-10% of rest
+* Cell whose output swings by +-10% of rest at 4 kHz once VIN has been let go
+* The output is 40 nA until VIN is let go. 4 nA into VIN then charges Cin, and the current in Rin
+* passes 40 pA about 70 us after a release onto 270 nF, which it never does while VIN is held.
 .subckt rectifier VDD VSS VIN IBIAS IOUT
 Rin VIN x 25k
-Vhold x swing 0
-Bswing swing VSS V = 0.3 + 100u * sin(2 * pi * 4k * (time - 0.6m)) * (u(time - 0.6m) - u(time - 1.1m) + u(time - 1.6m))
+Vhold x VSS 0.3
 Rbias VDD IBIAS 1meg
-Bout IOUT VSS I = 40n + i(Vhold)
+Iprobe VDD VIN 4n
+Bout IOUT VSS I = 40n * (1 + 0.1 * sin(2 * pi * 4k * time) * (1 + tanh((abs(i(Vhold)) - 40p) / 5p)) / 2)
 .ends

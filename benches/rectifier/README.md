@@ -1,28 +1,29 @@
 # Rectifier testbenches
 
-Every bench holds VDD at `{vdd}`, draws the reference `{ibias}` out of IBIAS with a current source to ground, and holds IOUT with a voltage source whose current is the output. IOUT sits at `iout_v` when that is set, at VDD - `iout_top` when that is set, and at vdd/2 otherwise. The tone benches drive VIN from a 1 kHz source through a 10 uF capacitor (Cin), so X keeps its own level.
+Every bench holds VDD at `{vdd}`, draws the reference `{ibias}` out of IBIAS with a current source to ground, and holds IOUT with a voltage source whose current is the output. IOUT sits at `iout_v` when that is set, at VDD - `iout_top` when that is set, and at vdd/2 otherwise. The tone benches drive VIN from a 1 kHz source through a 10 uF capacitor (Cin), so X keeps its own level and the capacitor takes nothing from the tone. The transfer bench takes another value as `coupling` (62 nF, the least of the port's range, for `rectified_error_coupling`).
 
 | bench | figure | what is printed |
 |---|---|---|
-| transfer | `error_pct` | one value for each tone of 2, 3, 5, 10, 20, 50 and 100 mV |
+| transfer | `error_pct`, `source_error_pct` | one value each for each tone of 2, 3, 5, 10, 20, 50 and 100 mV |
 | transfer_low | `error_pct` | one value for each tone of 0.3, 0.5 and 1 mV |
 | halves | `asymmetry_pct` | one value for the tone of `amp` (10 mV, or 100 mV for `asymmetry_full_scale`) |
 | quiescent | `supply_ua` | current from VDD with no input |
 | step | `overshoot_pct` | one value for each of 4 edges at 6 operating points |
-| startup | `settle_error_pct`, `ring_hz` | one value each for each of 6 cold starts, for 1 with `small = 1`, or for the kick at rest with `kick = 1` |
+| startup | `settle_error_pct`, `ring_hz`, `wake_ms` | one value each for each of 6 cold starts, for 1 with `small = 1`, or for the kick at rest with `kick = 1`; `wake_ms` for each of 3 wake-ups with `empty = 1` |
 | equilibria | `states`, `equilibria` | stable and all DC states with the loop broken at X (from `raigm.equilibria`) |
-| loop | `phase_margin_deg`, `gain_margin_db` (`_small_` with `small = 1`) | least margins of the return ratio at G1 over rest and eight DC inputs (from `raigm.loop`, a command bench) |
+| loop | `phase_margin_deg`, `gain_margin_db` (`_small_` with `small = 1`) | least margins of the return ratio at G1 over rest and eight DC inputs, with VIN on 1 F, 10 pF (`small = 1`) or `coupling` farads (from `raigm.loop`, a command bench) |
 
 ## Measurements
 
-The output between 0.1 and 0.45 ms (0.05 and 0.2 ms in the halves bench) is the rest output of the same run. The tones follow it at 1 kHz with time steps of at most 3 us (2 us in the transfer_low bench). The first half cycle of each tone runs at the mean of the amplitude before and after it (half the amplitude for the first tone), so the charge that the tone leaves on Cin has no mean and no DC input rides on it. The full cycle after that half cycle is measured. The transfer bench runs its seven tones one after the other in a single run, 1.5 ms each, and the halves bench runs its one tone from 0.25 ms. Against the earlier benches, which ran each tone, and each polarity of the halves tone, from its own operating point and measured the second cycle, this moved no figure by more than 0.06 points at tt, 27 C, 1.2 V on the extracted netlist. Steps of 3 us instead of 2 us moved no figure by more than 0.03 points at tt, 27 C, 1.2 V, ss, -40 C, 1.2 V and ff, -40 C, 1.08 V, nor the halves figure at five more points and samples. Together with the retry of false operating points (Guards) they cut a halves run from 5.4 to 2.1 CPU seconds and a transfer run from 18.3 to 7.9 at tt, 27 C, 1.2 V, timed on one core of an idle machine. Checking the operating point on the paused transient proper instead of a separate transient (Guards) then cut a halves run from 1.84 to 1.58 CPU seconds, a transfer run from 7.40 to 6.49 and a transfer_low run from 7.21 to 6.68, each pair timed one after the other on one core while a CI run held two others; this machine's speed changes from hour to hour, so only figures timed together compare. The transfer_low bench still runs each tone from its own operating point, because the output at rest moves by about 1% on the extracted netlist (Start-up and states of the rectifier) and a 0.3 mV tone read 0.8 points apart when it followed another tone. Note that a 5 us limit is not safe: at ss, -40 C, 1.2 V the 20 mV tone then left the rest state and read +5972%. Averages are integrals over the window divided by its length, because `meas avg` runs past the end of its window.
+The output between 0.1 and 0.45 ms (0.05 and 0.2 ms in the halves bench) is the rest output of the same run. The tones follow it at 1 kHz with time steps of at most 3 us (2 us in the transfer_low bench). The first half cycle of each tone runs at the mean of the amplitude before and after it (half the amplitude for the first tone), so the charge that the tone leaves on Cin has no mean and no DC input rides on it. In the transfer bench that mean is weighted by what is left after a half cycle of a charge on Cin through 25 kOhm, exp(-0.5 ms / (25 kOhm x Cin)), as (new + carry x old) / (1 + carry). With 10 uF it is the plain mean within 0.05% of the step and moved no figure at tt, 27 C, 1.2 V by more than 2e-4 points. With 62 nF a plain mean leaves a DC input on the measured cycle, and on an ideal cell the tones read up to 0.5 points below a steady tone (an integration of the RC alone, run once and not kept). The weighted mean reads within 0.15 points of a steady tone for an R_in of 18.27 or 33.4 kOhm (`tests/test_bench_arithmetic.py`). The full cycle after that half cycle is measured. The transfer bench runs its seven tones one after the other in a single run, 1.5 ms each, and the halves bench runs its one tone from 0.25 ms. Against the earlier benches, which ran each tone, and each polarity of the halves tone, from its own operating point and measured the second cycle, this moved no figure by more than 0.06 points at tt, 27 C, 1.2 V on the extracted netlist. Steps of 3 us instead of 2 us moved no figure by more than 0.03 points at tt, 27 C, 1.2 V, ss, -40 C, 1.2 V and ff, -40 C, 1.08 V, nor the halves figure at five more points and samples. Together with the retry of false operating points (Guards) they cut a halves run from 5.4 to 2.1 CPU seconds and a transfer run from 18.3 to 7.9 at tt, 27 C, 1.2 V, timed on one core of an idle machine. Checking the operating point on the paused transient proper instead of a separate transient (Guards) then cut a halves run from 1.84 to 1.58 CPU seconds, a transfer run from 7.40 to 6.49 and a transfer_low run from 7.21 to 6.68, each pair timed one after the other on one core while a CI run held two others; this machine's speed changes from hour to hour, so only figures timed together compare. The transfer_low bench still runs each tone from its own operating point, because the output at rest moves by about 1% on the extracted netlist (Start-up and states of the rectifier) and a 0.3 mV tone read 0.8 points apart when it followed another tone. Note that a 5 us limit is not safe: at ss, -40 C, 1.2 V the 20 mV tone then left the rest state and read +5972%. Averages are integrals over the window divided by its length, because `meas avg` runs past the end of its window.
 
-- The transfer error compares the mean output less the rest output with 2 Vpk / (pi R_in). Vpk is half the peak-to-peak of V(VIN), and R_in is the ratio of the integrals of |V(VIN) - V(X)| and |I_in| over the measured cycle. We do not divide by the measured input current, because the current lost when X moves would then go uncounted.
+- The transfer error compares the mean output less the rest output with 2 Vpk / (pi R_in). Vpk is half the peak-to-peak of V(VIN), and R_in is the ratio of the integrals of |V(VIN) - V(X)| and |I_in| over the measured cycle. We do not divide by the measured input current, because the current lost when X moves would then go uncounted. `source_error_pct` takes Vpk from the source in front of Cin instead, so that the part of the tone that the coupling capacitor takes counts as error. With 10 uF the two agree within 0.01 points.
 - The halves bench splits the output charge less its rest value by the sign of the current in Cin and prints (Q+ - Q-) / ((Q+ + Q-) / 2). A tone started at full amplitude would leave a DC input of about 0.06% of the peak and 0.2% of asymmetry, which the half-amplitude first half cycle avoids.
 - The quiescent figure is the current from VDD alone. The reference drawn out of IBIAS already comes from VDD through MPB.
-- The start-up bench powers the cell from 0 V with no starting guess, for supply ramps of 1 us and 1 ms and IBIAS on 20 us before, with, or 100 us after the supply. VIN sits on 10 uF, held at X by an ideal copy until 200 us after both are up, and the last 0.5 ms of the next 1 ms are compared with a reference run whose VIN stays at X. `settle_error_pct` is the largest distance from that rest current, in percent of it.
-- With `kick = 1` the start-up bench starts from the operating point instead, with VIN on 10 uF at the rest level of X. G2 is set to 0.25 V for 1 us, then 1 uA (`kick_ua`) flows into X for 20 us, and the output from 1.03 to 1.53 ms is compared with the rest current of the same operating point. With `preset = 0` and a small `kick_ua` the kick is a small signal, for the stability note. `ring_hz` counts the crossings of the window's mean output and gives the cycles between the first and last crossing over the time between them, or 0 where the output crosses fewer than two times or moves by less than 1% of rest. It reads a clean oscillation, such as that of VIN on 10 pF, and only half a cycle of a relaxation with bursts far apart.
-- The loop bench (`python3 -m raigm.loop`) moves the drains of MAT and MPAC off G1 in a copy of the cell's netlist and joins the two sides with a probe. At rest and at DC inputs of +-20 nA, +-200 nA, +-2 uA and +-4 uA from a current source beside VIN, it runs an AC sweep from 1 mHz to 1 GHz at 20 points a decade with 1 V in series and one with 1 A into the driving side, and combines them into Tian's return ratio. VIN sees 1 F, or 10 pF with `small = 1`. All points run in one ngspice process. The first sweep of a point finds its operating point by source stepping and the second tries Newton from the guess first. A point whose operating point fails or is false, whose two sweeps start from operating points more than 1 mV apart at X or 1% apart at the output, or any of whose nodes lies more than 0.15 V outside the supplies at the operating point, is run again alone with gmin stepping. The node check came with the compensation on S2: source stepping took a point at +4 uA, tt, -40 C, 1.2 V with X and the output right and the joints of RS2, RZ and S2 near 1e8 V, and the sweep from there read a gain margin of -36.8 dB. A point with X outside the supplies or a loop gain below 1 or of the wrong sign at 1 mHz prints `not regulating`, one with no unity crossing says so, and either fails the run. `miller = 1` measures the Miller loop alone and `hold = 1` the loop with the gate of MN2C held still (Stability of the rectifier).
+- The start-up bench powers the cell from 0 V with no starting guess, for supply ramps of 1 us and 1 ms and IBIAS on 20 us before, with, or 100 us after the supply. VIN sits on 270 nF, the largest capacitance of the port's range, charged to the rest level of X and held there by a source until 200 us after both are up, and the last 0.5 ms of the next 1 ms are compared with a reference run whose VIN stays on an ideal copy of X with 1 pF. The rest level is the mean of X over the reference run's window. `settle_error_pct` is the largest distance from that rest current, in percent of it. A copy of X through the switch's 1 ohm, the hold used with 10 uF, lags X by 0.27 us on 270 nF, which puts about -11 pF on X, and the held cell then oscillated (Start-up and states of the rectifier, Coupling range).
+- With `empty = 1` the start-up bench wakes the cell with a free 270 nF: empty in front of a source at VSS, empty in front of a source at VDD, and charged to the rest level of X in front of VSS, which the unpowered cell drains before the supply comes up. The supply ramps in 1 us after IBIAS, and VIN is free from the start. The run goes on for 120 ms after the supply is up, and `wake_ms` is the time from then to the last time step on which the output lies more than 2% from rest. An output still out at the end prints 120 and says so.
+- With `kick = 1` the start-up bench starts from the operating point instead, with VIN on 270 nF at the rest level of X. G2 is set to 0.25 V for 1 us, then 1 uA (`kick_ua`) flows into X for 20 us, and the output from 1.03 to 1.53 ms is compared with the rest current of the same operating point. With `preset = 0` and a small `kick_ua` the kick is a small signal, for the stability note. `ring_hz` counts the crossings of the window's mean output and gives the cycles between the first and last crossing over the time between them, or 0 where the output crosses fewer than two times or moves by less than 1% of rest. It reads a clean oscillation, such as that of VIN on 10 pF, and only half a cycle of a relaxation with bursts far apart.
+- The loop bench (`python3 -m raigm.loop`) moves the drains of MAT and MPAC off G1 in a copy of the cell's netlist and joins the two sides with a probe. At rest and at DC inputs of +-20 nA, +-200 nA, +-2 uA and +-4 uA from a current source beside VIN, it runs an AC sweep from 1 mHz to 1 GHz at 20 points a decade with 1 V in series and one with 1 A into the driving side, and combines them into Tian's return ratio. VIN sees 1 F, 10 pF with `small = 1`, or `coupling` farads (62 nF for the rows `loop_phase_margin_coupling` and `loop_gain_margin_coupling`). All points run in one ngspice process. The first sweep of a point finds its operating point by source stepping and the second tries Newton from the guess first. A point whose operating point fails or is false, whose two sweeps start from operating points more than 1 mV apart at X or 1% apart at the output, or any of whose nodes lies more than 0.15 V outside the supplies at the operating point, is run again alone with gmin stepping. The node check came with the compensation on S2: source stepping took a point at +4 uA, tt, -40 C, 1.2 V with X and the output right and the joints of RS2, RZ and S2 near 1e8 V, and the sweep from there read a gain margin of -36.8 dB. A point with X outside the supplies or a loop gain below 1 or of the wrong sign at 1 mHz prints `not regulating`, one with no unity crossing says so, and either fails the run. `miller = 1` measures the Miller loop alone and `hold = 1` the loop with the gate of MN2C held still (Stability of the rectifier).
 - The equilibria bench holds X with a voltage source, sweeps it from -0.3 to 1.5 V in 20 mV steps with VIN open, and writes the current into the cell to `sweep_x.txt`. `python3 -m raigm.equilibria`, run by the sign-off after the deck, counts the sign changes of that current and calls one stable where the current rises with X.
 - The step bench drives VIN from a voltage source at the rest level of X plus `idc` times 25 kOhm, for `idc` of +-20 nA, +-200 nA and +-2 uA. It steps the input by +10% and back, then by -10% and back, holding each level for one span. The span is 300 us at 20 nA and shrinks as 1/sqrt(idc), with the time step at 1/300 of it, because the loop is faster at higher currents and a 1 us step overstated the overshoot at +-2 uA by up to 4 points. The overshoot is the excursion past the final output, relative to the output step.
 
@@ -51,4 +52,4 @@ The first runs the schematic, and the second the extracted netlist with the Mont
 
 ## Resistor temperature coefficient
 
-The kit's combined models write the res_xhigh_po body as a voltage-dependent expression, so ngspice drops the tc1 and tc2 of its model card and RIN, RX, RZ, RS2 and RS5 hold their value from -40 to 85 C. The benches `transfer_rtc` and `halves_rtc` run `transfer.sp` and `halves.sp` through `python3 -m raigm.rtc`, a command bench that places one card after the run header. It redefines the sheet resistance of the run's res corner as the kit's own expression times 1 + tc1 (T - 25) + tc2 (T - 25)^2, with tc1 = -1.47e-3 - 5e-7 x sheet resistance and tc2 = 2.7e-6, as the kit's model card gives them. At 2000 ohm per square that is -13.9% at 85 C and +17.2% at -40 C. The rows `rectified_error_rtc` and `asymmetry_rtc` hold these benches at -40 and 85 C.
+The kit's combined models write the res_xhigh_po body as a voltage-dependent expression, so ngspice drops the tc1 and tc2 of its model card and RIN, RX, RZ, RS2 and RS5 hold their value from -40 to 85 C. The benches `transfer_rtc` and `halves_rtc` run `transfer.sp` and `halves.sp` through `python3 -m raigm.rtc`, a command bench that places one card after the run header. It redefines the sheet resistance of the run's res corner as the kit's own expression times 1 + tc1 (T - 25) + tc2 (T - 25)^2, with tc1 = -1.47e-3 - 5e-7 x sheet resistance and tc2 = 2.7e-6, as the kit's model card gives them. At 2000 ohm per square that is -13.9% at 85 C and +17.2% at -40 C. The rows `rectified_error_rtc` and `asymmetry_rtc` hold these benches at -40 and 85 C. `startup_rtc` runs `startup.sp` the same way for the wake-up row `startup_wake_rtc`. A parameter of the row that the deck defines (`empty`, for example) comes in as SIGNOFF_EMPTY and is set again after the deck's body, as the sign-off does for a deck of its own.
