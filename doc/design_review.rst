@@ -1,7 +1,7 @@
 Design review of the rectifier
 ==============================
 
-The table holds every fault found in the plan of the rectifier and in its circuit, with the case that shows it. Rows 1 to 12 come from the review of the plan before any design was run. Rows 13 and 14 are the cases of the second review of the plan. Rows 15 to 18 were found in transient and operating-point runs of the schematic while the first sizing was made. Rows 19 to 26 come from a review of the changed circuit, made with the benches of this repository and DC operating points on the schematic. Row 27 was found in the first whole sign-off runs on the extracted netlist. Rows 28 and 29 come from the start-up analysis that settled row 27. Rows 30 to 35 come from a fresh review of the circuit after row 26 and of the start-up change, made with the benches of this repository and decks of its own. Rows 36 to 39 are the cases of the review of the stability plan, before the loop bench was written, and row 40 is its fifth case, which goes with the mend. Rows 41 to 48 come from a fresh review of the first version of the loop mend, and rows 49 to 56 from a second fresh review of the mend as built, both made with the benches of this repository and decks of their own. A row whose fix is not built yet names the issue part that will build it, and a row whose figure is still unmet stands in ``signoff/pending``.
+The table holds every fault found in the plan of the rectifier and in its circuit, with the case that shows it. Rows 1 to 12 come from the review of the plan before any design was run. Rows 13 and 14 are the cases of the second review of the plan. Rows 15 to 18 were found in transient and operating-point runs of the schematic while the first sizing was made. Rows 19 to 26 come from a review of the changed circuit, made with the benches of this repository and DC operating points on the schematic. Row 27 was found in the first whole sign-off runs on the extracted netlist. Rows 28 and 29 come from the start-up analysis that settled row 27. Rows 30 to 35 come from a fresh review of the circuit after row 26 and of the start-up change, made with the benches of this repository and decks of its own. Rows 36 to 39 are the cases of the review of the stability plan, before the loop bench was written, and row 40 is its fifth case, which goes with the mend. Rows 41 to 48 come from a fresh review of the first version of the loop mend, and rows 49 to 56 from a second fresh review of the mend as built, both made with the benches of this repository and decks of their own. Row 57 is the port condition at VIN, found after the mend, and row 58 came up while the coupling range was set. Rows 59 to 65 are the cases of a fresh review of the coupling range, made with the same benches and copies of their decks. A row whose fix is not built yet names the issue part that will build it, and a row whose figure is still unmet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -165,8 +165,8 @@ The table holds every fault found in the plan of the rectifier and in its circui
    * - 31
      - With VIN on 10 pF instead of a charged coupling capacitor, a cold start with a 100 us supply ramp, or a 1 uA, 20 us disturbance at rest, leaves the cell in a relaxation oscillation with a period near 240 us. X swings from about 0.06 to 0.69 V and the output reaches 2.3 to 4.9 uA, at every corner tried. At tt, 27 C, 1.2 V 100 pF still rings, 300 pF settles and 1 nF wakes normally.
      - blocks a release
-     - The port table states that VIN must be driven from a low-impedance source through at least 1 nF. That bound comes from runs at tt, 27 C only. With 10 pF on each of VBA and VBT (ideal) the disturbance left the cell at rest at tt, 27 C, 1.2 V and ss, -40 C, 1.08 V, so the mend of row 30 may cover this too.
-     - project row ``startup_small_coupling`` (the start-up bench with VIN on 10 pF), listed in ``signoff/pending``.
+     - The port table first asked for at least 1 nF, a bound from runs at tt, 27 C only, which the tone cannot pass (row 57). It now states 62 to 270 nF, and this bound lies below that range.
+     - project row ``startup_small_coupling`` (the start-up bench with VIN on 10 pF), listed in ``signoff/pending``; rows ``loop_phase_margin_coupling`` and ``loop_gain_margin_coupling`` at the least capacitance of the range.
    * - 32
      - RS2 and RS5 cap the negative half near 3.5 uA, below the 4 uA peak of the 100 mV tone. At -4 uA of DC input the negative half reads -13 to -19% at every corner, with M2 left 24 mV below its cascode. The halves bench at 100 mV reads +13% at tt, 27 C, 1.08 V and +30% at ff, 85 C, 1.08 V. The transfer row passes at 100 mV only because the excess of the positive half (row 21) cancels the clip, and ``transfer_rtc`` at ff, 85 C, 1.08 V reads +8.66% at 50 mV and then -3.28% at 100 mV.
      - costs a row
@@ -185,8 +185,8 @@ The table holds every fault found in the plan of the rectifier and in its circui
    * - 35
      - The start-up bench starts with the coupling capacitor charged. From an empty 10 uF the negative half charges it through R_in at its limit of about 3.4 uA for as long as a run lasts, and with R_in Cin of 0.25 s the cell needs of the order of a second to reach rest (an estimate, not a run).
      - costs effort
-     - The port table states the wake-up time set by the system's coupling capacitor, or the system must precharge it. The start-up bench holds VIN at X until the cell is up, which stands for a charged capacitor.
-     - the port table of ``doc/rectifier/design.md``.
+     - The port takes at most 270 nF, which wakes the cell within 100 ms, the release time of the gain control. With the source at VDD at ss, -40 C, 1.2 V and the resistors' coefficient the run reads 91.2 ms, against 91.2 ms by hand, and 70.4 ms with the source at VSS (row 57).
+     - row ``startup_wake_rtc``; the coupling range in the design note.
    * - 36
      - The plan's loop bench drove VIN through R_in from a source only. With VIN on a coupling capacitor alone, X adds a second integrator, and a positive half of one integrator keeps about atan(omega_u R_in C_in) of phase margin: 8 degrees at 10 pF, 25 at 100 pF, 42 at 300 pF and 66 at 1 nF, which follows the runs of row 31. A bench that never loads VIN that way cannot see row 31.
      - costs a row
@@ -215,8 +215,8 @@ The table holds every fault found in the plan of the rectifier and in its circui
    * - 41
      - After the first version of the mend, 74 of 108 cold starts on the schematic missed 2%, the worst 17.7% at tt, 85 C, 1.08 V, and ff, 85 C read 14.6 to 16.0% against 0.0 to 1.1% before. ``ring_hz`` reads 0, so no oscillation is left: VIN is let go while X is still 0.44 mV from its final rest, which leaves about 14 nA of input on Cin for R_in Cin. GP3 is still 0.1 V from its rest then, because the M3 diode recovers on the sub-nanoamp current of M2.
      - blocks a release
-     - Not fixed. Traces of the cold start confirm GP3 (1.07 to 1.18 V over 1 ms after the start). A standing current of 5 nA through M3, with a matching current into G2, brings GP3 to rest within 20 us, but X still moves by 0.1 to 0.3 mV at the release, through the slow settling of G1 at rest after M2 has fired once in the power-up. That variant read 16.6% and failed a step run on settling, so it was not kept. As built, the 1 us ramps end up to 22.6% from rest and the 1 ms ramps up to 6.1% (Start-up and states of the rectifier, After the loop mend).
-     - rows ``startup`` and ``startup_mc``, listed in ``signoff/pending``.
+     - Not fixed in the circuit. Traces of the cold start confirm GP3 (1.07 to 1.18 V over 1 ms after the start). A standing current of 5 nA through M3, with a matching current into G2, brings GP3 to rest within 20 us, but X still moves by 0.1 to 0.3 mV at the release, through the slow settling of G1 at rest after M2 has fired once in the power-up. That variant read 16.6% and failed a step run on settling, so it was not kept. With 10 uF held by a copy of X the 1 us ramps ended up to 22.6% from rest. With the port's 270 nF held at the rest level of X (row 58) the same settling costs 0.6% at worst, and a capacitor that the power-up moves is bounded by the wake-up from an empty one.
+     - rows ``startup`` and ``startup_mc``; ``startup_wake_rtc``.
    * - 42
      - The first version of the mend cost the 2 mV tone 2.4 to 2.7 points (-9.07% at worst on the schematic, -9.39% on the extracted netlist). Doubling MC2 and MC5 cost 1.1 to 1.3 points and the direct capacitor from G1 to G2 1.0 to 1.5, and MC2 and MC5 carry the 4 uA peak at their first width too.
      - costs a row
@@ -230,8 +230,8 @@ The table holds every fault found in the plan of the rectifier and in its circui
    * - 44
      - With VIN on 10 pF the mended loop is worse than before (-30.6 to -74.1 degrees, every negative point unstable), and at the port's 1 nF it stays stable but below 50 degrees in places (38.2 degrees at rest at ff, -40 C, 1.08 V on the schematic, from a deck of the review).
      - costs effort
-     - None yet. The 10 pF rows lie outside the port's condition and stand as out of reach. The coupling range of the port goes with the VIN coupling repair, which should add loop rows at the least capacitance of the range.
-     - rows ``loop_phase_margin_small_coupling`` and ``loop_gain_margin_small_coupling``, listed in ``signoff/pending``.
+     - The port's range starts at 62 nF (row 57), where the loop keeps the margins it has with VIN on a source. The 10 pF rows lie far outside the range and stand as out of reach.
+     - rows ``loop_phase_margin_coupling`` and ``loop_gain_margin_coupling``; rows ``loop_phase_margin_small_coupling`` and ``loop_gain_margin_small_coupling``, listed in ``signoff/pending``.
    * - 45
      - With the clip of row 32 mended, the 100 mV tone shows row 21: +15.2% asymmetry at ff, 85 C, 1.08 V on the schematic, from a positive half that reads +15.2% at +4 uA DC, where M1 is near triode with X low.
      - costs a row
@@ -292,3 +292,48 @@ The table holds every fault found in the plan of the rectifier and in its circui
      - costs effort
      - None. It stays under the 1.5 uA of the row. A single copy with RXN three times the length of RX would save 80 nA for more resistor area.
      - row ``quiescent``.
+   * - 57
+     - The port table asked for at least 1 nF at VIN, a bound from the relaxation oscillation of row 31 and not from the signal. With R_in of 18.3 to 33.4 kOhm, 1 nF makes a high-pass at 4.8 to 8.7 kHz, so a 1 kHz tone reaches X at 11 to 21% of its amplitude and every transfer row misses by far more than 10%. The benches drove VIN through 10 uF, which passes the tone but needs about 3.4 s to wake the cell from an empty capacitor (R_in C_in times 10.1 at ss, -40 C).
+     - blocks a release
+     - The port takes 62 to 270 nF from a low-impedance source at any DC level between the supplies. 62 nF keeps the tone within 1% at the smallest R_in, and 270 nF wakes the cell within 100 ms (Rectifier circuit, Coupling range). The transfer bench takes the capacitance as ``coupling`` and prints ``source_error_pct`` against the source's amplitude, and weights its first half cycles so that a small capacitor carries no DC into the measured cycle.
+     - row ``rectified_error_coupling`` (-5.72% at worst); rows ``loop_phase_margin_coupling``, ``loop_gain_margin_coupling`` and ``startup_wake_rtc``; the start-up rows at 270 nF.
+   * - 58
+     - With the port's 270 nF the start-up bench's hold, a copy of X behind the switch's 1 ohm, lags X by 0.27 us, which acts on X as about -11 pF. The held cell swung X from 0.07 to 0.64 V every 19 us in the fourth start at tt, 27 C, 1.2 V, and the starts read up to 94631% from rest. With 10 uF the same hold lagged by 10 us and let VIN go at a delayed copy of X.
+     - costs a row
+     - The six starts hold VIN at the rest level of X, the mean of X over the reference run's window, which is where a charged coupling capacitor sits. The reference and the 10 pF start keep the copy. A copy behind 1 mOhm read 0.27% and the rest-level hold 1.42% in the start above (copies of the run's deck).
+     - rows ``startup`` and ``startup_mc``; ``tests/test_bench_startup.py`` (a cell whose X sits 1 mV high until 0.6 ms reads the closed form of a release at the rest level, 5.40% in the early starts, where a copy of X would read about 100%).
+   * - 59
+     - ``startup`` and ``startup_mc`` pass because VIN is held until the release. With the 270 nF charged to the rest level and no hold at ss, -40 C, 1.2 V, the 1 us ramps read 19.0% and the 1 ms ramps 47.3 and 90.8% at the end of the window, because the unpowered cell drains the capacitor through R_in before the supply comes up (5.5 uA for 20 us, 0.41 mV).
+     - costs effort
+     - The rows judge the cell with its input held, and any hold that does not lag X meets them: the rest-level hold reads 0.60% at worst over the corners, and the old copy of X behind 10 mOhm instead of 1 ohm read 0.014 to 0.111% at ss, -40 C, 1.2 V. A free capacitor is a wake-up, and no cell can bring the output back within the 1 ms of these rows once R_in C_in is 7 to 9 ms. The wake-up bench runs the charged capacitor that the unpowered cell drains as its third case: 18.0 ms.
+     - rows ``startup``, ``startup_mc`` and ``startup_wake_rtc``.
+   * - 60
+     - The wake-up bound leaves no room for the capacitor's tolerance. 297 nF (270 nF plus 10%) wakes in 100.4 ms at ss, -40 C, 1.2 V with the coefficient.
+     - costs a row
+     - The port table bounds the capacitance itself, tolerance and ageing included, so a 270 nF part must be specified as its largest value (a 220 nF part of 10% fits).
+     - the port table; row ``startup_wake_rtc`` at 270 nF.
+   * - 61
+     - 62 nF passes 1 kHz and not the low end of the audio band. At the smallest R_in it loses 42% at 100 Hz and 12.8% at 250 Hz. The transfer bench at ff, 85 C, 1.2 V with the capacitance scaled to the same w R_in C_in reads -31.4 to -33.6% for 100 Hz (6.2 nF) and -4.9 to -7.7% for 250 Hz (15.5 nF). 10% at 100 Hz needs 180 nF, and 1% at 100 Hz needs 611 nF, above the wake-up bound.
+     - costs effort
+     - None in the range, whose least value the 1 kHz tone of the specification sets. The design note gives the band that each capacitance keeps and the 180 nF that a system with a 100 Hz band edge must use.
+     - a listed miss; no row runs tones below 1 kHz.
+   * - 62
+     - The port said only "low-impedance source". The source's resistance adds to R_in: 1 kOhm loses another 5.2% of the tone, and 3.3 kOhm stretches the wake-up to 100.2 ms.
+     - costs a row
+     - The port table bounds it to 180 ohm, 1% of the smallest R_in.
+     - the port table; the benches drive VIN from an ideal source.
+   * - 63
+     - A dip of the supply with the source at VDD puts VIN about 1 V below VSS while Cin holds its charge, and about 30 uA flows out of X through R_in while the cell is off, which can forward-bias the junctions on X. Reasoned, not run. The recovery after a 1 ms dip is about 71 ms and after 10 ms about 88 ms by hand, below the empty capacitor's 91 ms.
+     - costs effort
+     - None. A dip case in the wake-up bench, with the least V(X) and the wake-up time, is not built.
+     - a listed miss.
+   * - 64
+     - Through 62 nF the 2 mV tone reads 1.26 to 1.76 points above the binding row through 10 uF at the same point, where the coupling alone would put it 0.41 to 0.74 points below, and the mean input current at 2 mV is larger with the capacitor than without. At 100 mV it reads 0.06 to 0.53 points below. The cell's input at X is therefore not a plain resistor at small tones, and the binding rows through 10 uF may not read what the cell does in the system at 2 mV.
+     - costs effort
+     - Not isolated. An AC run of the impedance into X at the operating point of the 2 mV tone would show whether it is reactive there. The weighted first half cycles of the transfer bench move the row by under 0.15 points on an ideal cell, so they are not the cause.
+     - row ``rectified_error_coupling``.
+   * - 65
+     - From an empty 270 nF in front of VDD the cell reports about 30 uA of input while it wakes, seven times the full scale, so the gain control takes it for a loud sound and releases only afterwards. The system then comes up in about 91 + 100 ms, not within one release time.
+     - costs effort
+     - The design note states the system's start-up as about 0.2 s, which is what the 3 Hz envelope filter needs on its own to settle from empty.
+     - the design note, Coupling range.

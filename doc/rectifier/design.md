@@ -8,13 +8,30 @@ The rectifier follows our reading of section 3.1 of "A current mode feed-forward
 |---|---|---|
 | VDD | supply | 1.2 V nominal, 1.08 V lowest binding |
 | VSS | supply | ground, the substrate |
-| VIN | input | input voltage, through R_in to the node X, AC-coupled by the system from a low-impedance source through at least 1 nF |
+| VIN | input | input voltage, through R_in to the node X, AC-coupled by the system through 62 to 270 nF, tolerance included, from a source of at most 180 ohm whose DC level lies anywhere from VSS to VDD (Coupling range) |
 | IBIAS | input | 40 nA reference drawn out of the pin by the bias generator, which must sink it down to 0.3 V (the pin sits one PMOS gate-source voltage below VDD) |
 | IOUT | output | rectified current sunk into the block, I_rest + \|I_in\|, for IOUT between 0.45 V and VDD - 0.15 V |
 
-With less than about 1 nF at VIN the cell can fall into a relaxation oscillation of microamps (design review row 31, from runs at tt, 27 C only). A coupling capacitor that starts empty charges through R_in with a time constant of R_in times its value (0.25 s with 10 uF), and the output is not at rest until it has (row 35).
+The coupling range sets the least capacitance by the tone and the largest by the wake-up time, and the stability bound of design review row 31 lies below both (Coupling range).
 
 The IOUT range is part of the interface. A load that lets IOUT fall below 0.45 V at the peak current (a narrow PMOS diode from VDD, for example) squeezes the output cascodes MC5 and MC6, and the block then loses current at the peaks. The sign-off runs the transfer and halves benches with IOUT held at both ends of the range as well as at vdd/2.
+
+## Coupling range
+
+X is held by the loop, so the coupling capacitor C_in and R_in form a high-pass in front of it, and the current that reaches X is Vpk / R_in times w R_in C_in / sqrt(1 + (w R_in C_in)^2). R_in runs from 20.9 kOhm (ff) to 28.3 kOhm (ss) in the transfer runs of the mend's whole sign-off, which hold the resistors still over temperature (design review row 22), and from 18.27 kOhm at ff, 85 C to 33.38 kOhm at ss, -40 C in its `transfer_rtc` runs, which apply the kit's coefficient. The range is worked out with the latter.
+
+- Least capacitance. The tone stays within 1% of its amplitude where w R_in C_in / sqrt(1 + (w R_in C_in)^2) >= 0.99, that is w R_in C_in >= 0.99 / sqrt(1 - 0.99^2) = 7.02. At 1 kHz and the smallest R_in, C_in >= 7.02 / (2 pi x 1 kHz x 18.27 kOhm) = 61.1 nF, so the port takes at least 62 nF. With 62 nF the tone loses 0.97% at ff, 85 C with the coefficient, 0.74% at the 20.9 kOhm of ff in ngspice and 0.41% at ss. The bound holds at 1 kHz and above. A tone at f loses 1% where C_in is 61.1 nF x 1 kHz / f, so 270 nF keeps it down to 226 Hz, while 62 nF loses 42% at 100 Hz. A system that needs 100 Hz within 10% must use at least 180 nF (w R_in C_in of 2.07), and 1% at 100 Hz (611 nF) lies beyond the wake-up bound below.
+- Largest capacitance. From an empty capacitor the input starts at (X - V_source) / R_in, and once the loop holds X it decays as exp(-t / (R_in C_in)). The output is awake, within the 2% of the start-up row, when the input has fallen to 0.02 I_rest: t_wake = R_in C_in ln(|X - V_source| / (0.02 I_rest R_in)). It is longest with the source at VDD at ss, -40 C, 1.2 V. With the kit's coefficient, R_in is 33.38 kOhm, I_rest 62.95 nA and X rests at 0.188 V (the reference run of the wake-up bench), so |X - V_source| = 1.012 V against 0.02 x 62.95 nA x 33.38 kOhm = 42.0 uV, and ln(24 080) = 10.09. A wake-up within 100 ms therefore needs C_in <= 100 ms / (10.09 x 33.38 kOhm) = 297 nF, so the port takes at most 270 nF, 90.9 ms by this estimate and 91.2 ms in the run of `startup_wake_rtc`. The bound is on the capacitance itself, so a part's tolerance and ageing must stay inside it: 270 nF plus 10% (297 nF) wakes in 100.4 ms.
+- The wake-up time. The gain control that the rectifier feeds releases in 100 ms, and its envelope filter sets that with a corner of 3 Hz, a time constant of 53 ms ("A current mode feed-forward gain control system for a 0.8 V CMOS hearing aid", section 2.2). While the capacitor charges, the cell reports an input of up to 30 uA, seven times the full scale, which the gain control takes for a loud sound and then releases. A wake-up within 100 ms therefore brings the system up in about 0.2 s, which is what the 3 Hz filter needs on its own to come within 2% from empty (4 time constants, 0.21 s).
+- The source. Its resistance adds to R_in, so at most 180 ohm (1% of the smallest R_in) keeps the tone's extra loss under 1% and lengthens the wake-up by 0.5%. The benches drive VIN from an ideal source.
+- Stability. With VIN on 10 pF the cell falls into a relaxation oscillation, and before the loop mend 100 pF still rang at tt, 27 C, 1.2 V while 300 pF settled (design review rows 31 and 36). That bound lies below the range and does not set it. On 62 nF the loop keeps the margins it has with VIN on a source, at least 53.7 degrees and 12.8 dB (rows `loop_phase_margin_coupling` and `loop_gain_margin_coupling`), because the phase that C_in takes at the unity-gain frequency, atan(1 / (w_u R_in C_in)), is under 0.2 degrees at the 47 kHz and more at which the loop crosses unity.
+
+These rows hold the range:
+
+- `rectified_error_coupling` runs the transfer bench through 62 nF and compares the output with the source's amplitude. It reads -5.72 to +4.69% on the extracted netlist, where the binding row through 10 uF reads -7.38 to +5.01%. At 2 mV it reads 1.26 to 1.76 points above the binding row at the same point, where the coupling alone would put it 0.41 to 0.74 points below, so the cell's input is not a plain resistor at small tones (design review row 64). At 100 mV it reads 0.06 to 0.53 points below.
+- `loop_phase_margin_coupling` and `loop_gain_margin_coupling` load VIN with 62 nF.
+- `startup` and `startup_mc` start the cell with 270 nF held at the rest level of X until 200 us after the supply is up, so they judge the cell alone.
+- `startup_wake_rtc` wakes it with a free 270 nF, empty in front of a source at VSS or at VDD, or charged to the rest level and drained by the unpowered cell (Start-up and states of the rectifier, Coupling range).
 
 ## Operation
 
@@ -36,9 +53,10 @@ The reference enters the PMOS diode MPB. MPX and MPT copy it into the NMOS diode
 
 - Tones of 1 mV and below (the stretch row) lose 7.5 to 29%.
 - The mirrors are 16 um2 (NMOS) and 72 um2 (PMOS), so the mismatch rows miss by a factor of three to four. Sized up to the areas the mismatch row needs, the mended cell's negative half loses its phase margin (Sizing of the rectifier, The scale-up on the mended circuit), so the sizing must trade the two.
-- After a cold start with a supply ramp of 1 us, the output ends up to 22.6% from rest, with no oscillation left: the coupling capacitor is let go while X still settles and keeps a few nanoamps of input for R_in C_in (Start-up and states of the rectifier).
+- From an empty coupling capacitor of 270 nF the cell takes up to 91 ms to wake, and after a cold start X settles slowly once M2 has fired in the power-up, which a held input shows as up to 0.6% at the end of the start-up window (Start-up and states of the rectifier).
+- Tones below 1 kHz lose more in the coupling than the 1% that sets the least capacitance (42% at 100 Hz through 62 nF). A dip of the supply with the source at VDD drives VIN about 1 V below VSS, which no run holds yet (design review rows 61 and 63).
 - At 100 mV the positive half gains up to 17% at ff, 85 C, where M1 is near triode with X low (design review rows 21 and 45).
 - ngspice holds the xhigh_po resistors constant over temperature with the kit's combined models (row 22). With the kit's coefficient applied by the `_rtc` rows, the asymmetry at ff, 85 C reads 5.5% against 5% on the extracted netlist.
-- With VIN on 10 pF, below the port's 1 nF, the loop is unstable and the cell relaxes (row 31).
+- With VIN on 10 pF, far below the port's 62 nF, the loop is unstable and the cell relaxes (row 31).
 - On the schematic the gain margin at rest is 9.2 dB at ff, 27 C, 1.2 V, through the gate-drain capacitance of MAT into the bias (Stability of the rectifier, The mend). The row on the extracted netlist reads 16.5 dB or more at rest, with the layout's wiring.
 - The loop is weakest at the hand-over, between the bench's points: 43.8 degrees at -0.8 nA at tt, -40 C, 1.2 V (design review row 49).

@@ -2,12 +2,14 @@
 
 The rectifier is one feedback loop around X with two halves, and its stability is judged by the return ratio at G1. The loop bench (`python3 -m raigm.loop`, bench `loop` of `signoff/rectifier.toml`) breaks the wire from the drains of MAT and MPAC to the rest of G1 in a copy of the cell's netlist and measures Tian's return ratio there. It runs one AC sweep with a 1 V series source between the two sides and one with a 1 A current into the driving side, and combines the voltage ratio Tv and the current ratio Ti as T = (Tv Ti - 1) / (Tv + Ti + 2), so the loading of the break is accounted for. Every gate on G1 (M1, M6, MN2, MN2X), the plate of CC and all of G1's extracted wire capacitance stay on the load side. The copy differs from the netlist only in the two moved drains and the probe (tests/test_loop.py holds this on the schematic and on the extracted netlist).
 
-The bench measures the loop at rest, at the six DC inputs of the step bench (+-20 nA, +-200 nA, +-2 uA) and at +-4 uA, the peak of the 100 mV tone through R_in. The DC input comes from a current source beside VIN, and VIN sees either 1 F, a short from the 1 mHz bottom of the sweep up, which is the port's condition of a source through R_in, or 10 pF alone (`small = 1`), the load of design review row 31. At each point it prints the low-frequency gain, the unity-gain frequency, the phase margin at the worst unity crossing, the gain margin at the worst crossing of -180 degrees, and the Nyquist count of closed-loop pole pairs in the right half plane. A point whose operating point has X outside the supplies, or whose loop gain is below 1 or positive feedback at 1 mHz, prints `not regulating` and fails the run, as does a point with no unity crossing.
+The bench measures the loop at rest, at the six DC inputs of the step bench (+-20 nA, +-200 nA, +-2 uA) and at +-4 uA, the peak of the 100 mV tone through R_in. The DC input comes from a current source beside VIN, and VIN sees 1 F, a short from the 1 mHz bottom of the sweep up, which stands for a source through R_in, 62 nF (`coupling`), the least coupling capacitance of the port, or 10 pF alone (`small = 1`), the load of design review row 31. At each point it prints the low-frequency gain, the unity-gain frequency, the phase margin at the worst unity crossing, the gain margin at the worst crossing of -180 degrees, and the Nyquist count of closed-loop pole pairs in the right half plane. A point whose operating point has X outside the supplies, or whose loop gain is below 1 or positive feedback at 1 mHz, prints `not regulating` and fails the run, as does a point with no unity crossing.
 
 | row | figure | limit | load |
 |---|---|---|---|
 | `loop_phase_margin` | `loop.phase_margin_deg` | at least 50 degrees | source through R_in |
 | `loop_gain_margin` | `loop.gain_margin_db` | at least 10 dB | source through R_in |
+| `loop_phase_margin_coupling` | `loop.phase_margin_deg` | at least 50 degrees | 62 nF |
+| `loop_gain_margin_coupling` | `loop.gain_margin_db` | at least 10 dB | 62 nF |
 | `loop_phase_margin_small_coupling` | `loop.phase_margin_small_deg` | at least 50 degrees | 10 pF |
 | `loop_gain_margin_small_coupling` | `loop.gain_margin_small_db` | at least 10 dB | 10 pF |
 
@@ -141,7 +143,7 @@ At the positive points the closed loop built from the bench's two runs gives the
 
 ## Which rows judge rest
 
-The loop rows are necessary for rest and not sufficient. A loop that meets them at every bias point can still hold a large-signal cycle such as that of row 28, which leaves the small-signal region at G2. Rest is judged by the start-up rows, which run transients: `startup` (cold starts with VIN on a charged coupling capacitor), `startup_mc` (the same over mismatch), `startup_kick` (a large kick at rest) and `startup_small_coupling` (VIN on 10 pF, outside the port's condition). `startup_states` counts DC states and sees none of this (design review row 34).
+The loop rows are necessary for rest and not sufficient. A loop that meets them at every bias point can still hold a large-signal cycle such as that of row 28, which leaves the small-signal region at G2. Rest is judged by the start-up rows, which run transients: `startup` (cold starts with VIN on a charged coupling capacitor), `startup_mc` (the same over mismatch), `startup_kick` (a large kick at rest), `startup_wake_rtc` (a wake-up from an empty coupling capacitor) and `startup_small_coupling` (VIN on 10 pF, outside the port's condition). `startup_states` counts DC states and sees none of this (design review row 34).
 
 ## What a mend must change
 
@@ -191,7 +193,7 @@ From the whole sign-off of the mend on the extracted netlist (`signoff run signo
 | tt, 85 C, 1.08 V | 64.6 (-4 uA, 7.93e+04) | 18.9 (-2 uA, 7.927e+05) |
 | tt, 85 C, 1.2 V | 67.1 (-200 nA, 8.54e+04) | 18.5 (rest, 1.084e+05) |
 
-Every point regulates, -4 uA included, and no point is unstable by the Nyquist count. The least phase margin sits at -4 uA at ff, and the least gain margin at -2 uA at ss, -40 C. With VIN on 10 pF the mended loop is worse than before (-25.1 to -65.5 degrees and -31.0 to -35.7 dB, all at -20 nA, against -17.5 to -41.5 degrees and -12.2 to -25.3 dB at -2 uA before), because the second integrator at X now meets a negative half that is faster at tens of nanoamps. Those rows lie outside the port's condition and stand as out of reach in `signoff/pending`.
+Every point regulates, -4 uA included, and no point is unstable by the Nyquist count. The least phase margin sits at -4 uA at ff, and the least gain margin at -2 uA at ss, -40 C. With VIN on 10 pF the mended loop is worse than before (-25.1 to -65.5 degrees and -31.0 to -35.7 dB, all at -20 nA, against -17.5 to -41.5 degrees and -12.2 to -25.3 dB at -2 uA before), because the second integrator at X now meets a negative half that is faster at tens of nanoamps. Those rows lie outside the port's condition and stand as out of reach in `signoff/pending`. With VIN on 62 nF, the least coupling capacitance of the port, every point reads the margins of the source case within 0.1 degrees and 0.01 dB (53.66 degrees at -4 uA, ff, 85 C, 1.08 V and 12.77 dB at -2 uA, ss, -40 C, 1.2 V, rows `loop_phase_margin_coupling` and `loop_gain_margin_coupling`).
 
 ### Before and after
 
