@@ -330,7 +330,7 @@ The table holds every fault found in the plan of the rectifier and in its circui
    * - 64
      - Through 62 nF the 2 mV tone reads 1.26 to 1.76 points above the binding row through 10 uF at the same point, where the coupling alone would put it 0.41 to 0.74 points below, and the mean input current at 2 mV is larger with the capacitor than without. At 100 mV it reads 0.06 to 0.53 points below. The cell's input at X is therefore not a plain resistor at small tones, and the binding rows through 10 uF may not read what the cell does in the system at 2 mV.
      - costs effort
-     - Not isolated. An AC run of the impedance into X at the operating point of the 2 mV tone would show whether it is reactive there. The weighted first half cycles of the transfer bench move the row by under 0.15 points on an ideal cell, so they are not the cause.
+     - Not isolated. Under the 2 mV tone at tt, 27 C, 1.2 V, X swings by 1.42 mV peak to peak with either capacitor, a third of the tone, mostly at the hand-over between the halves, and the mean of abs(I_in) is 1.5% larger through 62 nF (copies of the two runs' decks that write the nodes out). How VIN's impedance meets that swing sets the current, so the row and the binding row differ by more than the coupling alone. The weighted first half cycles of the transfer bench move the row by under 0.15 points on an ideal cell, so they are not the cause.
      - row ``rectified_error_coupling``.
    * - 65
      - From an empty 270 nF in front of VDD the cell reports about 30 uA of input while it wakes, seven times the full scale, so the gain control takes it for a loud sound and releases only afterwards. The system then comes up in about 91 + 100 ms, not within one release time.
