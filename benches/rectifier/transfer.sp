@@ -28,7 +28,8 @@ Vout IOUT 0 {iout_v > 0 ? iout_v : (iout_top > 0 ? vdd - iout_top : vdd/2)}
 * first half cycle of each tone therefore runs at (new + carry old) / (1 + carry), which lands Cin
 * on the charge of the new tone, so no DC input rides on the measured cycle. With 10 uF that is
 * the mean of the two amplitudes within 0.05% of the step. R_in is taken as 25 kOhm here: at the
-* 62 nF of the coupling row, an R_in from 18 to 34 kOhm leaves Cin off by under 0.15% of the tone.
+* 62 nF of the coupling row, an ideal cell with an R_in of 18.27 or 33.4 kOhm reads within 0.15
+* points of a steady tone.
 .param carry = {exp(-0.5m / (25k * coupling))}
 Venv ENV 0 PWL(0m 0 0.5m 0 0.5001m {2m/(1+carry)} 1m {2m/(1+carry)} 1.0001m 2m 2m 2m
 + 2.0001m {(3m+carry*2m)/(1+carry)} 2.5m {(3m+carry*2m)/(1+carry)} 2.5001m 3m 3.5m 3m
