@@ -33,7 +33,8 @@ build/tables/%.npz: raigm/table.py raigm/spice.py raigm/kit.py
 build/tables/tt/pelgrom.json: raigm/pelgrom.py raigm/table.py raigm/spice.py raigm/kit.py
 	$(RAIGM) pelgrom --corner tt $(if $(JOBS),-j $(JOBS))
 
-test: tables
+# The tests read the tables and the cell's netlist and layout
+test: tables rectifier
 	$(PYTHON) -m pytest -q
 
 signoff:

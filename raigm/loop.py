@@ -161,39 +161,305 @@ def hold_gate(text, cell="rectifier", drain=HOLD_DRAIN, gate=HOLD_GATE, held=HEL
     return "\n".join(lines[:end] + added + lines[end:]), moved
 
 
+# M2
+# The negative half hands the input over to M2 as the input goes below the trip: the sweep reads
+# its current through a 0 V source moved into its source, in the copy of the netlist that the bench
+# runs, where it changes no node voltage.
+M2_GATE = "G2"
+M2_SOURCE = "S2"
+AMMETER_NET = "S2_AMM"
+AMMETER = "amm"
+
+
+def with_ammeter(text, cell="rectifier"):
+    """The netlist with a 0 V source in the source of M2, every nfet with its gate on G2 and a channel
+    end on S2, so that the current of M2 can be read. Returns the new text and the moved devices."""
+    lines, start, end = _lines_of(text, cell)
+    nets = set()
+    moved = []
+    for index, pieces, words, model in _elements(lines, start, end):
+        nets.update(word.lower() for word in words[1:model])
+        ends = channel(words, model)
+        if not ends or words[2].lower() != M2_GATE.lower() or "nfet" not in words[model].lower():
+            continue
+        for terminal in ends:
+            if words[terminal].lower() == M2_SOURCE.lower():
+                pieces[2 * terminal] = AMMETER_NET
+                moved.append(words[0])
+                lines[index] = "".join(pieces)
+                break
+    if AMMETER_NET.lower() in nets:
+        raise LoopError(f"the cell already has a net {AMMETER_NET}")
+    if not moved:
+        raise LoopError(f"no nfet of {cell} has its gate on {M2_GATE} and a channel end on {M2_SOURCE}, "
+                        "where the bench reads the current of M2")
+    added = [f"V{AMMETER} {AMMETER_NET} {M2_SOURCE} 0"]
+    return "\n".join(lines[:end] + added + lines[end:]), moved
+
+
 # DECKS
-def deck(header, netlist, root, coupling, points, gmin=False, net=NET, drive=DRIVE, probe=PROBE):
+def _bench_lines(header, netlist, root, coupling, options, drive="Iin 0 VIN DC 0"):
+    root = Path(root).resolve()
+    return ["rectifier loop gain", f".include {header}", f".include {netlist}", f".include {root / PARAMS}",
+            f".option {options} rshunt=1e15 klu", "Vdd VDD 0 {vdd}", "Vss VSS 0 0", "Ibias IBIAS 0 {ibias}",
+            "Vout IOUT 0 {vdd/2}", f"Cvin VIN 0 {coupling:g}", drive, "Xdut VDD VSS VIN IBIAS IOUT rectifier"]
+
+
+def deck(header, netlist, root, coupling, points, gmin=False, net=NET, drive=DRIVE, probe=PROBE, nodeset=None,
+         numbers=None, data=None):
     """One deck for a list of (name, idc) bias points: their operating points, then an AC run with each injection.
 
     A current source beside VIN feeds the DC input, and VIN sees a capacitor of `coupling` farads
     to ground: a source through a coupling capacitor, since the source is a short at every swept
     frequency. Each point's vectors are destroyed after it, so a failed analysis can't leave an
-    older point's values to be read as its own.
+    older point's values to be read as its own. numbers name the points' sections and files (by
+    default 0, 1, ...), and data is the folder of the files (by default ngspice's own).
+
+    nodeset, the lines of a guess of every node at the point (one point only), makes both runs try
+    Newton from the guess first and fall back to source stepping. Without it the deck holds the
+    guess of benches/rectifier/nodeset.spice near rest; the first run finds its operating point by
+    source stepping alone (gmin stepping alone with gmin), as the other benches do, and the second
+    tries Newton first.
     """
     root = Path(root).resolve()
-    lines = ["rectifier loop gain", f".include {header}", f".include {netlist}", f".include {root / PARAMS}",
-             f".option gminsteps={1 if gmin else 0} noopiter rshunt=1e15 klu",
-             "Vdd VDD 0 {vdd}", "Vss VSS 0 0", "Ibias IBIAS 0 {ibias}", "Vout IOUT 0 {vdd/2}",
-             f"Cvin VIN 0 {coupling:g}", "Iin 0 VIN DC 0",
-             "Xdut VDD VSS VIN IBIAS IOUT rectifier", f".include {root / NODESET}"]
+    numbers = list(range(len(points))) if numbers is None else list(numbers)
+    if len(numbers) != len(points):
+        raise LoopError(f"{len(points)} points and {len(numbers)} numbers")
+    if nodeset is not None and len(points) != 1:
+        raise LoopError("a guess of every node serves one point")
+    stepping = f"gminsteps={1 if gmin else 0}"
+    lines = _bench_lines(header, netlist, root, coupling, stepping if nodeset is not None else f"{stepping} noopiter")
+    lines += list(nodeset) if nodeset is not None else [f".include {root / NODESET}"]
+    folder = "" if data is None else f"{Path(data).resolve()}/"
 
-    # The first AC run of a point finds its operating point by source stepping alone, as the other
-    # benches do. The second tries Newton from the guess first, which converges where the positive
-    # half is on and falls back to source stepping where not. Both keep their operating point
-    # (keepopinfo), and the check holds the second to the first.
+    # Both runs keep their operating point (keepopinfo), and the check holds the second to the first
     save = f"v(xdut.{drive.lower()}) v(xdut.{net.lower()}) i(v.xdut.v{probe})"
     control = [".control", "set wr_singlescale", "set wr_vecnames", "option keepopinfo"]
-    for number, (_, idc) in enumerate(points):
+    for number, (_, idc) in zip(numbers, points):
         control.append(f'echo "section point{number}"')
         for run, inject in zip(RUNS, (0, 1)):
-            control += ["option noopiter" if inject == 0 else "option noopiter=0",
-                        *([f"alter iin dc = {idc:g}"] if inject == 0 else []),
+            if nodeset is None:
+                control.append("option noopiter" if inject == 0 else "option noopiter=0")
+            control += [*([f"alter iin dc = {idc:g}"] if inject == 0 else []),
                         f"alter @v.xdut.v{probe}[acmag] = {1 - inject}", f"alter @i.xdut.i{probe}[acmag] = {inject}",
-                        f"ac {SWEEP}", f"wrdata point{number}_{run}.txt {save}"]
+                        f"ac {SWEEP}", f"wrdata {folder}point{number}_{run}.txt {save}"]
             control += ["setplot previous", "let level = v(xdut.x)", "let idle = -i(vout)",
-                        f'echo "operating point of the {run} run in $curplot: x = $&level, output = $&idle"',
-                        "print all", "destroy all"]
+                        f"let carried = i(v.xdut.v{AMMETER})",
+                        f'echo "operating point of the {run} run in $curplot: x = $&level, output = $&idle, '
+                        f'm2 = $&carried"', "print all", "destroy all"]
     return "\n".join(lines + control + ['echo "section end"', ".endc", ".end", ""])
+
+
+# THE SWEEP
+# ngspice's dc sweep starts every point from scratch under the sign-off's ngbehavior=hsa, and on
+# this cell every point then falls back to source stepping. The sweep is therefore a slow ramp of
+# the input in one transient, with the loop closed and VIN on 62 nF, where each step starts from the
+# last: +20 nA to -20 nA in 8 s, from an operating point at +20 nA found by source stepping alone,
+# as the other benches find theirs. Each point of the hand-over checks its share of the rise again
+# at its own operating point (SHARE_CHECK), so a ramp too fast to follow fails. Legs out to the
+# fixed points beyond +-20 nA give each point a guess of every node; there only the ends of the
+# legs matter. A leg other than the sweep's that fails or leaves the supplies leaves its points to
+# source stepping from the guess near rest. A ramp that began at rest and rose to +20 nA first ran
+# away (X above 2 V) in one of 40 mismatch samples at ss, -40 C, 1.2 V, where M2 carries 7 nA at
+# rest and hands over near +6.6 nA; the ramp down from +20 nA did not.
+SWEEP_TOP = 20e-9  # A, the sweep runs from +SWEEP_TOP to -SWEEP_TOP
+SWEEP_COUPLING = 62e-9  # F at VIN, the least of the port's range
+LEGS = {  # file: (seconds, amperes) of the input
+    "negative": ((0, 20e-9), (8, -20e-9), (8.2, -200e-9), (8.4, -2e-6), (8.6, -4e-6)),
+    "positive": ((0, 0.0), (0.2, 20e-9), (0.4, 200e-9), (0.6, 2e-6), (0.8, 4e-6)),
+}
+SWEEP_LEG = ("negative", 0, 1)  # the file and the knots between which the input falls from +20 nA to -20 nA
+HELD_NODES = ("v(vin)", "v(xdut.x)")
+STEP = 10e-3  # s, the longest time step: 0.05 nA of the sweep
+
+
+def sweep_deck(header, netlist, root):
+    """The deck of the sweep: each leg a transient from rest, written to LEG.raw."""
+    lines = _bench_lines(header, netlist, root, SWEEP_COUPLING, "gminsteps=0 noopiter", "Iin 0 VIN DC 0 PWL(0 0 1 0)")
+    lines.append(f".include {Path(root).resolve() / NODESET}")
+    control = [".control", "set filetype=binary"]
+    for leg, knots in LEGS.items():
+        values = " ".join(f"{time:g} {amps:g}" for time, amps in knots)
+        control += [f'echo "section {leg}"', f"alter @iin[pwl] = [ {values} ]",
+                    f"tran {STEP:g} {knots[-1][0]:g} 0 {STEP:g}", f"write {leg}.raw", "destroy all"]
+    return "\n".join(lines + control + ['echo "section end"', ".endc", ".end", ""])
+
+
+def read_raw(path):
+    """Vectors of a real binary raw file by their names as ngspice wrote them, such as v(xdut.g2) and i(vdd)."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"no raw file at {path}")
+    data = path.read_bytes()
+    mark = data.find(b"Binary:\n")
+    if mark < 0:
+        raise LoopError(f"{path} is not a binary raw file")
+    fields, names, listing = {}, [], False
+    for line in data[:mark].decode(errors="replace").splitlines():
+        if listing:
+            words = line.split()
+            if len(words) != 3 or not words[0].isdigit():
+                raise LoopError(f"{path}: garbled variable line {line!r}")
+            names.append(words[1].lower())
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+        listing = key.strip().lower() == "variables"
+    if "complex" in fields.get("flags", "").lower():
+        raise LoopError(f"{path} holds complex data")
+    try:
+        count, rows = int(fields["no. variables"]), int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise LoopError(f"{path} has no variable or point count") from None
+    if count != len(names) or not names or names[0] != "time":
+        raise LoopError(f"{path} names {len(names)} variables, counts {count}, and must begin with time")
+    body = data[mark + len(b"Binary:\n"):]
+    if len(body) != 8 * count * rows:
+        raise LoopError(f"{path} holds {len(body)} bytes of data, not {8 * count * rows}")
+    values = np.frombuffer(body, dtype="<f8").reshape(rows, count)
+    if not np.all(np.isfinite(values)):
+        raise LoopError(f"{path} holds a value that is not a finite number")
+    if rows < 2 or np.any(np.diff(values[:, 0]) <= 0):
+        raise LoopError(f"{path}: time does not rise from row to row")
+    return {name: values[:, index].copy() for index, name in enumerate(names)}
+
+
+class NoGuess(LoopError):
+    pass
+
+
+@dataclass
+class Ramp:
+    """The legs of the sweep: for each, its knots (s, A) and its vectors."""
+    legs: dict
+
+    def sweep(self):
+        """Input and current of M2 over the sweep from +20 nA to -20 nA."""
+        leg, first, last = SWEEP_LEG
+        knots, vectors = self.legs[leg]
+        (start, _), (stop, _) = knots[first], knots[last]
+        time = vectors["time"]
+        chosen = (time >= start) & (time <= stop)
+        inputs = np.interp(time[chosen], *zip(*knots))
+        return inputs, vectors[f"i(v.xdut.v{AMMETER})"][chosen]
+
+    def state(self, idc):
+        """Every node voltage of the sweep where its input is idc (the sweep itself first, then the legs)."""
+        leg, first, _ = SWEEP_LEG
+        order = [(leg, first)] + [(name, index) for name, knots in LEGS.items()
+                                  for index in range(len(knots) - 1) if (name, index) != (leg, first)]
+        for name, index in order:
+            if name not in self.legs:
+                continue
+            knots, vectors = self.legs[name]
+            (t0, i0), (t1, i1) = knots[index], knots[index + 1]
+            if i0 != i1 and min(i0, i1) <= idc <= max(i0, i1):
+                when = t0 + (idc - i0) / (i1 - i0) * (t1 - t0)
+                return {node[2:-1]: float(np.interp(when, vectors["time"], values)) for node, values in vectors.items()
+                        if node.startswith("v(") and "#" not in node}
+        raise NoGuess(f"the sweep does not reach {idc * 1e9:.4g} nA")
+
+
+def run_sweep(folder, header, netlist, root, vdd):
+    """Run the sweep in folder and return its Ramp, with the legs that ran to their end inside the
+    supplies; a sweep whose own leg fails says so."""
+    folder = Path(folder)
+    try:
+        output, failed = spice.run(sweep_deck(header, netlist, root), folder, spiceinit=False, check=False), None
+    except spice.SpiceError as error:
+        # ngspice exits with 1 when any transient aborts; the leg that did is found by its lines below
+        log = folder / "run.log"
+        output, failed = (log.read_text(errors="replace") if log.is_file() else ""), error
+    try:
+        parts = sections(output)
+    except LoopError:
+        raise LoopError("the sweep of the input stopped before its end") from None
+    legs = {}
+    for leg, knots in LEGS.items():
+        try:
+            if leg not in parts:
+                raise LoopError(f"the sweep printed no section {leg}")
+            if _trouble(parts[leg]):
+                raise LoopError(f"its transient did not converge: {_trouble(parts[leg])}",
+                                f"its transient stopped early (see {folder / 'run.log'})")
+            vectors = read_raw(folder / f"{leg}.raw")
+            if vectors["time"][-1] < knots[-1][0] * (1 - 1e-6):
+                raise LoopError(f"its transient stopped at {vectors['time'][-1]:.4g} s")
+            # The input and X, which the loop holds, show a ramp that runs away; the points check every node
+            for name, values in vectors.items():
+                if name in HELD_NODES and not -NODE_MARGIN <= values.min() <= values.max() <= vdd + NODE_MARGIN:
+                    raise LoopError(f"node {name[2:-1]} leaves the supplies, from {values.min():.4g} V to "
+                                    f"{values.max():.4g} V")
+            legs[leg] = (knots, vectors)
+        except LoopError as error:
+            if leg == SWEEP_LEG[0]:
+                raise LoopError(f"the sweep of the input failed: {error.args[0]}") from None
+            # The sign-off voids a run that prints ngspice's words for a failure, so the note leaves them in the log
+            print(f"loop: the leg of the sweep to {knots[-1][1] * 1e9:+.4g} nA gives no guess: {error.args[-1]}; "
+                  "its points start from the guess near rest", file=sys.stderr)
+    if failed is not None and len(legs) == len(LEGS):
+        raise LoopError(f"the sweep of the input failed: {failed}")
+    return Ramp(legs)
+
+
+# THE HAND-OVER
+SHARES = (0.01, 0.02, 0.03, 0.05, 0.1, 0.25, 0.5, 0.99)  # of M2's rise, the points across the hand-over
+REST_SIDE = 0.0025  # the share of the point on the side of rest
+FAR_SIDE = 0.25  # of the input from the 1% to the 99% point, the step beyond the 99% point
+LEAST_RISE = 0.05  # of the input at the end of the sweep, 1 nA: less is no hand-over
+SHARE_CHECK = (0.25, 0.002)  # the share at a point's own operating point against the sweep's, of the share and absolute
+
+
+@dataclass
+class HandOver:
+    least: float  # A, M2's least current in the sweep
+    top: float  # A, M2's current at the end of the sweep
+    inputs: dict  # A of input, by share of the rise
+
+    @property
+    def rise(self):
+        return self.top - self.least
+
+    def share(self, current):
+        return (current - self.least) / self.rise
+
+    def points(self):
+        """(name, input, share) of the points the bench adds: the rest side, the shares, and beyond;
+        the point beyond has no share to check."""
+        chosen = [(REST_SIDE, self.inputs[REST_SIDE])] + [(share, self.inputs[share]) for share in SHARES]
+        found = [(f"{share * 100:g}% of the hand-over, {idc * 1e9:+.3g} nA", idc, share) for share, idc in chosen]
+        low, high = self.inputs[SHARES[0]], self.inputs[SHARES[-1]]
+        beyond = high + FAR_SIDE * (high - low)
+        return found + [(f"beyond the hand-over, {beyond * 1e9:+.3g} nA", beyond, None)]
+
+
+def handover(inputs, currents, end=-SWEEP_TOP):
+    """The inputs at which M2's current has made each share of its rise, from its least value in the
+    sweep to its value at the end (-20 nA), in either order of the sweep's rows."""
+    inputs, currents = np.asarray(inputs, dtype=float), np.asarray(currents, dtype=float)
+    if inputs.ndim != 1 or inputs.shape != currents.shape or len(inputs) < 3:
+        raise LoopError(f"the sweep holds {inputs.shape} inputs and {currents.shape} currents of M2, "
+                        "and needs at least 3 of each")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(currents))):
+        raise LoopError("the sweep holds a value that is not a finite number")
+    order = np.argsort(-inputs)
+    inputs, currents = inputs[order], currents[order]
+    if np.any(np.diff(inputs) >= 0):
+        raise LoopError("the sweep holds one input twice")
+    if abs(inputs[-1] - end) > 1e-3 * abs(end):
+        raise LoopError(f"the sweep ends at {inputs[-1] * 1e9:.4g} nA, not at {end * 1e9:.4g} nA")
+    least, top = float(currents.min()), float(currents[-1])
+    if not top - least >= LEAST_RISE * abs(end):
+        raise LoopError(f"M2's current rises by {(top - least) * 1e9:.4g} nA from its least in the sweep to "
+                        f"{end * 1e9:.4g} nA, under {LEAST_RISE:g} of the input: the sweep finds no hand-over")
+    start = int(np.argmin(currents))
+    found = {}
+    for share in (REST_SIDE, *SHARES):
+        level = least + share * (top - least)
+        index = next(k for k in range(start, len(currents) - 1) if currents[k] < level <= currents[k + 1])
+        fraction = (level - currents[index]) / (currents[index + 1] - currents[index])
+        found[share] = float(inputs[index] + fraction * (inputs[index + 1] - inputs[index]))
+    return HandOver(least, top, found)
 
 
 # RUNS
@@ -372,7 +638,14 @@ def describe(name, result, words="loop"):
             f"phase margin {result.phase_margin_deg:.2f} degrees, {gain}, {closed}")
 
 
-OPERATING = re.compile(r"^operating point of the (\w+) run in op\d+: x = (\S+), output = (\S+)\s*$", re.MULTILINE)
+def describe_handover(hand):
+    spread = ", ".join(f"{share * 100:g}% at {hand.inputs[share] * 1e9:+.4g} nA" for share in (SHARES[0], 0.5, SHARES[-1]))
+    return (f"hand-over of M2: its current rises by {hand.rise * 1e9:.4g} nA from {hand.least * 1e9:.3g} nA, "
+            f"its least in the sweep, to {hand.top * 1e9:.4g} nA at {-SWEEP_TOP * 1e9:.4g} nA; {spread}")
+
+
+OPERATING = re.compile(r"^operating point of the (\w+) run in op\d+: x = (\S+), output = (\S+), m2 = (\S+)\s*$",
+                       re.MULTILINE)
 SAME_X = 1e-3  # V, between the operating points of a point's two runs
 SAME_OUTPUT = 0.01  # of the output
 # Every node of the operating point, from print all; names with # are device and branch values
@@ -394,13 +667,14 @@ class FalsePoint(LoopError):
 
 
 def _operating_point(text, vdd, idc):
-    """Check the point's X and output from the deck's echoes; a NotRegulating says what is off, and a
-    FalsePoint that the two runs of the point did not start from the same operating point."""
+    """Check the point's X and output from the deck's echoes and return M2's current at the voltage
+    run's operating point; a NotRegulating says what is off, and a FalsePoint that the two runs of
+    the point did not start from the same operating point."""
     found = OPERATING.findall(text)
-    if [run for run, _, _ in found] != list(RUNS):
-        raise LoopError(f"the deck printed the operating points of {[run for run, _, _ in found]}, not of {list(RUNS)}")
+    if [run for run, *_ in found] != list(RUNS):
+        raise LoopError(f"the deck printed the operating points of {[run for run, *_ in found]}, not of {list(RUNS)}")
     try:
-        (level, idle), (other_level, other_idle) = ((float(x), float(out)) for _, x, out in found)
+        (level, idle, carried), (other_level, other_idle, _) = (tuple(map(float, values)) for _, *values in found)
     except ValueError:
         raise LoopError(f"unreadable operating point in {found}") from None
     if not 0 < level < vdd:
@@ -410,6 +684,9 @@ def _operating_point(text, vdd, idc):
     if abs(other_level - level) > SAME_X or abs(other_idle - idle) > SAME_OUTPUT * idle:
         raise FalsePoint(f"the current run started from X at {other_level:.6g} V and the output at {other_idle:.4g} A, "
                          f"the voltage run from {level:.6g} V and {idle:.4g} A")
+    if not math.isfinite(carried):
+        raise LoopError(f"M2 carries {carried} at the operating point")
+    return carried
 
 
 def _inner_nodes(text, vdd):
@@ -430,16 +707,27 @@ def _inner_nodes(text, vdd):
 
 
 def _point(parts, folder, number, vdd, idc):
+    """The margins of a point and M2's current at its operating point."""
     text = parts.get(f"point{number}")
     if text is None:
         raise LoopError(f"the deck has no section for point {number}")
     if _trouble(text):
         raise spice.SpiceError(_trouble(text))
-    _operating_point(text, vdd, idc)
+    carried = _operating_point(text, vdd, idc)
     # A loop that does not regulate says so before a railed node calls its point false
     found = margins(*return_ratio(*(read_run(folder / f"point{number}_{run}.txt") for run in RUNS)))
     _inner_nodes(text, vdd)
-    return found
+    return found, carried
+
+
+def check_share(hand, share, carried):
+    """A LoopError unless M2's current at a point's own operating point makes the share of its rise
+    at which the sweep put the point, within SHARE_CHECK."""
+    relative, absolute = SHARE_CHECK
+    held = hand.share(carried)
+    if not abs(held - share) <= max(relative * share, absolute):
+        raise LoopError(f"the sweep put this point at {share:.4%} of the hand-over, and M2 carries {held:.4%} of "
+                        "its rise at the point's own operating point: the sweep was not slow enough")
 
 
 def _trouble(text):
@@ -458,36 +746,67 @@ def broken_copy(text, view):
     return break_net(text)[0]
 
 
-def measure(folder, header, netlist, root, vdd, coupling, points=POINTS, view="main"):
-    """Margins at every bias point, or the LoopError that stopped a point, by name.
+# The nets that a view's break adds, each with the net whose level it takes at DC
+SPLITS = {"main": {DRIVE: NET}, "miller": {DRIVE: NET, MILLER_DRIVE: MILLER_NET}, "held": {DRIVE: NET, HELD: HOLD_GATE}}
+FIXED_NETS = ("vdd", "vss", "iout")  # held by sources
 
-    Every point runs in one ngspice process. A point whose operating point fails or is false is run
-    again alone, once, with gmin stepping.
+
+def nodeset_of(state, view):
+    """.nodeset lines for every node of a state of the sweep, and for the nets that the view's break adds."""
+    levels = {name: volts for name, volts in state.items() if name not in FIXED_NETS}
+    for added, joined in SPLITS[view].items():
+        source = f"xdut.{joined.lower()}"
+        if source not in levels:
+            raise LoopError(f"the sweep holds no level of {joined}")
+        levels[f"xdut.{added.lower()}"] = levels[source]
+    return [f".nodeset v({name})={volts:.10g}" for name, volts in levels.items()]
+
+
+def measure(folder, header, netlist, root, vdd, coupling, points=POINTS, view="main"):
+    """The hand-over of the cell and the margins at every bias point, or the LoopError that stopped a
+    point, by name.
+
+    The sweep finds the hand-over and adds its points to the fixed ones. Each point runs in an
+    ngspice process of its own, with a guess of every node from the sweep, from which Newton
+    converges in a few steps. A point whose operating point fails or is false is run again alone,
+    once, with gmin stepping.
     """
     folder = Path(folder)
     _, _, net, drive, probe = VIEWS[view]
+    original = Path(netlist).read_text()
+    broken_copy(original, view)  # a netlist without the view's break says so first
+    text = with_ammeter(original)[0]
+    closed = folder / "closed.spice"
+    closed.write_text(text)
     copy = folder / "broken.spice"
-    copy.write_text(broken_copy(Path(netlist).read_text(), view))
+    copy.write_text(broken_copy(text, view))
+    ramp = run_sweep(folder / "sweep", header, closed, root, vdd)
+    hand = handover(*ramp.sweep())
+    chosen = [(name, idc, None) for name, idc in points] + hand.points()
+    data = folder / "points"
+    data.mkdir(parents=True, exist_ok=True)
 
-    def run(where, chosen, gmin):
-        output = spice.run(deck(header, copy, root, coupling, chosen, gmin, net, drive, probe), where,
-                           spiceinit=False, check=False)
-        return sections(output)
+    def run(where, point, number, nodeset, gmin):
+        output = spice.run(deck(header, copy, root, coupling, [point], gmin, net, drive, probe, nodeset, [number], data),
+                           where, spiceinit=False, check=False)
+        return _point(sections(output), data, number, vdd, point[1])
 
     found = {}
-    parts = run(folder / "points", points, False)
-    for number, (name, idc) in enumerate(points):
+    for number, (name, idc, share) in enumerate(chosen):
         try:
-            found[name] = _point(parts, folder / "points", number, vdd, idc)
-        except (NotRegulating, FalsePoint, spice.SpiceError):
-            retry = folder / f"retry{number}"
             try:
-                found[name] = _point(run(retry, [(name, idc)], True), retry, 0, vdd, idc)
-            except (LoopError, spice.SpiceError) as error:
-                found[name] = error
-        except LoopError as error:
+                try:
+                    guess = nodeset_of(ramp.state(idc), view)
+                except NoGuess:
+                    guess = None
+                found[name], carried = run(folder / f"point{number}", (name, idc), number, guess, False)
+            except (NotRegulating, FalsePoint, spice.SpiceError):
+                found[name], carried = run(folder / f"retry{number}", (name, idc), number, None, True)
+            if share is not None:
+                check_share(hand, share, carried)
+        except (LoopError, spice.SpiceError) as error:
             found[name] = error
-    return found
+    return found, hand
 
 
 def _flag(name):
@@ -537,12 +856,14 @@ def main(argv=None):
             raise LoopError("miller and hold are two views; ask for one")
         view = "miller" if miller else "held" if hold else "main"
         coupling = _coupling(small)
-        found = measure(environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                        Path.cwd(), float(environment("SIGNOFF_VDD")), coupling, view=view)
+        found, hand = measure(environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"),
+                              environment("SIGNOFF_NETLIST"), Path.cwd(), float(environment("SIGNOFF_VDD")), coupling,
+                              view=view)
     except (LoopError, spice.SpiceError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
     words, prefix = VIEWS[view][:2]
+    print(describe_handover(hand))
     for name, result in found.items():
         print(describe(name, result, words))
     suffix = "_small" if small else ""

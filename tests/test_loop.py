@@ -140,7 +140,7 @@ def test_views_the_bench_refuses(simulate, at, message):
     assert message in done.text, done.text
 
 
-@pytest.mark.parametrize("case, worst", [("loop_unequal_positive", "+20 nA"), ("loop_unequal_negative", "-20 nA")])
+@pytest.mark.parametrize("case, worst", [("loop_unequal_positive", "+20 nA"), ("loop_unequal_negative", "-200 nA")])
 def test_least_margin_over_unequal_points_in_both_orders(simulate, case, worst):
     done = loop_run(simulate, case)
     assert done.status == 0, done.text
@@ -433,15 +433,15 @@ def test_break_keeps_gates_and_plates_on_g1():
 
 
 # OPERATING POINTS
-def echoes(voltage=("0.138", "6.5e-08"), current=("0.138", "6.5e-08")):
-    return "\n".join(f"operating point of the {run} run in op{number}: x = {x}, output = {out}"
+def echoes(voltage=("0.138", "6.5e-08"), current=("0.138", "6.5e-08"), m2="1e-09"):
+    return "\n".join(f"operating point of the {run} run in op{number}: x = {x}, output = {out}, m2 = {m2}"
                      for number, (run, (x, out)) in enumerate(zip(loop.RUNS, (voltage, current)), start=1) if x)
 
 
 @pytest.mark.parametrize("current", [("0.1389", "6.5e-08"), ("0.1371", "6.5e-08"), ("0.138", "6.564e-08"),
                                      ("0.138", "6.436e-08")])
 def test_runs_within_the_limits_share_their_operating_point(current):
-    loop._operating_point(echoes(current=current), 1.2, 0.0)
+    assert loop._operating_point(echoes(current=current), 1.2, 0.0) == 1e-9
 
 
 @pytest.mark.parametrize("current", [("0.1391", "6.5e-08"), ("0.1369", "6.5e-08"), ("0.138", "6.566e-08"),
@@ -456,7 +456,10 @@ def test_runs_just_past_the_limits_are_a_false_point(current):
     (echoes(voltage=("0.138", "2e-06")), NotRegulating, "the output sits at"),
     (echoes(current=("", "")), LoopError, "printed the operating points of \\['voltage'\\]"),
     (echoes(current=("0.138", "6.5e-08")) + "\n" + echoes(), LoopError, "printed the operating points of"),
-    (echoes(voltage=("0.1x8", "6.5e-08")), LoopError, "unreadable operating point")])
+    (echoes(voltage=("0.1x8", "6.5e-08")), LoopError, "unreadable operating point"),
+    (echoes(m2="1e-0x"), LoopError, "unreadable operating point"),
+    (echoes(m2="nan"), LoopError, "M2 carries nan"),
+    (echoes().replace(", m2 = 1e-09", ""), LoopError, "printed the operating points of \\[\\]")])
 def test_operating_points_the_check_refuses(text, error, message):
     with pytest.raises(error, match=message):
         loop._operating_point(text, 1.2, 0.0)
@@ -529,5 +532,281 @@ def test_coupling_parameter_through_the_bench(simulate):
     done = loop_run(simulate, "loop_two_pole", "coupling=6.2e-8")
     assert done.status == 0, done.text
     assert done.only("loop", "phase_margin_deg") == pytest.approx(phase_margin(two_pole(100)), abs=CLOSE_DEG)
-    decks = list((done.out / "spec" / "loop").glob("*/points/run.sp"))
+    decks = list((done.out / "spec" / "loop").glob("*/point0/run.sp"))
     assert len(decks) == 1 and "\nCvin VIN 0 6.2e-08\n" in decks[0].read_text(), decks
+
+
+# THE HAND-OVER THROUGH THE BENCH
+LOOP_LINE = re.compile(r"^loop at (?P<point>[^:]+): gain \S+ dB, unity \S+ Hz, phase margin (?P<pm>\S+) degrees",
+                       re.MULTILINE)
+
+
+def margins_printed(done):
+    return {found["point"]: float(found["pm"]) for found in LOOP_LINE.finditer(done.log("loop"))}
+
+
+def test_a_dip_between_fixed_points_is_caught_by_the_hand_over_alone(simulate):
+    done = loop_run(simulate, "loop_handover")
+    assert done.status == 0, done.text
+    printed = margins_printed(done)
+    fixed = {name: printed[name] for name, _ in loop.POINTS}
+    added = {name: margin for name, margin in printed.items() if name not in fixed}
+    assert len(added) == len(loop.SHARES) + 2
+    # Missed without the hand-over: every fixed point reads the two-pole loop of gain 100
+    assert min(fixed.values()) == pytest.approx(phase_margin(two_pole(100)), abs=CLOSE_DEG)
+    assert min(fixed.values()) > 50
+    # Caught with it: the 5% point sits near -1.44 nA, at the top of the bump, where the loop is the
+    # two-pole loop of gain 2 x 100 within exp(-0.0036)
+    assert done.only("loop", "phase_margin_deg") == pytest.approx(phase_margin(two_pole(200)), abs=CLOSE_DEG)
+    assert done.only("loop", "phase_margin_deg") < 50
+    assert least_printed(done)[0].startswith("5% of the hand-over, -1.4")
+
+
+def test_a_sweep_without_a_hand_over_fails_with_a_line_that_says_so(simulate):
+    done = loop_run(simulate, "loop_no_handover")
+    assert done.status != 0
+    assert "the sweep finds no hand-over" in done.log("loop"), done.text
+    assert "phase_margin_deg" not in done.figures.get("loop", {})
+
+
+def test_a_cell_with_m2_on_at_rest_is_measured_like_any_other(simulate):
+    done = loop_run(simulate, "loop_handover_at_rest")
+    assert done.status == 0, done.text
+    found = re.search(r"1% at ([-+]\S+) nA", done.log("loop"))
+    # 0.1 nA ln(1 + exp(u)) = 1% of 23 nA at u = 0.09 (u = (-i / 1 nA + 3) / 0.1): i = +2.77 nA
+    assert float(found[1]) == pytest.approx(2.77, abs=0.02)
+    assert len(margins_printed(done)) == len(loop.POINTS) + len(loop.SHARES) + 2
+
+
+# THE HAND-OVER FINDER
+def bent(inputs, trip=-1e-9):
+    """M2 off above the trip and carrying the input beyond it, less the trip."""
+    return np.where(inputs < trip, trip - inputs, 0.0)
+
+
+SWEEP = np.linspace(20e-9, -20e-9, 81)  # 0.5 nA a row
+
+
+@pytest.mark.parametrize("rows", [slice(None), slice(None, None, -1)])
+def test_finder_on_a_falling_and_a_rising_sweep_by_hand(rows):
+    # Least 0, 19 nA at -20 nA: 1% is 0.19 nA at -1.19 nA, 50% 9.5 nA at -10.5 nA, 99% 18.81 nA at
+    # -19.81 nA, and the rest side (0.25%) 0.0475 nA at -1.0475 nA
+    hand = loop.handover(SWEEP[rows], bent(SWEEP)[rows])
+    assert (hand.least, hand.top) == (0.0, pytest.approx(19e-9))
+    assert hand.inputs[0.01] == pytest.approx(-1.19e-9, rel=1e-9)
+    assert hand.inputs[0.5] == pytest.approx(-10.5e-9, rel=1e-9)
+    assert hand.inputs[0.99] == pytest.approx(-19.81e-9, rel=1e-9)
+    assert hand.inputs[loop.REST_SIDE] == pytest.approx(-1.0475e-9, rel=1e-9)
+
+
+def test_finder_starts_from_the_least_current_where_m2_first_falls():
+    # 2 nA at +20 nA falling to 0 at rest, then the same rise as above: the fall does not count
+    falling = np.where(SWEEP > 0, SWEEP / 10, 0.0) + bent(SWEEP)
+    hand = loop.handover(SWEEP, falling)
+    assert hand.least == 0.0
+    assert hand.inputs[0.01] == pytest.approx(-1.19e-9, rel=1e-9)
+    assert hand.inputs[0.5] == pytest.approx(-10.5e-9, rel=1e-9)
+
+
+def test_points_of_the_hand_over_and_beyond():
+    hand = loop.handover(SWEEP, bent(SWEEP))
+    points = hand.points()
+    assert [share for _, _, share in points] == [loop.REST_SIDE, *loop.SHARES, None]
+    assert points[1][:2] == ("1% of the hand-over, -1.19 nA", pytest.approx(-1.19e-9))
+    # Beyond: a quarter of the 1% to 99% span past the 99% point, -19.81 - 0.25 x 18.62 = -24.465 nA
+    assert points[-1][1] == pytest.approx(-24.465e-9)
+    assert points[-1][0] == "beyond the hand-over, -24.5 nA"
+
+
+@pytest.mark.parametrize("rise, fails", [(0.999e-9, True), (1.001e-9, False)])
+def test_a_rise_just_either_side_of_a_twentieth_of_the_input(rise, fails):
+    currents = bent(SWEEP) * rise / 19e-9 + 1e-12
+    if fails:
+        with pytest.raises(LoopError, match="finds no hand-over"):
+            loop.handover(SWEEP, currents)
+    else:
+        assert loop.handover(SWEEP, currents).rise == pytest.approx(rise)
+
+
+@pytest.mark.parametrize("inputs, currents, message", [
+    (SWEEP, np.full(81, 1e-9), "finds no hand-over"),
+    (SWEEP, bent(SWEEP)[::-1], "finds no hand-over"),
+    (SWEEP, np.where(SWEEP == SWEEP[40], np.nan, bent(SWEEP)), "not a finite number"),
+    (np.where(SWEEP == SWEEP[3], SWEEP[2], SWEEP), bent(SWEEP), "one input twice"),
+    (SWEEP[:2], bent(SWEEP)[:2], "at least 3"),
+    (SWEEP, bent(SWEEP)[:-1], "at least 3"),
+    (SWEEP[:-2], bent(SWEEP)[:-2], "ends at -19 nA"),
+])
+def test_sweeps_the_finder_refuses(inputs, currents, message):
+    with pytest.raises(LoopError, match=message):
+        loop.handover(inputs, currents)
+
+
+@pytest.mark.parametrize("share, carried, passes", [
+    (0.5, 0.5 * 1.25 * 19e-9 - 1e-15, True), (0.5, 0.5 * 1.25 * 19e-9 + 1e-14, False),
+    (0.5, 0.5 * 0.75 * 19e-9 + 1e-15, True), (0.5, 0.5 * 0.75 * 19e-9 - 1e-14, False),
+    (0.0025, 0.0045 * 19e-9 - 1e-15, True), (0.0025, 0.0045 * 19e-9 + 1e-14, False),
+    (0.0025, 0.0005 * 19e-9 + 1e-15, True), (0.0025, 0.0005 * 19e-9 - 1e-14, False)])
+def test_share_at_the_operating_point_just_either_side_of_its_limits(share, carried, passes):
+    hand = loop.HandOver(0.0, 19e-9, {})
+    if passes:
+        loop.check_share(hand, share, carried)
+    else:
+        with pytest.raises(LoopError, match="the sweep was not slow enough"):
+            loop.check_share(hand, share, carried)
+
+
+# THE SWEEP
+def ramp(**legs):
+    """A Ramp whose node g2 sits at twice the time, for legs of the knots given, with a row at each
+    knot as ngspice takes a time step at each corner of a PWL source."""
+    def vectors(knots):
+        time = np.unique(np.concatenate([np.linspace(0, knots[-1][0], 101), [when for when, _ in knots]]))
+        return {"time": time, "v(xdut.g2)": 2 * time, "v(m.xdut.x1.msky130_fd_pr__nfet_01v8_lvt#body)": 0 * time,
+                "i(v.xdut.vamm)": 1e-10 * time}
+    return loop.Ramp({name: (knots, vectors(knots)) for name, knots in legs.items()})
+
+
+def test_state_of_the_sweep_by_hand():
+    found = ramp(**loop.LEGS)
+    # -10 nA: 3/4 of the way from +20 nA (0 s) to -20 nA (8 s), at 6 s
+    assert found.state(-10e-9) == {"xdut.g2": pytest.approx(12.0)}
+    # +20 nA lies on two legs, and the sweep's own comes first: 0 s, not 0.2 s
+    assert found.state(20e-9)["xdut.g2"] == pytest.approx(0.0)
+    # -1 uA: from -200 nA (8.2 s) to -2 uA (8.4 s), at 8.2 + 0.2 x 0.8 / 1.8
+    assert found.state(-1e-6)["xdut.g2"] == pytest.approx(2 * (8.2 + 0.2 * 0.8e-6 / 1.8e-6))
+    assert found.state(3e-6)["xdut.g2"] == pytest.approx(2 * 0.7)
+    with pytest.raises(loop.NoGuess, match="does not reach -5000 nA"):
+        found.state(-5e-6)
+    # Without its positive leg the sweep has no guess above +20 nA, and still its own below
+    del found.legs["positive"]
+    with pytest.raises(loop.NoGuess, match="does not reach 3000 nA"):
+        found.state(3e-6)
+    assert found.state(10e-9)["xdut.g2"] == pytest.approx(2 * 2.0)
+
+
+def test_sweep_of_the_hand_over_is_its_own_leg_alone():
+    inputs, currents = ramp(**loop.LEGS).sweep()
+    assert inputs[0] == pytest.approx(20e-9) and inputs[-1] == pytest.approx(-20e-9)
+    assert np.all(np.diff(inputs) < 0)
+    assert len(currents) == len(inputs)
+
+
+def test_nodeset_takes_the_levels_of_the_split_nets():
+    state = {"xdut.g1": 0.38, "xdut.nc": 0.01, "xdut.vbn": 0.53, "vdd": 1.2, "vin": 0.15}
+    assert loop.nodeset_of(state, "main") == [".nodeset v(xdut.g1)=0.38", ".nodeset v(xdut.nc)=0.01",
+                                              ".nodeset v(xdut.vbn)=0.53", ".nodeset v(vin)=0.15",
+                                              ".nodeset v(xdut.g1_drive)=0.38"]
+    assert ".nodeset v(xdut.nc_drive)=0.01" in loop.nodeset_of(state, "miller")
+    assert ".nodeset v(xdut.vbn_held)=0.53" in loop.nodeset_of(state, "held")
+    with pytest.raises(LoopError, match="no level of NC"):
+        loop.nodeset_of({"xdut.g1": 0.38}, "miller")
+
+
+def write_raw(path, names, rows, flags="real"):
+    header = ["Title: sweep", "Plotname: Transient Analysis", f"Flags: {flags}", f"No. Variables: {len(names)}",
+              f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.asarray(rows, dtype="<f8").tobytes())
+    return path
+
+
+def test_raw_file_keeps_voltages_and_currents_apart(tmp_path):
+    path = write_raw(tmp_path / "a.raw", ["time", "v(vdd)", "i(vdd)"], [[0, 1.2, -1e-6], [1, 1.2, -2e-6]])
+    found = loop.read_raw(path)
+    assert list(found) == ["time", "v(vdd)", "i(vdd)"]
+    assert list(found["i(vdd)"]) == [-1e-6, -2e-6]
+
+
+@pytest.mark.parametrize("names, rows, flags, message", [
+    (["time", "v(a)"], [[0, 1], [1, np.nan]], "real", "not a finite number"),
+    (["time", "v(a)"], [[0, 1], [0, 1]], "real", "time does not rise"),
+    (["v(a)", "time"], [[0, 1], [1, 1]], "real", "must begin with time"),
+    (["time", "v(a)"], [[0, 1], [1, 1]], "complex", "complex data")])
+def test_raw_files_the_sweep_refuses(tmp_path, names, rows, flags, message):
+    with pytest.raises(LoopError, match=message):
+        loop.read_raw(write_raw(tmp_path / "a.raw", names, rows, flags))
+
+
+def test_missing_or_cut_raw_file_fails(tmp_path):
+    with pytest.raises(LoopError, match="no raw file"):
+        loop.read_raw(tmp_path / "none.raw")
+    path = write_raw(tmp_path / "a.raw", ["time", "v(a)"], [[0, 1], [1, 1]])
+    path.write_bytes(path.read_bytes()[:-3])
+    with pytest.raises(LoopError, match="bytes of data"):
+        loop.read_raw(path)
+
+
+# THE AMMETER OF M2
+def test_schematic_ammeter_moves_the_source_of_m2_alone(rectifier_netlist):
+    original = rectifier_netlist.read_text()
+    text, moved = loop.with_ammeter(original)
+    assert moved == ["XM2"]
+    added, removed = changed_lines(original, text)
+    assert removed == [line for line in original.split("\n") if line.startswith("XM2 ")]
+    assert added == [removed[0].replace(" S2 ", " S2_AMM "), "Vamm S2_AMM S2 0"]
+
+
+def test_extracted_ammeter_finds_m2(extracted):
+    text, moved = loop.with_ammeter(extracted)
+    assert len(moved) == 1
+    assert re.search(r"(?m)^X\d+ n2b g2 S2_AMM VSS sky130_fd_pr__nfet_01v8_lvt ", text)
+
+
+@pytest.mark.parametrize("edit, message", [(lambda text: text.replace(" G2 S2 ", " G2 S3 "), "no nfet of rectifier"),
+                                           (lambda text: text.replace("XMN2C G2 VBN N2", "XMN2C G2 VBN S2_AMM"),
+                                            "already has a net S2_AMM")])
+def test_netlists_the_ammeter_refuses(rectifier_netlist, edit, message):
+    with pytest.raises(LoopError, match=message):
+        loop.with_ammeter(edit(rectifier_netlist.read_text()))
+
+
+def test_a_sweep_that_runs_away_fails_with_a_line_that_says_so(simulate):
+    done = loop_run(simulate, "loop_input_open")
+    assert done.status != 0
+    assert "the sweep of the input failed: node vin leaves the supplies" in done.log("loop"), done.text
+    assert "phase_margin_deg" not in done.figures.get("loop", {})
+
+
+def fake_sweep(monkeypatch, tmp_path, trouble=(), exit_error=False):
+    """spice.run for the sweep: every leg writes a raw file of a quiet cell, and the legs named in
+    trouble print ngspice's words for a transient that stopped."""
+    def run(deck, folder, **_):
+        folder.mkdir(parents=True, exist_ok=True)
+        text = ""
+        for leg, knots in loop.LEGS.items():
+            time = np.unique(np.concatenate([np.linspace(0, knots[-1][0], 50), [when for when, _ in knots]]))
+            inputs = np.interp(time, *zip(*knots))
+            rows = np.column_stack([time, 0.15 + 0 * time, 0.15 + 0 * time, np.clip(-inputs, 0, None)])
+            write_raw(folder / f"{leg}.raw", ["time", "v(vin)", "v(xdut.x)", "i(v.xdut.vamm)"], rows)
+            text += f"section {leg}\n" + ("doAnalyses: TRAN:  Timestep too small; time = 0.01\n" if leg in trouble else "")
+        (folder / "run.log").write_text(text + "section end\n")
+        if exit_error:
+            raise loop.spice.SpiceError("ngspice failed (exit 1)")
+        return text + "section end\n"
+    monkeypatch.setattr(loop.spice, "run", run)
+    return tmp_path / "sweep"
+
+
+def test_a_leg_beyond_the_sweep_that_stops_leaves_a_note(monkeypatch, tmp_path, capsys):
+    folder = fake_sweep(monkeypatch, tmp_path, trouble=("positive",), exit_error=True)
+    found = loop.run_sweep(folder, "h.spice", "n.spice", ".", 1.2)
+    assert list(found.legs) == ["negative"]
+    note = capsys.readouterr().err
+    assert "the leg of the sweep to +4000 nA gives no guess: its transient stopped early" in note
+    assert "Timestep" not in note
+    assert loop.handover(*found.sweep()).inputs[0.5] == pytest.approx(-10e-9, rel=1e-3)
+
+
+def test_the_sweep_leg_that_stops_fails_the_run(monkeypatch, tmp_path):
+    folder = fake_sweep(monkeypatch, tmp_path, trouble=("negative",), exit_error=True)
+    with pytest.raises(LoopError, match="the sweep of the input failed: its transient did not converge"):
+        loop.run_sweep(folder, "h.spice", "n.spice", ".", 1.2)
+
+
+def test_an_ngspice_failure_that_no_leg_owns_fails_the_run(monkeypatch, tmp_path):
+    folder = fake_sweep(monkeypatch, tmp_path, exit_error=True)
+    with pytest.raises(LoopError, match="the sweep of the input failed: ngspice failed"):
+        loop.run_sweep(folder, "h.spice", "n.spice", ".", 1.2)
+    folder = fake_sweep(monkeypatch, tmp_path)
+    assert list(loop.run_sweep(folder, "h.spice", "n.spice", ".", 1.2).legs) == list(loop.LEGS)

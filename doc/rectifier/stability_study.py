@@ -11,8 +11,17 @@ the bench. Runs no simulation. From the project root:
 
     python3 doc/rectifier/stability_study.py poles build/sim_loop_ext/spec/loop/tt_temp_-40_vdd_1.2 0
     python3 doc/rectifier/stability_study.py peak build/sim_miller
+    python3 doc/rectifier/stability_study.py step build/sim_loop_ext/spec/loop/ss_temp_-40_vdd_1.2
 
-table prints the least margins of each run with their points. poles fits a rational function to
+table prints the least margins of each run with their points. step is the one command that runs a
+simulation: the second view of a run's least phase margin point. It starts a transient with the
+closed loop (VIN on 1 F, as in the run) from the state of the run's sweep at that point's input,
+steps the source behind the 1 F by -1.25 uV after 5 us (-0.05 nA into R_in of 25 kohm), at 100
+times the sign-off's tolerances, runs again from the same state without the step, and sets
+the ringing of the difference of the two outputs against a second-order
+loop with the point's phase margin and unity-gain frequency. The state of the sweep holds every node (.ic)
+for the first solution, because an operating point solved at the hand-over does not hold still in a
+transient: from the one the bench found at -0.64 nA, ss, -40 C, 1.2 V, G2 fell by 28 mV in 300 us with no step at all. poles fits a rational function to
 1 + T of one bias point (by number, rest is 0) from 1 Hz to 100 MHz, by the AAA algorithm to a
 relative error of 1e-4, and prints its zeros in the right half plane, which are the closed-loop
 poles that grow; the closed loop there is unstable, so no step response can show them. peak prints
@@ -33,7 +42,7 @@ from pathlib import Path
 import numpy as np
 import scipy.linalg
 
-from raigm import loop
+from raigm import loop, ringing, spice
 
 LINE = re.compile(r"^(?:loop|Miller loop|loop with the gate of MN2C held) at (?P<point>[^:]+): (?P<rest>.*)$")
 FIGURES = re.compile(r"gain (?P<gain>\S+) dB, unity (?P<unity>\S+) Hz, phase margin (?P<pm>\S+) degrees, "
@@ -188,9 +197,60 @@ def peak(folder):
     print(f"greatest |T| where the loop gain is below 1 at the bottom of the sweep: {greatest:.3f}")
 
 
+STEP_AT = 5e-6  # s
+STEP = -1.25e-6  # V behind the 1 F at VIN: -0.05 nA into R_in of 25 kohm
+STEP_END = 305e-6  # s
+FIT_PERIODS = (3, 4, 6, 8, 10)
+
+
+def step(run):
+    """Second view of the least phase margin point of a loop bench run (its folder)."""
+    run = Path(run)
+    lines = read(run / "command.log")
+    least = re.search(r"^least phase margin at (.+), least gain margin at", (run / "command.log").read_text(), re.M)
+    if not least or not isinstance(lines.get(least[1]), dict):
+        raise SystemExit(f"{run}: no least phase margin point")
+    name = least[1]
+    found = re.search(r"([-+][\d.e+-]+) nA$", name)
+    fixed = dict(loop.POINTS)
+    idc = fixed[name] if name in fixed else float(found[1]) * 1e-9
+    vdd = float(re.search(r"vdd_([\d.]+)", run.name)[1])
+    sweep = loop.Ramp({leg: (knots, loop.read_raw(run / "sweep" / f"{leg}.raw")) for leg, knots in loop.LEGS.items()
+                       if (run / "sweep" / f"{leg}.raw").is_file()})
+    state = sweep.state(idc)
+    initial = [f".ic v({node})={volts:.10g}" for node, volts in state.items() if node not in loop.FIXED_NETS]
+    deck = "\n".join(["rectifier loop step", f".include {run / 'header.spice'}", f".include {run / 'closed.spice'}",
+                      f".include {Path.cwd() / loop.PARAMS}", ".option rshunt=1e15 klu",
+                      "Vdd VDD 0 {vdd}", "Vss VSS 0 0", "Ibias IBIAS 0 {ibias}", "Vout IOUT 0 {vdd/2}",
+                      "Cvin VIN SOURCE 1", f"Vsource SOURCE 0 PWL(0 0 {STEP_AT:g} 0 {STEP_AT + 10e-9:g} {STEP:g})",
+                      f"Iin 0 VIN DC {idc:g}", ".option reltol=1e-6 vntol=1e-10 abstol=1e-18",
+                      "Xdut VDD VSS VIN IBIAS IOUT rectifier", *initial,
+                      ".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.05u {STEP_END:g} 0 0.05u",
+                      "wrdata step.txt i(vout)", "alter @vsource[pwl] = [ 0 0 1 0 ]",
+                      f"tran 0.05u {STEP_END:g} 0 0.05u", "wrdata still.txt i(vout)", ".endc", ".end", ""])
+    spice.run(deck, run / "step", spiceinit=False)
+    # The state of the sweep is not quite a solution of the transient at rest either, so the run
+    # without the step, from the same state, is taken away
+    time, output = ringing.read_step(run / "step" / "step.txt")
+    still_time, still = ringing.read_step(run / "step" / "still.txt")
+    response = output - np.interp(time, still_time, still)
+    point = lines[name]
+    model_hz, model_damping = ringing.second_order(float(point["pm"]), float(point["unity"]))
+    print(f"point {name} of {run.name}: phase margin {float(point['pm']):.2f} degrees, unity {float(point['unity']):.4g} Hz")
+    print(f"second-order loop: ringing {model_hz:.4g} Hz, damping {model_damping:.3f}")
+    # The fit's answer moves with its window, so every window is printed
+    for periods in FIT_PERIODS:
+        hertz, damping = ringing.ringing(time, response, STEP_AT, periods)
+        print(f"step of {STEP * 1e6:g} uV behind the 1 F, fit over {periods} periods: ringing {hertz:.4g} Hz "
+              f"({hertz / model_hz:.2f} of the second-order loop's), damping {damping:.3f} "
+              f"({damping - model_damping:+.3f})")
+
+
 if __name__ == "__main__":
     if len(sys.argv) == 3 and sys.argv[1] == "table":
         table(sys.argv[2])
+    elif len(sys.argv) == 3 and sys.argv[1] == "step":
+        step(sys.argv[2])
     elif len(sys.argv) == 3 and sys.argv[1] == "peak":
         peak(sys.argv[2])
     elif len(sys.argv) == 4 and sys.argv[1] == "poles":

@@ -1,0 +1,34 @@
+* The two-pole loop of loop_two_pole.spice with twice the gain of its second stage at an input of
+* -1.5 nA, falling off as a Gaussian of 0.5 nA: between rest and -20 nA, inside the hand-over of
+* the M2 stand-in (1% of its rise near -0.65 nA, 5% near -1.44 nA). At the fixed points the gain is
+* within 1.3e-4 of the two-pole loop's (52.6 degrees); near -1.5 nA the phase margin is that of the
+* two-pole loop of gain 200.
+.subckt rectifier VDD VSS VIN IBIAS IOUT
+Rin VIN x 25k
+Vhold x VSS 0.3
+Rbias VDD IBIAS 1meg
+Bout IOUT VSS I = 50n
+Vref REF VSS 0.5
+XMAT G1 B REF VSS behavioural_nfet gm=10u rout=2meg
+R1 G1 REF 2meg
+C1 G1 REF 1.5915n
+B2 REF B I = v(G1, REF) * 10u * (1 + exp(-((i(Vhold) + 1.5n) / 0.5n)**2))
+R2 B REF 1meg
+C2 B REF 15.915p
+* M2 stand-in: its current carries the input below a trip of -0.45 nA (u = 0), as M2 does in the
+* negative half, rounded over 0.1 nA: 0.1 nA x ln(1 + exp(u)) with u = (-i(Vhold) / 1 nA - 0.45) / 0.1
+BM2G M2G VSS V = 1e-7*(max(-i(Vhold)*1e10-4.5, 0) + ln(1+exp(-abs(-i(Vhold)*1e10-4.5))))
+XM2 VDD G2 S2 M2G m2_nfet
+VS2 S2 VSS 0
+.ends
+
+* A transconductor in the place of a transistor: drain d, gate g, source s, bulk b
+.subckt behavioural_nfet d g s b gm=1u rout=1g
+Gd d s g s {gm}
+Rd d s {rout}
+.ends
+
+* M2 stand-in: 1 mA a volt of its bulk pin, whatever its gate does
+.subckt m2_nfet d g s b
+Gd d s b 0 1m
+.ends
