@@ -1,7 +1,7 @@
 Design review of the rectifier
 ==============================
 
-The table holds every fault found in the plan of the rectifier and in its circuit, with the case that shows it. Rows 1 to 12 come from the review of the plan before any design was run. Rows 13 and 14 are the cases of the second review of the plan. Rows 15 to 18 were found in transient and operating-point runs of the schematic while the first sizing was made. Rows 19 to 26 come from a review of the changed circuit, made with the benches of this repository and DC operating points on the schematic. Row 27 was found in the first whole sign-off runs on the extracted netlist. Rows 28 and 29 come from the start-up analysis that settled row 27. Rows 30 to 35 come from a fresh review of the circuit after row 26 and of the start-up change, made with the benches of this repository and decks of its own. Rows 36 to 39 are the cases of the review of the stability plan, before the loop bench was written, and row 40 is its fifth case, which goes with the mend. Rows 41 to 48 come from a fresh review of the first version of the loop mend, and rows 49 to 56 from a second fresh review of the mend as built, both made with the benches of this repository and decks of their own. Row 57 is the port condition at VIN, found after the mend, and row 58 came up while the coupling range was set. Rows 59 to 65 are the cases of a fresh review of the coupling range, made with the same benches and copies of their decks. A row whose fix is not built yet names the issue part that will build it, and a row whose figure is still unmet stands in ``signoff/pending``.
+The table holds every fault found in the plan of the rectifier and in its circuit, with the case that shows it. Rows 1 to 12 come from the review of the plan before any design was run. Rows 13 and 14 are the cases of the second review of the plan. Rows 15 to 18 were found in transient and operating-point runs of the schematic while the first sizing was made. Rows 19 to 26 come from a review of the changed circuit, made with the benches of this repository and DC operating points on the schematic. Row 27 was found in the first whole sign-off runs on the extracted netlist. Rows 28 and 29 come from the start-up analysis that settled row 27. Rows 30 to 35 come from a fresh review of the circuit after row 26 and of the start-up change, made with the benches of this repository and decks of its own. Rows 36 to 39 are the cases of the review of the stability plan, before the loop bench was written, and row 40 is its fifth case, which goes with the mend. Rows 41 to 48 come from a fresh review of the first version of the loop mend, and rows 49 to 56 from a second fresh review of the mend as built, both made with the benches of this repository and decks of their own. Row 57 is the port condition at VIN, found after the mend, and row 58 came up while the coupling range was set. Rows 59 to 65 are the cases of a fresh review of the coupling range, made with the same benches and copies of their decks. Row 66 came from a second probe of the loop, Tian's return ratio at the same break with the current injected on the load side, run between the loop bench's points. A row whose fix is not built yet names the issue part that will build it, and a row whose figure is still unmet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -255,8 +255,8 @@ The table holds every fault found in the plan of the rectifier and in its circui
    * - 49
      - The loop is weakest at the hand-over, between the bench's points. On the extracted netlist at tt, -40 C, 1.2 V the phase margin is 43.8 degrees at -0.8 nA, and at ff, -40 C, 1.08 V the gain margin is 9.75 dB at -1.2 nA, while every -20 nA point keeps 64 degrees. Near the trip M2 carries about a nanoamp, S2 hardly follows G2, and CC acts as a capacitor to ground rather than as a Miller capacitor.
      - costs a row
-     - Not fixed. A capacitor from G1 to G2 would act there (reasoned, not run at these points). Added as 33 fF to the cell as built, it cost the 2 mV tone 1.4 points (-8.81% at worst) and left one step run unsettled at +20 nA, ss, -40 C, 1.08 V. The bench's points stay those of the step bench and +-4 uA, so the loop rows do not see this band.
-     - a listed miss; the points at -0.3 to -3 nA of the review's deck, not a row.
+     - Not fixed. A capacitor from G1 to G2 would act there (reasoned, not run at these points). Added as 33 fF to the cell as built, it cost the 2 mV tone 1.4 points (-8.81% at worst) and left one step run unsettled at +20 nA, ss, -40 C, 1.08 V. The loop rows now measure this band: row 66.
+     - row 66.
    * - 50
      - Mismatch puts rest into the band of row 49. Over 20 samples at tt, -40 C, 1.2 V, sample 9 rests with M2 conducting (63.1 dB of low-frequency gain against 43.7 dB nominal), at 44.7 degrees and 13.5 dB. The kick case still settles in 9 samples (0.016 to 0.103%).
      - costs a row
@@ -337,3 +337,8 @@ The table holds every fault found in the plan of the rectifier and in its circui
      - costs effort
      - The design note states the system's start-up as about 0.2 s, which is what the 3 Hz envelope filter needs on its own to settle from empty.
      - the design note, Coupling range.
+   * - 66
+     - The loop bench read its margins at fixed inputs (rest, +-20 nA, +-200 nA, +-2 uA, +-4 uA) and none falls in the hand-over of row 49, so ``loop_phase_margin`` read met (53.7 degrees at least, at -4 uA, ff, 85 C, 1.08 V, in the sign-off of the commit before the change) while the loop held 43.1 degrees at -0.65 nA, ss, -40 C, 1.2 V (the second probe; 11.8 dB there). A -0.1 nA step from that point rang at 52.5 kHz with a damping near 0.32. Over mismatch the trip moves by several nanoamperes (rows 43 and 50), so rest itself can sit in the band.
+     - blocks a release
+     - The bench finds the hand-over in each run from a slow ramp of the input from +20 nA to -20 nA with the loop closed, and adds points at 0.25, 1, 2, 3, 5, 10, 25, 50 and 99% of M2's rise and one beyond it. The rows now read the band: 42.7 degrees at 1% (-0.64 nA), ss, -40 C, 1.2 V, and 9.73 dB at ff, -40 C, 1.08 V; over 40 samples at ss, -40 C, 1.2 V every sample misses 50 degrees (39.0 to 49.8). The mend belongs to the sizing, which takes the band as a constraint; no device of the cell changed.
+     - ``loop_phase_margin``, ``loop_gain_margin``, their ``_coupling`` rows, ``loop_phase_margin_mc`` and ``loop_gain_margin_mc`` (all in ``signoff/pending``); tests/test_loop.py (a behavioural loop whose margin dips between fixed points, caught by the hand-over points alone; the finder by hand; sweeps without a hand-over, garbled or running away, which fail); the second view in Stability of the rectifier.

@@ -2,6 +2,7 @@ import math
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -73,12 +74,33 @@ def least_printed(done):
     return found[0] if found else None
 
 
-def loop_run(simulate, case, *at):
-    return simulate("loop", case=CASES / f"{case}.spice", at=at)
+# The bench runs that several tests read, run two at a time once a module, as CI has two cores
+SHARED_RUNS = [("loop_two_pole", ()), ("loop_two_pole", ("small=1",)), ("loop_two_pole", ("coupling=6.2e-8",)),
+               ("loop_miller", ()), ("loop_miller_driver_side", ()), ("loop_miller_rz", ("miller=1",)),
+               ("loop_miller_rz", ()), ("loop_held", ()), ("loop_held", ("hold=1",)), ("loop_unequal_positive", ()),
+               ("loop_unequal_negative", ()), ("loop_railed", ()), ("loop_no_crossing", ()), ("loop_handover", ()),
+               ("loop_handover_at_rest", ())]
 
 
-def test_two_pole_loop_reads_its_closed_form(simulate):
-    done = loop_run(simulate, "loop_two_pole")
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("loop_bench")
+
+    def run(number, case, at):
+        return signoff_sim(folder / f"sim{number}", "loop", case=CASES / f"{case}.spice", at=at)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        shared = dict(zip(SHARED_RUNS, pool.map(lambda item: run(item[0], *item[1]), enumerate(SHARED_RUNS))))
+    others = iter(range(len(SHARED_RUNS), 10 ** 6))
+    return lambda case, at: shared.get((case, tuple(at))) or run(next(others), case, tuple(at))
+
+
+def loop_run(bench, case, *at):
+    return bench(case, at)
+
+
+def test_two_pole_loop_reads_its_closed_form(bench):
+    done = loop_run(bench, "loop_two_pole")
     assert done.status == 0, done.text
     assert done.only("loop", "phase_margin_deg") == pytest.approx(phase_margin(two_pole(100)), abs=CLOSE_DEG)
     # The phase never reaches -180 degrees, so the gain margin is the bound at the top of the sweep
@@ -86,47 +108,47 @@ def test_two_pole_loop_reads_its_closed_form(simulate):
     assert "or more (phase above -180 degrees" in done.log("loop")
 
 
-def test_small_coupling_prints_its_own_figures(simulate):
-    done = loop_run(simulate, "loop_two_pole", "small=1")
+def test_small_coupling_prints_its_own_figures(bench):
+    done = loop_run(bench, "loop_two_pole", "small=1")
     assert done.status == 0, done.text
     assert done.only("loop", "phase_margin_small_deg") == pytest.approx(phase_margin(two_pole(100)), abs=CLOSE_DEG)
     assert "phase_margin_deg" not in done.figures["loop"]
 
 
-def test_miller_loop_with_cc_on_the_load_side_reads_its_closed_form(simulate):
-    done = loop_run(simulate, "loop_miller")
+def test_miller_loop_with_cc_on_the_load_side_reads_its_closed_form(bench):
+    done = loop_run(bench, "loop_miller")
     assert done.status == 0, done.text
     assert done.only("loop", "phase_margin_deg") == pytest.approx(phase_margin(miller), abs=CLOSE_DEG)
     assert done.only("loop", "gain_margin_db") == pytest.approx(gain_margin(miller), abs=CLOSE_DB)
 
 
-def test_miller_loop_with_cc_on_the_driving_side_misreads(simulate):
+def test_miller_loop_with_cc_on_the_driving_side_misreads(bench):
     # CC drawn as a MOS capacitor with its channel on G1 goes with the drains, and the loop
     # G1_DRIVE, CC, G2, B, G1_DRIVE then stays closed inside the opened network
-    done = loop_run(simulate, "loop_miller_driver_side")
+    done = loop_run(bench, "loop_miller_driver_side")
     figures = done.figures.get("loop", {})
     read = figures.get("phase_margin_deg", (math.nan,))[0]
     assert not abs(read - phase_margin(miller)) <= CLOSE_DEG, done.text
 
 
-def test_miller_view_reads_the_miller_loop_alone(simulate):
+def test_miller_view_reads_the_miller_loop_alone(bench):
     # The main loop gain is 2e4 at DC; any of it left closed would move the reading far off
-    done = loop_run(simulate, "loop_miller_rz", "miller=1")
+    done = loop_run(bench, "loop_miller_rz", "miller=1")
     assert done.status == 0, done.text
     assert done.only("loop", "miller_phase_margin_deg") == pytest.approx(phase_margin(miller_alone), abs=CLOSE_DEG)
     assert "Miller loop at rest: gain 44.44 dB" in done.log("loop")
     assert "phase_margin_deg" not in done.figures["loop"]
 
 
-def test_main_view_of_the_miller_case_keeps_cc_on_the_load_side(simulate):
-    done = loop_run(simulate, "loop_miller_rz")
+def test_main_view_of_the_miller_case_keeps_cc_on_the_load_side(bench):
+    done = loop_run(bench, "loop_miller_rz")
     assert done.status == 0, done.text
     assert abs(done.only("loop", "phase_margin_deg") - phase_margin(miller_alone)) > 10
 
 
-def test_held_view_cuts_the_path_through_the_gate_on_vbn(simulate):
-    path = loop_run(simulate, "loop_held")
-    held = loop_run(simulate, "loop_held", "hold=1")
+def test_held_view_cuts_the_path_through_the_gate_on_vbn(bench):
+    path = loop_run(bench, "loop_held")
+    held = loop_run(bench, "loop_held", "hold=1")
     assert path.status == 0 and held.status == 0, path.text + held.text
     assert held.only("loop", "held_phase_margin_deg") == pytest.approx(phase_margin(two_pole(100)), abs=CLOSE_DEG)
     assert path.only("loop", "phase_margin_deg") < phase_margin(two_pole(100)) - 20
@@ -134,37 +156,37 @@ def test_held_view_cuts_the_path_through_the_gate_on_vbn(simulate):
 
 @pytest.mark.parametrize("at, message", [(("miller=1", "hold=1"), "two views"), (("small=2",), "takes 0 or 1"),
                                          (("hold=1",), "no transistor of rectifier has its gate on VBN")])
-def test_views_the_bench_refuses(simulate, at, message):
-    done = loop_run(simulate, "loop_two_pole", *at)
+def test_views_the_bench_refuses(bench, at, message):
+    done = loop_run(bench, "loop_two_pole", *at)
     assert done.status != 0
     assert message in done.text, done.text
 
 
 @pytest.mark.parametrize("case, worst", [("loop_unequal_positive", "+20 nA"), ("loop_unequal_negative", "-200 nA")])
-def test_least_margin_over_unequal_points_in_both_orders(simulate, case, worst):
-    done = loop_run(simulate, case)
+def test_least_margin_over_unequal_points_in_both_orders(bench, case, worst):
+    done = loop_run(bench, case)
     assert done.status == 0, done.text
     assert done.only("loop", "phase_margin_deg") == pytest.approx(phase_margin(two_pole(200)), abs=CLOSE_DEG)
     assert least_printed(done) == (worst, worst)
     assert phase_margin(two_pole(200)) < phase_margin(two_pole(100)) - 10
 
 
-def test_railed_stage_does_not_regulate_and_fails(simulate):
-    done = loop_run(simulate, "loop_railed")
+def test_railed_stage_does_not_regulate_and_fails(bench):
+    done = loop_run(bench, "loop_railed")
     assert done.status != 0
     assert "not regulating, the loop gain is" in done.log("loop"), done.text
     assert "phase_margin_deg" not in done.figures.get("loop", {})
 
 
-def test_loop_without_a_crossing_fails(simulate):
-    done = loop_run(simulate, "loop_no_crossing")
+def test_loop_without_a_crossing_fails(bench):
+    done = loop_run(bench, "loop_no_crossing")
     assert done.status != 0
     assert "no unity-gain crossing" in done.log("loop"), done.text
     assert "phase_margin_deg" not in done.figures.get("loop", {})
 
 
-def test_cell_without_the_break_net_fails(simulate):
-    done = loop_run(simulate, "full_wave")
+def test_cell_without_the_break_net_fails(bench):
+    done = loop_run(bench, "full_wave")
     assert done.status != 0
     assert "has no net G1" in done.text, done.text
 
@@ -528,8 +550,8 @@ def test_coupling_parameter_with_small_coupling_fails(monkeypatch):
         loop._coupling(True)
 
 
-def test_coupling_parameter_through_the_bench(simulate):
-    done = loop_run(simulate, "loop_two_pole", "coupling=6.2e-8")
+def test_coupling_parameter_through_the_bench(bench):
+    done = loop_run(bench, "loop_two_pole", "coupling=6.2e-8")
     assert done.status == 0, done.text
     assert done.only("loop", "phase_margin_deg") == pytest.approx(phase_margin(two_pole(100)), abs=CLOSE_DEG)
     decks = list((done.out / "spec" / "loop").glob("*/point0/run.sp"))
@@ -545,8 +567,8 @@ def margins_printed(done):
     return {found["point"]: float(found["pm"]) for found in LOOP_LINE.finditer(done.log("loop"))}
 
 
-def test_a_dip_between_fixed_points_is_caught_by_the_hand_over_alone(simulate):
-    done = loop_run(simulate, "loop_handover")
+def test_a_dip_between_fixed_points_is_caught_by_the_hand_over_alone(bench):
+    done = loop_run(bench, "loop_handover")
     assert done.status == 0, done.text
     printed = margins_printed(done)
     fixed = {name: printed[name] for name, _ in loop.POINTS}
@@ -562,15 +584,15 @@ def test_a_dip_between_fixed_points_is_caught_by_the_hand_over_alone(simulate):
     assert least_printed(done)[0].startswith("5% of the hand-over, -1.4")
 
 
-def test_a_sweep_without_a_hand_over_fails_with_a_line_that_says_so(simulate):
-    done = loop_run(simulate, "loop_no_handover")
+def test_a_sweep_without_a_hand_over_fails_with_a_line_that_says_so(bench):
+    done = loop_run(bench, "loop_no_handover")
     assert done.status != 0
     assert "the sweep finds no hand-over" in done.log("loop"), done.text
     assert "phase_margin_deg" not in done.figures.get("loop", {})
 
 
-def test_a_cell_with_m2_on_at_rest_is_measured_like_any_other(simulate):
-    done = loop_run(simulate, "loop_handover_at_rest")
+def test_a_cell_with_m2_on_at_rest_is_measured_like_any_other(bench):
+    done = loop_run(bench, "loop_handover_at_rest")
     assert done.status == 0, done.text
     found = re.search(r"1% at ([-+]\S+) nA", done.log("loop"))
     # 0.1 nA ln(1 + exp(u)) = 1% of 23 nA at u = 0.09 (u = (-i / 1 nA + 3) / 0.1): i = +2.77 nA
@@ -761,8 +783,8 @@ def test_netlists_the_ammeter_refuses(rectifier_netlist, edit, message):
         loop.with_ammeter(edit(rectifier_netlist.read_text()))
 
 
-def test_a_sweep_that_runs_away_fails_with_a_line_that_says_so(simulate):
-    done = loop_run(simulate, "loop_input_open")
+def test_a_sweep_that_runs_away_fails_with_a_line_that_says_so(bench):
+    done = loop_run(bench, "loop_input_open")
     assert done.status != 0
     assert "the sweep of the input failed: node vin leaves the supplies" in done.log("loop"), done.text
     assert "phase_margin_deg" not in done.figures.get("loop", {})
@@ -810,3 +832,22 @@ def test_an_ngspice_failure_that_no_leg_owns_fails_the_run(monkeypatch, tmp_path
         loop.run_sweep(folder, "h.spice", "n.spice", ".", 1.2)
     folder = fake_sweep(monkeypatch, tmp_path)
     assert list(loop.run_sweep(folder, "h.spice", "n.spice", ".", 1.2).legs) == list(loop.LEGS)
+
+
+def test_a_deck_with_a_guess_of_every_node_tries_newton_first(tmp_path):
+    guess = [".nodeset v(xdut.g2)=0.29", ".nodeset v(vin)=0.157"]
+    text = loop.deck("h.spice", "n.spice", ".", 1.0, [("1%", -0.64e-9)], nodeset=guess, numbers=[7], data=tmp_path)
+    assert "noopiter" not in text and str(loop.NODESET) not in text
+    assert all(line in text.split("\n") for line in guess)
+    assert f"wrdata {tmp_path.resolve()}/point7_voltage.txt" in text and 'echo "section point7"' in text
+    # Without the guess: the guess near rest, source stepping first, and files of ngspice's own folder
+    plain = loop.deck("h.spice", "n.spice", ".", 1.0, [("rest", 0.0), ("+20 nA", 2e-8)])
+    assert str(loop.NODESET) in plain and "option noopiter\n" in plain and "wrdata point1_current.txt" in plain
+
+
+@pytest.mark.parametrize("points, numbers, guess, message", [
+    ([("a", 0.0), ("b", 1e-9)], None, [".nodeset v(x)=0"], "serves one point"),
+    ([("a", 0.0)], [1, 2], None, "1 points and 2 numbers")])
+def test_decks_the_bench_refuses(points, numbers, guess, message):
+    with pytest.raises(LoopError, match=message):
+        loop.deck("h.spice", "n.spice", ".", 1.0, points, nodeset=guess, numbers=numbers)

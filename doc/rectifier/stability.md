@@ -2,7 +2,7 @@
 
 The rectifier is one feedback loop around X with two halves, and its stability is judged by the return ratio at G1. The loop bench (`python3 -m raigm.loop`, bench `loop` of `signoff/rectifier.toml`) breaks the wire from the drains of MAT and MPAC to the rest of G1 in a copy of the cell's netlist and measures Tian's return ratio there. It runs one AC sweep with a 1 V series source between the two sides and one with a 1 A current into the driving side, and combines the voltage ratio Tv and the current ratio Ti as T = (Tv Ti - 1) / (Tv + Ti + 2), so the loading of the break is accounted for. Every gate on G1 (M1, M6, MN2, MN2X), the plate of CC and all of G1's extracted wire capacitance stay on the load side. The copy differs from the netlist only in the two moved drains and the probe (tests/test_loop.py holds this on the schematic and on the extracted netlist).
 
-The bench measures the loop at rest, at the six DC inputs of the step bench (+-20 nA, +-200 nA, +-2 uA) and at +-4 uA, the peak of the 100 mV tone through R_in. The DC input comes from a current source beside VIN, and VIN sees 1 F, a short from the 1 mHz bottom of the sweep up, which stands for a source through R_in, 62 nF (`coupling`), the least coupling capacitance of the port, or 10 pF alone (`small = 1`), the load of design review row 31. At each point it prints the low-frequency gain, the unity-gain frequency, the phase margin at the worst unity crossing, the gain margin at the worst crossing of -180 degrees, and the Nyquist count of closed-loop pole pairs in the right half plane. A point whose operating point has X outside the supplies, or whose loop gain is below 1 or positive feedback at 1 mHz, prints `not regulating` and fails the run, as does a point with no unity crossing.
+The bench measures the loop at rest, at the six DC inputs of the step bench (+-20 nA, +-200 nA, +-2 uA), at +-4 uA, the peak of the 100 mV tone through R_in, and at ten points across and beside the hand-over of the negative half to M2, which a sweep finds in each run (The hand-over of the negative half, below). The DC input comes from a current source beside VIN, and VIN sees 1 F, a short from the 1 mHz bottom of the sweep up, which stands for a source through R_in, 62 nF (`coupling`), the least coupling capacitance of the port, or 10 pF alone (`small = 1`), the load of design review row 31. At each point it prints the low-frequency gain, the unity-gain frequency, the phase margin at the worst unity crossing, the gain margin at the worst crossing of -180 degrees, and the Nyquist count of closed-loop pole pairs in the right half plane. A point whose operating point has X outside the supplies, or whose loop gain is below 1 or positive feedback at 1 mHz, prints `not regulating` and fails the run, as does a point with no unity crossing.
 
 | row | figure | limit | load |
 |---|---|---|---|
@@ -240,3 +240,55 @@ Each attempt below was built from source (schematic, layout and extraction) in a
 | 3b | as 3, with VBN 24 or 48 mV above VBA | not run on the extracted netlist | -8.50 / -9.54% | 6.90 / 7.51% | not run |
 
 The start-up rows still miss after the third attempt, with no oscillation left (Start-up and states of the rectifier, After the loop mend).
+
+## The hand-over of the negative half
+
+The bench's fixed points miss the hand-over of the input to M2. Between rest and -20 nA, G2 rises from its rest level to where M2 conducts, the loop gain at 1 mHz climbs from about 45 to 75 dB, and the unity-gain frequency moves up towards the -180 degree crossing near 100 kHz (design review rows 49 and 66). Since this change the bench finds the hand-over in every run and measures it.
+
+**How the bench finds it.** The sweep closes the loop and ramps the input from +20 nA to -20 nA in 8 s in one transient, VIN on 62 nF, from an operating point at +20 nA found by source stepping, and reads M2's current through a 0 V source moved into its source. ngspice's own `dc` sweep was tried first: under the sign-off's `ngbehavior=hsa` it starts every point afresh, and on this cell each point then falls back to source stepping (about 0.35 s a point). The inputs at which M2 has made 0.25, 1, 2, 3, 5, 10, 25, 50 and 99% of its rise, from its least current in the sweep to its current at -20 nA, become points, with one more beyond the 99% point by a quarter of the 1% to 99% span. The shares crowd the low end because the band where the margins dip lies between about 0.5 and 3% of the rise. A rise under 1 nA, a sweep that does not run to its end, or one whose input or X leaves the supplies fails the run with a line that says so. Legs of the same transient run on to -200 nA, -2 uA and -4 uA and from rest to +4 uA.
+
+Each point, fixed or found, runs in an ngspice process of its own, with the state of the sweep at its input as a guess of every node. From there Newton converges in a few steps, where source stepping took 200 to 1000 iterations a point, and both AC runs of a point start from the same operating point. A point whose leg of the sweep failed starts from the guess near rest by source stepping, and a point that fails is run again with gmin stepping, as before. At each point of the hand-over the bench reads M2's current at the point's own operating point and fails the run if its share of the rise differs from the share the sweep gave by more than a quarter of it (0.2 points of share at least), so a ramp too fast to follow cannot place the points where it says.
+
+**The operating point in the band is soft.** At -0.64 nA, ss, -40 C, 1.2 V three solutions that all meet the sign-off's tolerances put G2 at 0.2923 V (the sweep), 0.2935 V (a transient from rest that held still there) and 0.2948 V (Newton from the sweep, and source stepping), because G2 moves about 90 mV per nanoampere of input there and the sign-off's reltol of 1e-4 leaves a few picoamperes of current unbalanced. The phase margin moves by about 60 degrees per nanoampere in the same band, so a reading there carries up to about 1.6 degrees of this softness (2.5 mV of G2 is 0.027 nA of input). Before this change the bench found each point's operating point twice, by source stepping and by Newton, and at -0.5 nA the two runs could sit 10 uV apart at X and read 49.7 against 47.7 degrees at 100 times tighter tolerances (runs of this change, not in the repository).
+
+**Least margins with the hand-over.** From `signoff sim signoff/rectifier.toml loop -j 6` on the extracted netlist with this change, VIN driven through R_in (1 F). The hand-over columns give the inputs at 1, 50 and 99% of M2's rise.
+
+| corner | least phase margin (point) | least gain margin (point) | 1% | 50% | 99% |
+|---|---|---|---|---|---|
+| ff, -40 C, 1.08 V | 45.3 (1%, -0.988 nA) | 9.73 (2%, -1.2 nA) | -0.988 nA | -10.43 nA | -19.81 nA |
+| ff, -40 C, 1.2 V | 45.3 (1%, -0.956 nA) | 9.73 (2%, -1.16 nA) | -0.956 nA | -10.42 nA | -19.81 nA |
+| ff, 27 C, 1.08 V | 55.9 (-4 uA) | 11.76 (3%, -1.06 nA) | -0.590 nA | -10.36 nA | -19.81 nA |
+| ff, 27 C, 1.2 V | 58.8 (2%, -0.82 nA) | 11.74 (3%, -1.04 nA) | -0.568 nA | -10.34 nA | -19.81 nA |
+| ff, 85 C, 1.08 V | 53.7 (-4 uA) | 15.69 (5%, -0.599 nA) | +2.146 nA | -9.363 nA | -19.78 nA |
+| ff, 85 C, 1.2 V | 56.4 (-4 uA) | 15.61 (5%, -0.583 nA) | +2.163 nA | -9.354 nA | -19.78 nA |
+| ss, -40 C, 1.08 V | 43.1 (1%, -0.673 nA) | 10.88 (2%, -0.875 nA) | -0.673 nA | -10.26 nA | -19.81 nA |
+| ss, -40 C, 1.2 V | 42.7 (1%, -0.639 nA) | 10.84 (2%, -0.841 nA) | -0.639 nA | -10.24 nA | -19.80 nA |
+| ss, 27 C, 1.08 V | 57.1 (2%, -0.786 nA) | 12.88 (3%, -0.998 nA) | -0.549 nA | -10.23 nA | -19.80 nA |
+| ss, 27 C, 1.2 V | 55.8 (2%, -0.766 nA) | 12.74 (3%, -0.978 nA) | -0.528 nA | -10.22 nA | -19.80 nA |
+| ss, 85 C, 1.08 V | 70.7 (beyond, -24.9 nA) | 17.05 (-2 uA) | +0.417 nA | -10.26 nA | -19.81 nA |
+| ss, 85 C, 1.2 V | 70.7 (beyond, -24.9 nA) | 16.29 (5%, -1.2 nA) | +0.439 nA | -10.25 nA | -19.81 nA |
+| tt, -40 C, 1.08 V | 43.4 (1%, -0.836 nA) | 10.12 (2%, -1.04 nA) | -0.836 nA | -10.34 nA | -19.81 nA |
+| tt, -40 C, 1.2 V | 43.4 (1%, -0.806 nA) | 10.12 (2%, -1.01 nA) | -0.806 nA | -10.32 nA | -19.81 nA |
+| tt, 27 C, 1.08 V | 56.8 (2%, -0.893 nA) | 12.16 (3%, -1.11 nA) | -0.647 nA | -10.35 nA | -19.81 nA |
+| tt, 27 C, 1.2 V | 56.4 (2%, -0.873 nA) | 12.12 (3%, -1.09 nA) | -0.626 nA | -10.34 nA | -19.81 nA |
+| tt, 85 C, 1.08 V | 64.6 (-4 uA) | 16.13 (5%, -1.06 nA) | +0.877 nA | -10.11 nA | -19.80 nA |
+| tt, 85 C, 1.2 V | 67.1 (-200 nA) | 15.83 (5%, -1.04 nA) | +0.898 nA | -10.10 nA | -19.80 nA |
+
+At every -40 C point the phase margin falls under 50 degrees at the start of the hand-over, and at ff, -40 C the gain margin under 10 dB. At 85 C the trip lies on the positive side of rest, and M2 carries about a nanoampere at rest. Every point regulates, and no point is unstable by the Nyquist count. The fixed points read as in the sign-off of the commit before this change within 0.14 degrees, except rest, where the new operating point moves the phase margin by up to 2.6 degrees (113.5 against 116.1 degrees at ff, 27 C, 1.2 V with VIN on 62 nF), far above any least margin. With VIN on 62 nF the least margins read as with 1 F within 0.01 degrees and 0.001 dB; with VIN on 10 pF the least phase margin is now -313.5 to -46.9 degrees, the hand-over as unstable as -20 nA.
+
+**Over mismatch** (rows `loop_phase_margin_mc` and `loop_gain_margin_mc`, 40 samples at ss, -40 C, 1.2 V, same run) every sample misses 50 degrees, from 39.0 degrees (sample 9, whose hand-over starts at +0.03 nA) to 49.8 degrees, and the least gain margin is 9.91 dB, under 10 dB in two samples. The 1% point of the hand-over lies between +16.2 and -11.6 nA over the samples. In six samples the leg of the sweep from rest to +4 uA gave no guess, four stopping with a time step too small between +1.2 and +9.4 nA and two with VIN running away, and their positive points started from the guess near rest; in one of the first sweeps, which rose from rest to +20 nA before falling, X ran up to 2.3 V near +6.6 nA in the sample whose M2 carries 7 nA at rest, which is why the sweep now starts at +20 nA.
+
+**Second view at the least point.** `python3 doc/rectifier/stability_study.py step` on the run at ss, -40 C, 1.2 V starts a transient from the state of the sweep at the least point (1%, -0.639 nA: 42.69 degrees, unity 44.2 kHz), steps the source behind the 1 F at VIN by -1.25 uV (-0.05 nA into R_in), runs again without the step from the same state, and fits the difference of the outputs with a slow exponential and one damped cosine (raigm.ringing, with short tests on cosines of known frequency and damping). The operating point solved at that input does not hold still in a transient: with no step at all, G2 fell by 28 mV in 300 us from it, so the view starts from the sweep's state and takes the run without the step away.
+
+| fit over | ringing | damping |
+|---|---|---|
+| 3 periods | 47.4 kHz | 0.247 |
+| 4 periods | 45.5 kHz | 0.274 |
+| 6 periods | 58.7 kHz | 0.219 |
+| 8 periods | 61.5 kHz | 0.233 |
+| 10 periods | 54.6 kHz | 0.210 |
+| second-order loop, 42.69 degrees, 44.2 kHz | 47.4 kHz | 0.395 |
+
+The tolerance we set for agreement is 30% in frequency and 0.1 in damping. The ringing frequency holds it (0.96 to 1.30 of the second-order loop's), and the damping does not: the cell rings with 0.21 to 0.27 where a second-order loop with its phase margin would ring with 0.40. The step rings more than the phase margin says, as the second probe of design review row 66 saw (52.5 kHz, damping near 0.32, for a step ten times larger), and the fit moves with its window because the ringing rides on the slow settling of G2 along the hand-over. The view is a listed miss of this note, not a row.
+
+**Cost.** The three loads of `signoff sim signoff/rectifier.toml loop --corner ss --at temp=-40 --at vdd=1.2` took 37.6 s of CPU before this change (nine points a run) and 42.7 s after it (twenty points a run and the sweep), so a run costs about 14 s. Most of it is ngspice reading the kit's models, about 0.3 s for each point's process. Sharing one process among the points was tried three ways and dropped. With every point found by source stepping in one process, as before, a run took about 21 s. Copies of the cell in one deck, each with its own guess, ran twenty points in about 7.5 s, but each copy draws its own mismatch, so the Monte Carlo rows could not use them. Setting the guess by `alterparam` and `reset` took 0.67 s a point. Starting each transistor from its bias (`ic`) did not make Newton converge.
