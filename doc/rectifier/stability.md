@@ -291,4 +291,4 @@ At every -40 C point the phase margin falls under 50 degrees at the start of the
 
 The tolerance we set for agreement is 30% in frequency and 0.1 in damping. The ringing frequency holds it (0.96 to 1.30 of the second-order loop's), and the damping does not: the cell rings with 0.21 to 0.27 where a second-order loop with its phase margin would ring with 0.40. The step rings more than the phase margin says, as the second probe of design review row 66 saw (52.5 kHz, damping near 0.32, for a step ten times larger), and the fit moves with its window because the ringing rides on the slow settling of G2 along the hand-over. The view is a listed miss of this note, not a row.
 
-**Cost.** The three loads of `signoff sim signoff/rectifier.toml loop --corner ss --at temp=-40 --at vdd=1.2` took 37.6 s of CPU before this change (nine points a run) and 42.7 s after it (twenty points a run and the sweep), so a run costs about 14 s. Most of it is ngspice reading the kit's models, about 0.3 s for each point's process. Sharing one process among the points was tried three ways and dropped. With every point found by source stepping in one process, as before, a run took about 21 s. Copies of the cell in one deck, each with its own guess, ran twenty points in about 7.5 s, but each copy draws its own mismatch, so the Monte Carlo rows could not use them. Setting the guess by `alterparam` and `reset` took 0.67 s a point. Starting each transistor from its bias (`ic`) did not make Newton converge.
+**Cost.** The three loads of `signoff sim signoff/rectifier.toml loop --corner ss --at temp=-40 --at vdd=1.2` took 37.6 s of CPU before this change (nine points a run) and 42.7 s after it (twenty points a run and the sweep), so a run costs about 14 s. Most of it is ngspice reading the kit's models, about 0.3 s for each point's process. Sharing one process among the points was tried three ways and dropped. With every point found by source stepping in one process, as before, twenty points took 21.8 s. Twenty copies of the cell in one deck, each with its own guess of every node, took 13 to 15 s, no less, and each copy draws its own mismatch, so the Monte Carlo rows could not use them. Setting the guess by `alterparam` and `reset` took 0.67 s a point. Starting each transistor from its bias (`ic`) did not make Newton converge.
