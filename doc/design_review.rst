@@ -1,7 +1,7 @@
 Design review of the rectifier
 ==============================
 
-The table holds every fault found in the plan of the rectifier and in its circuit, with the case that shows it. Rows 1 to 12 come from the review of the plan before any design was run. Rows 13 and 14 are the cases of the second review of the plan. Rows 15 to 18 were found in transient and operating-point runs of the schematic while the first sizing was made. Rows 19 to 26 come from a review of the changed circuit, made with the benches of this repository and DC operating points on the schematic. Row 27 was found in the first whole sign-off runs on the extracted netlist. Rows 28 and 29 come from the start-up analysis that settled row 27. Rows 30 to 35 come from a fresh review of the circuit after row 26 and of the start-up change, made with the benches of this repository and decks of its own. Rows 36 to 39 are the cases of the review of the stability plan, before the loop bench was written, and row 40 is its fifth case, which goes with the mend. Rows 41 to 48 come from a fresh review of the first version of the loop mend, and rows 49 to 56 from a second fresh review of the mend as built, both made with the benches of this repository and decks of their own. Row 57 is the port condition at VIN, found after the mend, and row 58 came up while the coupling range was set. Rows 59 to 65 are the cases of a fresh review of the coupling range, made with the same benches and copies of their decks. Row 66 came from a second probe of the loop, Tian's return ratio at the same break with the current injected on the load side, run between the loop bench's points. A row whose fix is not built yet names the issue part that will build it, and a row whose figure is still unmet stands in ``signoff/pending``.
+The table holds every fault found in the plan of the rectifier and in its circuit, with the case that shows it. Rows 1 to 12 come from the review of the plan before any design was run. Rows 13 and 14 are the cases of the second review of the plan. Rows 15 to 18 were found in transient and operating-point runs of the schematic while the first sizing was made. Rows 19 to 26 come from a review of the changed circuit, made with the benches of this repository and DC operating points on the schematic. Row 27 was found in the first whole sign-off runs on the extracted netlist. Rows 28 and 29 come from the start-up analysis that settled row 27. Rows 30 to 35 come from a fresh review of the circuit after row 26 and of the start-up change, made with the benches of this repository and decks of its own. Rows 36 to 39 are the cases of the review of the stability plan, before the loop bench was written, and row 40 is its fifth case, which goes with the mend. Rows 41 to 48 come from a fresh review of the first version of the loop mend, and rows 49 to 56 from a second fresh review of the mend as built, both made with the benches of this repository and decks of their own. Row 57 is the port condition at VIN, found after the mend, and row 58 came up while the coupling range was set. Rows 59 to 65 are the cases of a fresh review of the coupling range, made with the same benches and copies of their decks. Row 66 came from a second probe of the loop, Tian's return ratio at the same break with the current injected on the load side, run between the loop bench's points, and row 67 from the sweep that the loop bench gained for it. A row whose fix is not built yet names the issue part that will build it, and a row whose figure is still unmet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -342,3 +342,8 @@ The table holds every fault found in the plan of the rectifier and in its circui
      - blocks a release
      - The bench finds the hand-over in each run from a slow ramp of the input from +20 nA to -20 nA with the loop closed, and adds points at 0.25, 1, 2, 3, 5, 10, 25, 50 and 99% of M2's rise and one beyond it. The rows now read the band: 42.7 degrees at 1% (-0.64 nA), ss, -40 C, 1.2 V, and 9.73 dB at ff, -40 C, 1.08 V; over 40 samples at ss, -40 C, 1.2 V every sample misses 50 degrees (39.0 to 49.8). The mend belongs to the sizing, which takes the band as a constraint; no device of the cell changed.
      - ``loop_phase_margin``, ``loop_gain_margin``, their ``_coupling`` rows, ``loop_phase_margin_mc`` and ``loop_gain_margin_mc`` (all in ``signoff/pending``); tests/test_loop.py (a behavioural loop whose margin dips between fixed points, caught by the hand-over points alone; the finder by hand; sweeps without a hand-over, garbled or running away, which fail); the second view in Stability of the rectifier.
+   * - 67
+     - A slow ramp of the input from rest to +20 nA, VIN on 62 nF and the loop closed, does not pass through in every mismatch sample. Of 40 samples at ss, -40 C, 1.2 V (the loop bench's sweep), four stopped with a time step too small between +1.2 and +9.4 nA and two ran VIN out to some -26 kV, and in the sample whose M2 carries 7 nA at rest, X ran up to 2.3 V near +6.6 nA. The ramp down from +20 nA passes in every sample, and every DC point of these samples regulates. Whether a real input ramp can meet the same event is not known.
+     - costs effort
+     - Not analysed. A fast event where the positive half takes over from M2 on the positive side of rest is the likeliest reading (reasoned, not run). The loop bench starts its sweep at +20 nA and lets its points on that side start from the guess near rest.
+     - a listed miss; the notes of the loop bench's runs at ss, -40 C, 1.2 V over mismatch.
