@@ -286,42 +286,20 @@ def sweep_deck(header, netlist, root):
 
 
 def read_raw(path):
-    """Vectors of a real binary raw file by their names as ngspice wrote them, such as v(xdut.g2) and i(vdd)."""
-    path = Path(path)
-    if not path.is_file():
-        raise LoopError(f"no raw file at {path}")
-    data = path.read_bytes()
-    mark = data.find(b"Binary:\n")
-    if mark < 0:
-        raise LoopError(f"{path} is not a binary raw file")
-    fields, names, listing = {}, [], False
-    for line in data[:mark].decode(errors="replace").splitlines():
-        if listing:
-            words = line.split()
-            if len(words) != 3 or not words[0].isdigit():
-                raise LoopError(f"{path}: garbled variable line {line!r}")
-            names.append(words[1].lower())
-            continue
-        key, _, value = line.partition(":")
-        fields[key.strip().lower()] = value.strip()
-        listing = key.strip().lower() == "variables"
-    if "complex" in fields.get("flags", "").lower():
-        raise LoopError(f"{path} holds complex data")
+    """Vectors of a real binary raw file by their names as ngspice wrote them, such as v(xdut.g2) and
+    i(vdd), beginning with a time that rises and holding finite numbers alone."""
     try:
-        count, rows = int(fields["no. variables"]), int(fields["no. points"])
-    except (KeyError, ValueError):
-        raise LoopError(f"{path} has no variable or point count") from None
-    if count != len(names) or not names or names[0] != "time":
-        raise LoopError(f"{path} names {len(names)} variables, counts {count}, and must begin with time")
-    body = data[mark + len(b"Binary:\n"):]
-    if len(body) != 8 * count * rows:
-        raise LoopError(f"{path} holds {len(body)} bytes of data, not {8 * count * rows}")
-    values = np.frombuffer(body, dtype="<f8").reshape(rows, count)
-    if not np.all(np.isfinite(values)):
+        vectors = spice.read_raw(path, plain_names=False)
+    except spice.SpiceError as error:
+        raise LoopError(str(error)) from None
+    if not vectors or next(iter(vectors)) != "time":
+        raise LoopError(f"{path} names {list(vectors)[:3]} first, and must begin with time")
+    if not all(np.all(np.isfinite(values)) for values in vectors.values()):
         raise LoopError(f"{path} holds a value that is not a finite number")
-    if rows < 2 or np.any(np.diff(values[:, 0]) <= 0):
+    time = vectors["time"]
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
         raise LoopError(f"{path}: time does not rise from row to row")
-    return {name: values[:, index].copy() for index, name in enumerate(names)}
+    return vectors
 
 
 class NoGuess(LoopError):

@@ -69,8 +69,9 @@ def plain(name):
     return wrapped.group(1) if wrapped else name
 
 
-def read_raw(path):
-    """Vectors of a real binary raw file that ngspice wrote, by plain name in lower case."""
+def read_raw(path, plain_names=True):
+    """Vectors of a real binary raw file that ngspice wrote, by plain name in lower case, or with
+    plain_names False by the name as written (v(x) and i(vdd) apart)."""
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"no raw file at {path}")
@@ -87,7 +88,7 @@ def read_raw(path):
             words = line.split()
             if len(words) < 3 or not words[0].isdigit():
                 raise SpiceError(f"{path}: garbled variable line {line!r}")
-            names.append(plain(words[1]))
+            names.append(plain(words[1]) if plain_names else words[1].lower())
             continue
         key, _, value = line.partition(":")
         fields[key.strip().lower()] = value.strip()
