@@ -1,7 +1,7 @@
 Design review of the rectifier
 ==============================
 
-The table holds every fault found in the plan of the rectifier and in its circuit, with the case that shows it. Rows 1 to 12 come from the review of the plan before any design was run. Rows 13 and 14 are the cases of the second review of the plan. Rows 15 to 18 were found in transient and operating-point runs of the schematic while the first sizing was made. Rows 19 to 26 come from a review of the changed circuit, made with the benches of this repository and DC operating points on the schematic. Row 27 was found in the first whole sign-off runs on the extracted netlist. Rows 28 and 29 come from the start-up analysis that settled row 27. Rows 30 to 35 come from a fresh review of the circuit after row 26 and of the start-up change, made with the benches of this repository and decks of its own. Rows 36 to 39 are the cases of the review of the stability plan, before the loop bench was written, and row 40 is its fifth case, which goes with the mend. Rows 41 to 48 come from a fresh review of the first version of the loop mend, and rows 49 to 56 from a second fresh review of the mend as built, both made with the benches of this repository and decks of their own. Row 57 is the port condition at VIN, found after the mend, and row 58 came up while the coupling range was set. Rows 59 to 65 are the cases of a fresh review of the coupling range, made with the same benches and copies of their decks. Row 66 came from a second probe of the loop, Tian's return ratio at the same break with the current injected on the load side, run between the loop bench's points, and row 67 from the sweep that the loop bench gained for it. A row whose fix is not built yet names the issue part that will build it, and a row whose figure is still unmet stands in ``signoff/pending``.
+The table holds every fault found in the plan of the rectifier and in its circuit, with the case that shows it. Rows 1 to 12 come from the review of the plan before any design was run. Rows 13 and 14 are the cases of the second review of the plan. Rows 15 to 18 were found in transient and operating-point runs of the schematic while the first sizing was made. Rows 19 to 26 come from a review of the changed circuit, made with the benches of this repository and DC operating points on the schematic. Row 27 was found in the first whole sign-off runs on the extracted netlist. Rows 28 and 29 come from the start-up analysis that settled row 27. Rows 30 to 35 come from a fresh review of the circuit after row 26 and of the start-up change, made with the benches of this repository and decks of its own. Rows 36 to 39 are the cases of the review of the stability plan, before the loop bench was written, and row 40 is its fifth case, which goes with the mend. Rows 41 to 48 come from a fresh review of the first version of the loop mend, and rows 49 to 56 from a second fresh review of the mend as built, both made with the benches of this repository and decks of their own. Row 57 is the port condition at VIN, found after the mend, and row 58 came up while the coupling range was set. Rows 59 to 65 are the cases of a fresh review of the coupling range, made with the same benches and copies of their decks. Row 66 came from a second probe of the loop, Tian's return ratio at the same break with the current injected on the load side, run between the loop bench's points, and row 67 from the sweep that the loop bench gained for it. Rows 68 to 72 come from the runs of ``raigm check`` on the schematic and at the crossings (Corners and crossings of the rectifier). A row whose fix is not built yet names the issue part that will build it, and a row whose figure is still unmet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The table holds every fault found in the plan of the rectifier and in its circui
      - The negative-half loop (X, Av1, G1, Av2, G2, M2, M3/M4, X) has two high-impedance nodes. With mirror gates near 1 pF the phase margin is 0 to 3 degrees at 10 mV, tt, 27 C.
      - blocks a release
      - Miller capacitor CC with nulling resistor RZ from G2 back to G1. G2 rests just below the threshold of M2.
-     - ``step.overshoot_pct`` (project row ``overshoot``) at every corner; the loop-gain analysis of ``raigm check`` comes with the check issue. Still open at -40 C (row 18).
+     - ``step.overshoot_pct`` (project row ``overshoot``) at every corner; the loop margins of both halves in the report of ``raigm check``. Still open at -40 C (row 18).
    * - 2
      - Only Av1 gm1 holds X in the positive half. With Av1 of 30 to 110 the positive half carries 70 to 91% of V_in / R_in at 10 mV, so the asymmetry is -8 to -35%.
      - blocks a release
@@ -36,7 +36,7 @@ The table holds every fault found in the plan of the rectifier and in its circui
      - G1 falls to 0.15 to 0.22 V at ff, 85 C, where M1 and the Av1 device need 0.22 to 0.25 V.
      - blocks a release
      - X is set low (about 0.13 V) by RX in the bias branch, and the Av1 cascode node sits 0.1 V above X.
-     - sign-off rows at ff, 85 C, 1.08 V; the headroom table comes with the sizing and check issues.
+     - sign-off rows at ff, 85 C, 1.08 V; the headroom table of ``raigm check`` (at rest M1 keeps 61 mV and MA 63 mV at worst on the schematic). The sizing record holds no headroom figures to compare with until the sizing issue.
    * - 6
      - A fault planted in the lookup cannot fail a bench that reads stored predictions.
      - blocks a release
@@ -116,7 +116,7 @@ The table holds every fault found in the plan of the rectifier and in its circui
      - At ff, 85 C, 1.08 V X is only 0.114 V, and at the positive peak of the 100 mV tone M1 leaves saturation. The positive half reads +14% and the asymmetry at 100 mV +17%, while the mean still passes at +5.3%.
      - costs a row
      - Check the top side at ff, 85 C with the 100 mV peak as well as at ss, -40 C. Raise X at low res, or widen M1 and M6.
-     - transfer bench at ff, 85 C; the headroom table comes with the sizing issue.
+     - transfer bench at ff, 85 C; the headroom table of ``raigm check`` (M1 -132 mV and M6 -107 mV at the positive peak, ff, 85 C, 1.08 V, on the schematic).
    * - 22
      - ngspice ignores the temperature coefficient of res_xhigh_po, because the kit writes the body resistance as a voltage-dependent expression. A 20 um resistor reads 147.3 mV at 1 uA at -40, 27 and 85 C alike, where tc1 of -2.47e-3 per K gives +17% and -14%. RX, RIN and RZ therefore do not move with temperature in any bench, so X and R_in are too steady in every temperature row. With the coefficient applied by hand at ff, 85 C X falls from 0.114 to 0.097 V and the asymmetry at 10 mV rises from +9.4 to +11.5%.
      - blocks a release
@@ -347,3 +347,28 @@ The table holds every fault found in the plan of the rectifier and in its circui
      - costs effort
      - Not analysed. A fast event where the positive half takes over from M2 on the positive side of rest is the likeliest reading (reasoned, not run). The loop bench starts its sweep at +20 nA and lets its points on that side start from the guess near rest.
      - a listed miss; the notes of the loop bench's runs at ss, -40 C, 1.2 V over mismatch.
+   * - 68
+     - The schematic has no wiring capacitance, and its loop is unstable across the hand-over at -40 C: -14.9 degrees and -2.8 dB at 0.25% of the hand-over (-0.67 nA), ff, -40 C, 1.08 V, and -11.6 to -14.3 degrees at ss and tt. The extracted netlist reads 42.7 to 45.3 degrees at the same points. On the schematic the start-up row over 40 samples at ff, -40 C, 1.2 V reads up to 40960% (sample 34).
+     - costs effort
+     - None yet. The layout's wiring damps the hand-over, so a loop model built from device capacitances alone reads it too low. The sizing's loop model must take the wiring capacitance from the extraction, and its second view compares it with the loop bench on the extracted netlist.
+     - the report of ``raigm check`` on the schematic; Corners and crossings of the rectifier, The loop on the schematic.
+   * - 69
+     - The reference current 30% off. At 28 nA the rectified current reads -11.23% and the asymmetry 9.41% at ff, 85 C, 1.08 V, the 100 mV asymmetry 26.5%, and at -4 uA X leaves the supplies at ff and at tt, -40 C, so the negative half no longer carries the full-scale peak. At 52 nA the loop across the hand-over falls to 34.9 degrees and 7.63 dB at ff, -40 C, 1.08 V, and the rectified current misses by 0.34 points together with IOUT at VDD - 0.15 V (ss, 85 C).
+     - blocks a release
+     - None yet. The rest current and the trip offset are variables of the sizing, which must hold the rows over the reference's tolerance once the system states it. The loop bench now takes the reference of the run, which it ignored before.
+     - ``crossing_rectified_error_ibias_low``, ``crossing_asymmetry_ibias_low`` and the four ``crossing_loop_`` rows (in ``signoff/pending`` where they miss), ``crossing_rectified_error_ibias_high`` and ``crossing_asymmetry_ibias_high`` (met); tests/test_loop.py for the reference in the loop deck.
+   * - 70
+     - At sf, 27 C, 1.08 V the operating point of the start-up bench's kick case puts the output at 11.5 uA with X at 0.134 V, with source stepping and again with gmin stepping, so the run is voided. The cold starts at the same point settle within 0.56%, and the quiescent bench's operating point there is right.
+     - costs effort
+     - Not analysed. Whether this is a second state of the cell with VIN on 270 nF or a false point of the solver is not known.
+     - a listed miss; the report of ``raigm check`` at the crossing corners.
+   * - 71
+     - At the crossing corners (sf, fs, ss with res low, ff with res high) the rows met at the binding corners are met with less room: the rectified current reads -9.52% at ff with res high, 85 C, 1.2 V. The loop rows read 41.7 degrees and 9.79 dB, as at the binding corners.
+     - costs a row
+     - None needed for the binding rows. The corners run through ``raigm check`` alone, because a corner added to the sign-off would hold every row of the table at it.
+     - the report of ``raigm check`` at the crossing corners (Corners and crossings of the rectifier).
+   * - 72
+     - At either peak of the 100 mV tone the devices that carry the signal leave saturation at every corner: M1 by up to 132 mV and M6 by 107 mV at the positive peak, M2 and M5 by 289 mV and M3 and M4 by 138 mV at the negative peak, all at ff, 85 C, 1.08 V on the schematic. M2 and M5 lose their drain voltage to RS2 and RS5.
+     - costs a row
+     - None yet. Rows 21 and 45 name the mend of the positive half (raise X, or widen M1 and M6). The negative half needs less drop across RS2 and RS5 or more headroom below M3 and M4. Both belong to the sizing.
+     - ``asymmetry_full_scale`` (in ``signoff/pending``); the headroom table of ``raigm check``.

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import kit, pelgrom, schematic, signoff, sizing, spice, table
+from . import check, kit, pelgrom, schematic, signoff, sizing, spice, table
 from .layout import LayoutError
 
 
@@ -31,6 +31,17 @@ def main(argv=None):
     one.add_argument("-j", "--jobs", type=int, default=None, help="ngspice processes at once")
     one.add_argument("--kit", default=kit.KIT)
     one.add_argument("--out", default=str(table.FOLDER))
+    one = commands.add_parser("check", help="run a cell's benches at corners and over mismatch through signoff sim")
+    one.add_argument("cell")
+    one.add_argument("--corners", default="tt,ss,ff", help="corners of the configuration, comma-separated")
+    one.add_argument("--mc", type=int, default=40, help="mismatch samples of the rows that have any (0: none)")
+    one.add_argument("--netlist", action="store_true", help="the extracted netlist in place of the schematic")
+    one.add_argument("--benches", help="these benches only, comma-separated (default: every bench of a row)")
+    one.add_argument("--config", help="sign-off configuration (default signoff/CELL_check.toml)")
+    one.add_argument("--at", action="append", default=[], help="NAME=VALUES, as signoff sim takes it")
+    one.add_argument("--out", help="folder of the runs and the report (default build/CELL/check)")
+    one.add_argument("-j", "--jobs", type=int, default=None, help="cores for each signoff sim")
+    one.add_argument("--reuse", action="store_true", help="report on the runs already in the folder, running none")
     args = parser.parse_args(argv)
 
     try:
@@ -55,11 +66,25 @@ def main(argv=None):
             record = pelgrom.fit(args.corner, args.samples, args.seed, folder=args.out, jobs=args.jobs,
                                  progress=table.progress_line, kit_name=args.kit)
             print(pelgrom_text(record))
-    except (kit.KitError, sizing.SizingError, schematic.NetlistError, LayoutError, signoff.SignoffError,
+        elif args.command == "check":
+            if args.mc < 0:
+                raise check.CheckError(f"--mc {args.mc}: a count of samples is never negative")
+            text, clean = check.check(args.cell, args.corners.split(","), args.mc, schematic=not args.netlist,
+                                      jobs=args.jobs, benches=args.benches.split(",") if args.benches else None,
+                                      config=args.config, at=args.at, out=args.out, progress=check_progress,
+                                      reuse=args.reuse)
+            print(file=sys.stderr)
+            print(text)
+            return 0 if clean else 1
+    except (check.CheckError, kit.KitError, sizing.SizingError, schematic.NetlistError, LayoutError, signoff.SignoffError,
             table.TableError, pelgrom.PelgromError, spice.SpiceError) as error:
         print(f"raigm: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def check_progress(bench, count):
+    print(f"\rcheck: {bench}, {count} runs", end="", file=sys.stderr, flush=True)
 
 
 def compare_text(result):

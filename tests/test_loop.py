@@ -523,6 +523,15 @@ def test_the_deck_prints_every_node_of_each_operating_point():
     assert text.count("print all") == len(loop.RUNS)
 
 
+def test_a_reference_set_for_the_run_follows_the_sizing_parameters(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_IBIAS", raising=False)
+    assert ".param ibias" not in loop.deck("h.spice", "n.spice", ".", 1.0, [("rest", 0.0)])
+    monkeypatch.setenv("SIGNOFF_IBIAS", "2.8e-08")
+    lines = loop.deck("h.spice", "n.spice", ".", 1.0, [("rest", 0.0)]).split("\n")
+    params = next(number for number, line in enumerate(lines) if line.endswith(str(loop.PARAMS)))
+    assert lines[params + 1] == ".param ibias=2.8e-08"
+
+
 # LOAD AT VIN
 @pytest.mark.parametrize("small, expected", [(False, loop.LARGE_COUPLING), (True, loop.SMALL_COUPLING)])
 def test_load_at_vin_without_a_coupling_parameter(monkeypatch, small, expected):

@@ -22,6 +22,15 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout and the machine's sign
 
 Benches are run through the sign-off while designing, for example `signoff sim signoff/rectifier.toml halves --schematic --corner ss --at temp=-40 --at vdd=1.08`.
 
+## Corners and mismatch: raigm check
+
+```
+raigm check rectifier --corners tt,ss,ff --mc 40 -j 3            # on the schematic
+raigm check rectifier --netlist --corners sf,fs --mc 0 -j 3      # on the extracted netlist
+```
+
+`raigm check` runs the benches of every row through `signoff sim`, one bench at a time, each in its own folder under `build/rectifier/check/` (`--out` moves it), and writes `report.md` there. The report gives each row's worst figure and where it occurred, the mean and sigma of every mismatch point, the least loop margins of the rest point and of either half at each run, and the headroom of every device that must stay saturated. It runs `signoff/rectifier_check.toml`, which adds the headroom bench and the crossing corners (sf, fs, ss-reslow and ff-reshigh) to the sign-off's configuration. `--at` passes a setting to every run, for example `--at ibias=52n`. A run that stops, prints an ngspice error or prints no figure fails its rows, and the command then exits with status 1. A row that is merely missed does not, because the sign-off judges the rows.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -29,7 +38,7 @@ Benches are run through the sign-off while designing, for example `signoff sim s
 | `raigm/` | the Python package |
 | `cells/rectifier/` | xschem schematic, sizing file and the parameters the benches read |
 | `benches/rectifier/` | ngspice testbenches of the sign-off |
-| `signoff/` | sign-off configuration, the copied limits and the pending list |
+| `signoff/` | sign-off configuration, the copied limits, the pending list and the configuration of `raigm check` |
 | `doc/` | design notes and `design_review.rst` |
 | `tests/` | pytest suites, with `tests/cases/` for our own inputs |
 | `build/` | everything generated, ignored by git |

@@ -11,6 +11,7 @@ Every bench holds VDD at `{vdd}`, draws the reference `{ibias}` out of IBIAS wit
 | step | `overshoot_pct` | one value for each of 4 edges at 6 operating points |
 | startup | `settle_error_pct`, `ring_hz`, `wake_ms` | one value each for each of 6 cold starts, for 1 with `small = 1`, or for the kick at rest with `kick = 1`; `wake_ms` for each of 3 wake-ups with `empty = 1` |
 | equilibria | `states`, `equilibria` | stable and all DC states with the loop broken at X (from `raigm.equilibria`) |
+| headroom | `headroom_POINT_DEVICE_mv`, `current_POINT_DEVICE_na`, `x_positive_v`, `x_negative_v` | for POINT rest, positive and negative, and each device that must stay saturated; run by `raigm check` on the schematic, judged by no row |
 | loop | `phase_margin_deg`, `gain_margin_db` (`_small_` with `small = 1`) | least margins of the return ratio at G1 over rest, eight DC inputs and ten points of the hand-over to M2, with VIN on 1 F, 10 pF (`small = 1`) or `coupling` farads (from `raigm.loop`, a command bench) |
 
 ## Measurements
@@ -23,7 +24,8 @@ The output between 0.1 and 0.45 ms (0.05 and 0.2 ms in the halves bench) is the 
 - The start-up bench powers the cell from 0 V with no starting guess, for supply ramps of 1 us and 1 ms and IBIAS on 20 us before, with, or 100 us after the supply. VIN sits on 270 nF, the largest capacitance of the port's range, charged to the rest level of X and held there by a source until 200 us after both are up, and the last 0.5 ms of the next 1 ms are compared with a reference run whose VIN stays on an ideal copy of X with 1 pF. The rest level is the mean of X over the reference run's window. `settle_error_pct` is the largest distance from that rest current, in percent of it. A copy of X through the switch's 1 ohm, the hold used with 10 uF, lags X by 0.27 us on 270 nF, which puts about -11 pF on X, and the held cell then oscillated (Start-up and states of the rectifier, Coupling range).
 - With `empty = 1` the start-up bench wakes the cell with a free 270 nF: empty in front of a source at VSS, empty in front of a source at VDD, and charged to the rest level of X in front of VSS, which the unpowered cell drains before the supply comes up. The supply ramps in 1 us after IBIAS, and VIN is free from the start. The run goes on for 120 ms after the supply is up, and `wake_ms` is the time from then to the last time step on which the output lies more than 2% from rest. An output still out at the end prints 120 and says so.
 - With `kick = 1` the start-up bench starts from the operating point instead, with VIN on 270 nF at the rest level of X. G2 is set to 0.25 V for 1 us, then 1 uA (`kick_ua`) flows into X for 20 us, and the output from 1.03 to 1.53 ms is compared with the rest current of the same operating point. With `preset = 0` and a small `kick_ua` the kick is a small signal, for the stability note. `ring_hz` counts the crossings of the window's mean output and gives the cycles between the first and last crossing over the time between them, or 0 where the output crosses fewer than two times or moves by less than 1% of rest. It reads a clean oscillation, such as that of VIN on 10 pF, and only half a cycle of a relaxation with bursts far apart.
-- The loop bench (`python3 -m raigm.loop`) moves the drains of MAT and MPAC off G1 in a copy of the cell's netlist and joins the two sides with a probe, and moves the source of M2 onto a 0 V source that reads its current. A sweep first ramps the input from +20 nA to -20 nA in 8 s in one transient with the loop closed and VIN on 62 nF, from an operating point at +20 nA found by source stepping, and finds the inputs at which M2 has made 0.25, 1, 2, 3, 5, 10, 25, 50 and 99% of its rise from its least current in the sweep to its current at -20 nA; a point a quarter of the 1% to 99% span beyond the 99% point comes with them. A rise under 1 nA, or a sweep that does not run to its end or whose VIN or X leaves the supplies, fails the run. Legs of the same transient run on to -4 uA and from rest to +4 uA. At rest, at DC inputs of +-20 nA, +-200 nA, +-2 uA and +-4 uA from a current source beside VIN, and at the points of the hand-over, it runs an AC sweep from 1 mHz to 1 GHz at 20 points a decade with 1 V in series and one with 1 A into the driving side, and combines them into Tian's return ratio. VIN sees 1 F, 10 pF with `small = 1`, or `coupling` farads (62 nF for the rows `loop_phase_margin_coupling` and `loop_gain_margin_coupling`). Each point runs in an ngspice process of its own, with the sweep's state at its input as the guess of every node; both AC runs try Newton from it first and fall back to source stepping, and a point whose leg of the sweep gave no guess starts from the guess near rest. At each point of the hand-over M2's share of the rise at the point's own operating point must lie within a quarter of the sweep's share (0.2 points at least), or the run fails. A point whose operating point fails or is false, whose two sweeps start from operating points more than 1 mV apart at X or 1% apart at the output, or any of whose nodes lies more than 0.15 V outside the supplies at the operating point, is run again alone with gmin stepping. The node check came with the compensation on S2: source stepping took a point at +4 uA, tt, -40 C, 1.2 V with X and the output right and the joints of RS2, RZ and S2 near 1e8 V, and the sweep from there read a gain margin of -36.8 dB. A point with X outside the supplies or a loop gain below 1 or of the wrong sign at 1 mHz prints `not regulating`, one with no unity crossing says so, and either fails the run. `miller = 1` measures the Miller loop alone and `hold = 1` the loop with the gate of MN2C held still (Stability of the rectifier).
+- The loop bench (`python3 -m raigm.loop`) moves the drains of MAT and MPAC off G1 in a copy of the cell's netlist and joins the two sides with a probe, and moves the source of M2 onto a 0 V source that reads its current. A sweep first ramps the input from +20 nA to -20 nA in 8 s in one transient with the loop closed and VIN on 62 nF, from an operating point at +20 nA found by source stepping, and finds the inputs at which M2 has made 0.25, 1, 2, 3, 5, 10, 25, 50 and 99% of its rise from its least current in the sweep to its current at -20 nA; a point a quarter of the 1% to 99% span beyond the 99% point comes with them. A rise under 1 nA, or a sweep that does not run to its end or whose VIN or X leaves the supplies, fails the run. Legs of the same transient run on to -4 uA and from rest to +4 uA. At rest, at DC inputs of +-20 nA, +-200 nA, +-2 uA and +-4 uA from a current source beside VIN, and at the points of the hand-over, it runs an AC sweep from 1 mHz to 1 GHz at 20 points a decade with 1 V in series and one with 1 A into the driving side, and combines them into Tian's return ratio. VIN sees 1 F, 10 pF with `small = 1`, or `coupling` farads (62 nF for the rows `loop_phase_margin_coupling` and `loop_gain_margin_coupling`). Each point runs in an ngspice process of its own, with the sweep's state at its input as the guess of every node; both AC runs try Newton from it first and fall back to source stepping, and a point whose leg of the sweep gave no guess starts from the guess near rest. At each point of the hand-over M2's share of the rise at the point's own operating point must lie within a quarter of the sweep's share (0.2 points at least), or the run fails. A point whose operating point fails or is false, whose two sweeps start from operating points more than 1 mV apart at X or 1% apart at the output, or any of whose nodes lies more than 0.15 V outside the supplies at the operating point, is run again alone with gmin stepping. The node check came with the compensation on S2: source stepping took a point at +4 uA, tt, -40 C, 1.2 V with X and the output right and the joints of RS2, RZ and S2 near 1e8 V, and the sweep from there read a gain margin of -36.8 dB. A point with X outside the supplies or a loop gain below 1 or of the wrong sign at 1 mHz prints `not regulating`, one with no unity crossing says so, and either fails the run. `miller = 1` measures the Miller loop alone and `hold = 1` the loop with the gate of MN2C held still (Stability of the rectifier). An `ibias` set for the run (a crossing row, or `raigm check --at ibias=28n`) replaces the reference of the sizing's parameters in every deck of the bench.
+- The headroom bench prints |VDS| - |VDSAT| of every device that must stay saturated, with VDSAT as the model gives it, and the device's current, at rest and at both peaks of the 100 mV tone. Diodes are left out. It solves the rest point, drives VIN from a source through a 1 ohm resistor at the rest level of X, and ramps it in 200 us to rest + 100 mV and, after a return to rest, to rest - 100 mV, holding each peak for 100 us. The peaks are read at the end of each hold. The ramp stands in for the tone, because the peak is reached slowly and an operating point solved with the peak applied can land outside the supplies. The device quantities are read by instance name, so the bench runs on the schematic only. At the positive peak at tt, 27 C, 1.2 V, M1 carries 4.08 uA with X at 0.1384 V, and the square law with the kit's u0 (0.032 m2/Vs) and toxe (4.148 nm) gives VDSAT = 175 mV and a headroom of -37 mV, against -35 mV from the bench (`tests/test_check.py`).
 - The equilibria bench holds X with a voltage source, sweeps it from -0.3 to 1.5 V in 20 mV steps with VIN open, and writes the current into the cell to `sweep_x.txt`. `python3 -m raigm.equilibria`, run by the sign-off after the deck, counts the sign changes of that current and calls one stable where the current rises with X.
 - The step bench drives VIN from a voltage source at the rest level of X plus `idc` times 25 kOhm, for `idc` of +-20 nA, +-200 nA and +-2 uA. It steps the input by +10% and back, then by -10% and back, holding each level for one span. The span is 300 us at 20 nA and shrinks as 1/sqrt(idc), with the time step at 1/300 of it, because the loop is faster at higher currents and a 1 us step overstated the overshoot at +-2 uA by up to 4 points. The overshoot is the excursion past the final output, relative to the output step.
 
@@ -48,7 +50,7 @@ signoff sim signoff/rectifier.toml transfer --schematic --corner ss --at temp=-4
 signoff sim signoff/rectifier.toml halves --corner tt --at temp=27 --at vdd=1.2 --samples 0
 ```
 
-The first runs the schematic, and the second the extracted netlist with the Monte Carlo rows left out. The tests in `tests/test_bench_arithmetic.py`, `tests/test_bench_startup.py`, `tests/test_equilibria.py` and `tests/test_loop.py` run the decks the same way on the behavioural rectifiers in `tests/cases/`, through `tests/cases/behavioural.toml`.
+The first runs the schematic, and the second the extracted netlist with the Monte Carlo rows left out. `raigm check` runs every bench of the rows at a set of corners the same way (see the README). The tests in `tests/test_bench_arithmetic.py`, `tests/test_bench_startup.py`, `tests/test_equilibria.py` and `tests/test_loop.py` run the decks the same way on the behavioural rectifiers in `tests/cases/`, through `tests/cases/behavioural.toml`.
 
 ## Resistor temperature coefficient
 
