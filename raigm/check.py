@@ -1,5 +1,6 @@
 """Corner and mismatch runs of a cell's benches through `signoff sim`, summed up in a short report."""
 
+import csv
 import math
 import re
 import subprocess
@@ -80,10 +81,11 @@ def read_config(path, root=Path(".")):
         included = data.get("include", [])
         for inner in [included] if isinstance(included, str) else included:
             read(inner)
-        for bench in data.get("bench", []):
-            benches.append(bench["name"])
-        for corner in data.get("corner", []):
-            corners.append(corner["name"])
+        for kind, names in (("bench", benches), ("corner", corners)):
+            for entry in data.get(kind, []):
+                if "name" not in entry:
+                    raise CheckError(f"a {kind} of {name} has no name")
+                names.append(entry["name"])
         for spec in data.get("spec", []):
             rows.append(row_of(spec, name))
 
@@ -172,8 +174,6 @@ def read_runs(folder, bench, corners):
 
 def read_values(path):
     """Rows of signoff sim's values.csv as (row, where, value)."""
-    import csv
-
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"no values file {path}")
@@ -234,19 +234,11 @@ def statistic(values, kind):
 def same_point(run, point):
     """Whether a run sits at a place that values.csv names, such as 'tt temp=-40 vdd=1.08'."""
     corner, *pairs = point.split()
-    if corner != run.corner:
-        return False
+    if any("=" not in pair for pair in pairs):
+        raise CheckError(f"cannot read the place {point!r}")
     wanted = dict(pair.split("=", 1) for pair in pairs)
-    if wanted.keys() != run.params.keys():
-        return False
-    for key, value in wanted.items():
-        try:
-            if float(value) != float(run.params[key]):
-                return False
-        except ValueError:
-            if value != run.params[key]:
-                return False
-    return True
+    return (corner == run.corner and wanted.keys() == run.params.keys()
+            and all(same_value(value, run.params[key]) for key, value in wanted.items()))
 
 
 def same_value(first, second):
@@ -410,7 +402,7 @@ def simulate(config, bench, out, corners, samples, schematic, jobs, at=(), progr
     for item in at:
         command += ["--at", item]
     Path(out).mkdir(parents=True, exist_ok=True)
-    lines = []
+    lines, runs = [], 0
     try:
         process = subprocess.Popen(command, cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                    errors="replace")
@@ -419,8 +411,10 @@ def simulate(config, bench, out, corners, samples, schematic, jobs, at=(), progr
     with process:
         for line in process.stdout:
             lines.append(line)
-            if progress and line.startswith(f"{bench} "):
-                progress(bench, sum(1 for seen in lines if seen.startswith(f"{bench} ")))
+            if line.startswith(f"{bench} "):
+                runs += 1
+                if progress:
+                    progress(bench, runs)
     (Path(out) / "sim.log").write_text("".join(lines))
     (Path(out) / "sim.status").write_text(f"{process.returncode}\n")
     return process.returncode, sim_ended(process.returncode, lines)
@@ -450,7 +444,8 @@ def check(cell, corners, samples, schematic=True, jobs=None, benches=None, confi
     root = Path(root)
     config = config or (f"signoff/{cell}_check.toml" if (root / f"signoff/{cell}_check.toml").is_file()
                         else f"signoff/{cell}.toml")
-    out = Path(out or root / "build" / cell / "check")
+    # signoff sim runs in root, so a relative folder is taken from there
+    out = root / (out or Path("build") / cell / "check")
     rows, known, corner_names = read_config(config, root)
     unknown = [corner for corner in corners if corner not in corner_names]
     if unknown:

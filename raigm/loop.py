@@ -203,7 +203,8 @@ def _bench_lines(header, netlist, root, coupling, options, drive="Iin 0 VIN DC 0
     # a reference set for the run (raigm check --at ibias=...) overrides the sizing's
     reference = os.environ.get("SIGNOFF_IBIAS", "")
     return ["rectifier loop gain", f".include {header}", f".include {netlist}", f".include {root / PARAMS}",
-            *([f".param ibias={reference}"] if reference else []), f".option {options} rshunt=1e15 klu", "Vdd VDD 0 {vdd}", "Vss VSS 0 0", "Ibias IBIAS 0 {ibias}",
+            *([f".param ibias={reference}"] if reference else []),
+            f".option {options} rshunt=1e15 klu", "Vdd VDD 0 {vdd}", "Vss VSS 0 0", "Ibias IBIAS 0 {ibias}",
             "Vout IOUT 0 {vdd/2}", f"Cvin VIN 0 {coupling:g}", drive, "Xdut VDD VSS VIN IBIAS IOUT rectifier"]
 
 

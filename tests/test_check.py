@@ -142,7 +142,8 @@ def test_configuration_with_its_include(tmp_path):
     assert corners == ["tt", "ss-reslow"]
 
 
-@pytest.mark.parametrize("text", ["kind = [analog\n", '[[spec]]\nname = "a"\nfigure = "nobench"\n',
+@pytest.mark.parametrize("text", ["kind = [analog\n", '[[bench]]\ndeck = "a.sp"\n',
+                                  '[[spec]]\nname = "a"\nfigure = "nobench"\n',
                                   '[[spec]]\nname = "a"\nfigure = "b.c"\nstatistic = "median"\n',
                                   '[[spec]]\nfigure = "b.c"\n'])
 def test_garbled_configuration_fails(tmp_path, text):
@@ -179,6 +180,11 @@ def test_mismatch_row_picks_the_worse_point_in_either_order(order):
     summary = check.summarise(MC_ROW, values[::order], runs[::order])
     assert summary.where.startswith("ss ")
     assert summary.worst == pytest.approx(5.0 + 3 * 4.0)
+
+
+def test_a_garbled_place_in_the_values_fails():
+    with pytest.raises(CheckError):
+        check.same_point(sample_runs([1.0])[0], "tt temp27 vdd=1.2")
 
 
 def test_a_failed_sample_fails_the_row():
