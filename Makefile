@@ -8,7 +8,7 @@ TABLES = $(foreach c,$(TABLE_CORNERS),$(foreach d,$(TABLE_DEVICES),build/tables/
 # ngspice processes at once in the mismatch fit (default: every core this process may use)
 JOBS ?=
 
-.PHONY: all rectifier netlist layout tables test check signoff clean
+.PHONY: all rectifier netlist layout rules picture tables test check signoff clean
 
 all: rectifier tables
 
@@ -23,6 +23,16 @@ layout: build/$(CELL)/$(CELL).gds
 
 build/$(CELL)/$(CELL).gds: build/$(CELL)/$(CELL).spice cells/$(CELL)/sizing.toml $(wildcard raigm/layout/*)
 	$(RAIGM) layout $(CELL)
+
+# Committed picture of the layout for the notes
+picture: doc/$(CELL)/layout.png
+
+doc/$(CELL)/layout.png: build/$(CELL)/$(CELL).gds raigm/layout/picture.py
+	$(PYTHON) -m raigm.layout.picture $< $@
+
+# Guard rings of the matched pairs
+rules: build/$(CELL)/$(CELL).gds
+	$(PYTHON) rules/guard_ring.py build/$(CELL)/$(CELL).gds cells/$(CELL)/sizing.toml
 
 # gm/ID tables: one ngspice process a corner and device; mismatch fit: one process a sample
 tables: $(TABLES) build/tables/tt/pelgrom.json
@@ -40,7 +50,7 @@ test: tables rectifier
 signoff:
 	$(RAIGM) signoff $(CELL)
 
-check: test
+check: test rules
 	$(RAIGM) signoff $(CELL)
 
 clean:

@@ -1,7 +1,7 @@
 Design review of the rectifier
 ==============================
 
-The table holds every fault found in the plan of the rectifier and in its circuit, with the case that shows it. Rows 1 to 12 come from the review of the plan before any design was run. Rows 13 and 14 are the cases of the second review of the plan. Rows 15 to 18 were found in transient and operating-point runs of the schematic while the first sizing was made. Rows 19 to 26 come from a review of the changed circuit, made with the benches of this repository and DC operating points on the schematic. Row 27 was found in the first whole sign-off runs on the extracted netlist. Rows 28 and 29 come from the start-up analysis that settled row 27. Rows 30 to 35 come from a fresh review of the circuit after row 26 and of the start-up change, made with the benches of this repository and decks of its own. Rows 36 to 39 are the cases of the review of the stability plan, before the loop bench was written, and row 40 is its fifth case, which goes with the mend. Rows 41 to 48 come from a fresh review of the first version of the loop mend, and rows 49 to 56 from a second fresh review of the mend as built, both made with the benches of this repository and decks of their own. Row 57 is the port condition at VIN, found after the mend, and row 58 came up while the coupling range was set. Rows 59 to 65 are the cases of a fresh review of the coupling range, made with the same benches and copies of their decks. Row 66 came from a second probe of the loop, Tian's return ratio at the same break with the current injected on the load side, run between the loop bench's points, and row 67 from the sweep that the loop bench gained for it. Rows 68 to 72 come from the runs of ``raigm check`` on the schematic and at the crossings (Corners and crossings of the rectifier). A row whose fix is not built yet names the issue part that will build it, and a row whose figure is still unmet stands in ``signoff/pending``.
+The table holds every fault found in the plan of the rectifier and in its circuit, with the case that shows it. Rows 1 to 12 come from the review of the plan before any design was run. Rows 13 and 14 are the cases of the second review of the plan. Rows 15 to 18 were found in transient and operating-point runs of the schematic while the first sizing was made. Rows 19 to 26 come from a review of the changed circuit, made with the benches of this repository and DC operating points on the schematic. Row 27 was found in the first whole sign-off runs on the extracted netlist. Rows 28 and 29 come from the start-up analysis that settled row 27. Rows 30 to 35 come from a fresh review of the circuit after row 26 and of the start-up change, made with the benches of this repository and decks of its own. Rows 36 to 39 are the cases of the review of the stability plan, before the loop bench was written, and row 40 is its fifth case, which goes with the mend. Rows 41 to 48 come from a fresh review of the first version of the loop mend, and rows 49 to 56 from a second fresh review of the mend as built, both made with the benches of this repository and decks of their own. Row 57 is the port condition at VIN, found after the mend, and row 58 came up while the coupling range was set. Rows 59 to 65 are the cases of a fresh review of the coupling range, made with the same benches and copies of their decks. Row 66 came from a second probe of the loop, Tian's return ratio at the same break with the current injected on the load side, run between the loop bench's points, and row 67 from the sweep that the loop bench gained for it. Rows 68 to 72 come from the runs of ``raigm check`` on the schematic and at the crossings (Corners and crossings of the rectifier). Row 73 came from the two compactions of the layout that were tried and taken out (Layout of the rectifier, Compaction). A row whose fix is not built yet names the issue part that will build it, and a row whose figure is still unmet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -350,7 +350,7 @@ The table holds every fault found in the plan of the rectifier and in its circui
    * - 68
      - The schematic has no wiring capacitance, and its loop is unstable across the hand-over at -40 C: -14.9 degrees and -2.8 dB at 0.25% of the hand-over (-0.67 nA), ff, -40 C, 1.08 V, and -11.6 to -14.3 degrees at ss and tt. The extracted netlist reads 42.7 to 45.3 degrees at the same points. On the schematic the start-up row over 40 samples at ff, -40 C, 1.2 V reads up to 40960% (sample 34).
      - costs effort
-     - None yet. The layout's wiring damps the hand-over, so a loop model built from device capacitances alone reads it too low. The sizing's loop model must take the wiring capacitance from the extraction, and its second view compares it with the loop bench on the extracted netlist.
+     - None yet. The layout's wiring damps the hand-over, mostly through the coupling of the G1 and G2 trunks (row 73), so a loop model built from device capacitances alone reads it too low. The sizing's loop model must take the wiring capacitance from the extraction, and its second view compares it with the loop bench on the extracted netlist.
      - the report of ``raigm check`` on the schematic; Corners and crossings of the rectifier, The loop on the schematic.
    * - 69
      - The reference current 30% off. At 28 nA the rectified current reads -11.23% and the asymmetry 9.41% at ff, 85 C, 1.08 V, the 100 mV asymmetry 26.5%, and at -4 uA X leaves the supplies at ff and at tt, -40 C, so the negative half no longer carries the full-scale peak. At 52 nA the loop across the hand-over falls to 34.9 degrees and 7.63 dB at ff, -40 C, 1.08 V, and the rectified current misses by 0.34 points together with IOUT at VDD - 0.15 V (ss, 85 C).
@@ -372,3 +372,8 @@ The table holds every fault found in the plan of the rectifier and in its circui
      - costs a row
      - None yet. Rows 21 and 45 name the mend of the positive half (raise X, or widen M1 and M6). The negative half needs less drop across RS2 and RS5 or more headroom below M3 and M4. Both belong to the sizing.
      - ``asymmetry_full_scale`` (in ``signoff/pending``); the headroom table of ``raigm check``.
+   * - 73
+     - The loop margins across the hand-over on the extracted netlist lean on 16.8 fF between the G1 and G2 trunks, which run side by side in the trunk column. This is a Miller capacitance across Av2 that the schematic does not have. A layout with trunks sharing columns (7.0% less area) put X beside G1 (1.1 to 11.8 fF) and G2 away from G1 (9.2 fF), and the least phase margin fell from 42.7 to 36.3 degrees (tt, -40 C, 1.2 V) and the gain margin from 9.73 to 9.04 dB. Rows placed tallest first (2.7% less area) left 10.9 fF between G1 and G2, and the phase margin fell to 39.6 degrees. Every other row moved by less than 0.3 points.
+     - costs a row
+     - Both compactions were taken out, so the layout keeps one trunk column a net, with the ports first and the other nets by name, which holds G1 beside G2 and X away from G1. The sizing must draw the compensation that the loop needs as a device, with the wiring capacitance from the extraction (row 68). Until then a change of the placement or the trunk order must be run on the loop rows.
+     - the loop rows (in ``signoff/pending``); Layout of the rectifier, Compaction.

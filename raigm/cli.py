@@ -48,9 +48,10 @@ def main(argv=None):
         if args.command == "netlist":
             print(schematic.netlist(args.cell))
         elif args.command == "layout":
-            from .layout import build
+            from .layout import area, build
 
             print(build.layout(args.cell))
+            print(area.report(args.cell))
         elif args.command == "signoff":
             return signoff.run(args.cell, rc=args.rc, only=args.only)
         elif args.command == "table":

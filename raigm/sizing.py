@@ -20,6 +20,7 @@ class Sizing:
     cell: str
     devices: dict = field(default_factory=dict)
     bias: dict = field(default_factory=dict)
+    matched: list = field(default_factory=list)
     source: Path = None
 
     def device(self, name):
@@ -50,7 +51,25 @@ def read(path):
         sizing.devices[name] = Device(name, w, l, nf)
     if "ibias_na" not in sizing.bias:
         raise SizingError(f"{path}: [bias] needs ibias_na")
+    sizing.matched = _pairs(data.get("matched", {}), sizing, path)
     return sizing
+
+
+def _pairs(table, sizing, path):
+    pairs = table.get("pairs", []) if isinstance(table, dict) else None
+    if not isinstance(pairs, list):
+        raise SizingError(f"{path}: [matched] needs pairs = [[NAME, NAME], ...]")
+    found, seen = [], set()
+    for pair in pairs:
+        if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(name, str) for name in pair)):
+            raise SizingError(f"{path}: matched pair {pair!r} is not two device names")
+        for name in pair:
+            sizing.device(name)
+            if name in seen:
+                raise SizingError(f"{path}: {name} is in more than one matched pair")
+            seen.add(name)
+        found.append(tuple(pair))
+    return found
 
 
 def tcl_text(sizing):

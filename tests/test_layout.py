@@ -154,3 +154,24 @@ def test_layout_is_repeatable(tmp_path):
     first = build.layout("demo", root=root, matched=(("MA", "MB"),)).read_bytes()
     second = build.layout("demo", root=root, matched=(("MA", "MB"),)).read_bytes()
     assert first == second
+
+
+# MATCHED PAIRS OF THE SIZING FILE
+def test_layout_takes_the_pairs_of_the_sizing_file(tmp_path):
+    root = project(tmp_path, sizes=SIZES + '[matched]\npairs = [["MA", "MB"]]\n')
+    assert sizing.read(root / "cells" / "demo" / "sizing.toml").matched == [("MA", "MB")]
+    layout = db.Layout()
+    layout.read(str(build.layout("demo", root=root)))
+    assert "demo_MA_MB_dummy" in {cell.name for cell in layout.each_cell()}
+
+
+@pytest.mark.parametrize("table, message", [
+    ('pairs = [["MA", "MZ"]]', "no device MZ"),
+    ('pairs = [["MA"]]', "is not two device names"),
+    ('pairs = [["MA", "MB"], ["MB", "MP"]]', "MB is in more than one matched pair"),
+    ("pairs = 3", "needs pairs"),
+])
+def test_garbled_pairs_fail(table, message, tmp_path):
+    path = project(tmp_path, sizes=SIZES + f"[matched]\n{table}\n") / "cells" / "demo" / "sizing.toml"
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.read(path)

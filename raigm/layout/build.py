@@ -11,11 +11,6 @@ from . import LayoutError
 from .magic import Generated
 from .parts import Capacitor, MosGroup, Resistor, Stub, check_stubs, footprint
 
-# Matched pairs of each cell, drawn in one ring with a dummy at each end.
-MATCHED = {
-    "rectifier": (("M1", "M6"), ("M2", "M5"), ("M3", "M4")),
-}
-
 SEGMENT = 10.0         # longest straight resistor segment (um)
 RESISTOR_WIDTH = 0.35
 ROW_GAP = 400          # between items of a row
@@ -29,11 +24,13 @@ BACK_GAP = 1000        # between rows that stand back to back, enough for an n-w
 
 
 def layout(cell, root=Path("."), build=Path("build"), matched=None):
-    """Draw build/CELL/CELL.gds from the cell's netlist and sizing file."""
+    """Draw build/CELL/CELL.gds from the cell's netlist and sizing file.
+
+    Matched pairs, each drawn in one ring with a dummy at each end, are the sizing file's unless given."""
     root = Path(root)
     circuit = netlist.read(root / build / cell / f"{cell}.spice", cell)
     sizes = sizing.read(root / "cells" / cell / "sizing.toml")
-    plan = Plan(circuit, sizes, MATCHED.get(cell, ()) if matched is None else matched)
+    plan = Plan(circuit, sizes, sizes.matched if matched is None else matched)
 
     folder = root / build / cell / "layout"
     paths = magic.generate(plan.cells, folder / "cells")
@@ -207,6 +204,22 @@ class Plan:
                    for kind, instances in self.singles.items()}
         return fixed, singles
 
+    def best_rows(self, fixed, singles, measure):
+        """(area, rows) of least area over row-width limits in 1 um steps."""
+        narrowest = max(max((item.width for item in items), default=0) for items in fixed.values())
+        for kind in singles:
+            for member in singles[kind]:
+                narrowest = max(narrowest, _chunk(kind, "", [member]).width)
+        widest = sum(_row_width(items) for items in fixed.values()) + sum(
+            _chunk(kind, "", members).width for kind, members in singles.items() if members)
+        best = None
+        for limit in range(narrowest, widest + 1000, 1000):
+            rows = self._rows(fixed, singles, limit)
+            area = measure(rows)
+            if best is None or area < best[0]:
+                best = (area, rows)
+        return best
+
     def _rows(self, fixed, singles, limit):
         rows = []
         for kind in ("passive", "nmos", "pmos"):
@@ -296,19 +309,7 @@ class Plan:
 
         fixed, singles = self._items(parts)
         self._scratch, self._cache = layout.create_cell(f"{self.circuit.name}_scratch"), {}
-        narrowest = max(max((item.width for item in items), default=0) for items in fixed.values())
-        for kind in singles:
-            for member in singles[kind]:
-                narrowest = max(narrowest, _chunk(kind, "", [member]).width)
-        widest = sum(_row_width(items) for items in fixed.values()) + sum(
-            _chunk(kind, "", members).width for kind, members in singles.items() if members)
-        best = None
-        for limit in range(narrowest, widest + 1000, 1000):
-            rows = self._rows(fixed, singles, limit)
-            area = self._measure(rows)
-            if best is None or area < best[0]:
-                best = (area, rows)
-        rows = best[1]
+        rows = self.best_rows(fixed, singles, self._measure)[1]
         layout.delete_cell(self._scratch.cell_index())
 
         canvas = Canvas(layout, top)

@@ -1,0 +1,21 @@
+# The closed ring tied to VSS and, through a met1 strap, to the device net OUT
+top = "pair"
+pairs = [["MA", "MB"]]
+
+[cells.pair_MA]
+diff = [[0, 0, 1000, 1000]]
+nsdm = [[-125, -125, 1125, 1125]]
+
+[cells.pair_MB]
+diff = [[0, 0, 1000, 1000]]
+nsdm = [[-125, -125, 1125, 1125]]
+
+[cells.pair]
+instances = [["pair_MA", 0, 0], ["pair_MB", 2000, 0]]
+tap = [{ frame = [-1000, -1000, 4000, 2000], width = 170 }]
+psdm = [{ frame = [-1000, -1000, 4000, 2000], width = 420 }]
+li = [{ frame = [-1000, -1000, 4000, 2000], width = 170 }]
+met1 = [{ frame = [-1000, -1000, 4000, 2000], width = 230 }, [500, 1500, 1500, 1900]]
+licon = [[-85, -1085, 85, -915], [1915, 1915, 2085, 2085]]
+mcon = [[915, -1085, 1085, -915]]
+labels = [["met1", "VSS", 1500, -1000], ["met1", "OUT", 1000, 1700]]

@@ -31,6 +31,16 @@ raigm check rectifier --netlist --corners sf,fs --mc 0 -j 3      # on the extrac
 
 `raigm check` runs the benches of every row through `signoff sim`, one bench at a time, each in its own folder under `build/rectifier/check/` (`--out` moves it), and writes `report.md` there. The report gives each row's worst figure and where it occurred, the mean and sigma of every mismatch point, the least loop margins of the rest point and of either half at each run, and the headroom of every device that must stay saturated. It runs `signoff/rectifier_check.toml`, which adds the headroom bench and the crossing corners (sf, fs, ss-reslow and ff-reshigh) to the sign-off's configuration. `--at` passes a setting to every run, for example `--at ibias=52n`. A run that stops, prints an ngspice error or prints no figure fails its rows, and the command then exits with status 1. A row that is merely missed does not, because the sign-off judges the rows.
 
+## Layout
+
+`make layout` draws `build/rectifier/rectifier.gds` from the netlist and the sizing record, and `raigm layout rectifier` prints its bounding-box area next to the drawn-area model's. Each matched pair that the sizing record lists under `[matched]` sits in one closed tap ring. `make rules` runs the guard-ring rule on the built layout, and `make check` runs it before the sign-off:
+
+```
+python3 rules/guard_ring.py build/rectifier/rectifier.gds cells/rectifier/sizing.toml
+```
+
+It prints one line for each pair and exits with status 1 if a ring is missing, open, of the wrong implant, outside the n-well (PMOS), not covered and contacted on li1 and met1, or not on its rail (VSS for NMOS pairs, VDD for PMOS pairs). A missing or unreadable layout or record, or a pair that is not drawn, gives status 2. `make picture` redraws `doc/rectifier/layout.png` from the built layout with the kit's layer colours. The design note "Layout of the rectifier" in doc/ describes the placement, the model and the layout faults.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -40,5 +50,6 @@ raigm check rectifier --netlist --corners sf,fs --mc 0 -j 3      # on the extrac
 | `benches/rectifier/` | ngspice testbenches of the sign-off |
 | `signoff/` | sign-off configuration, the copied limits, the pending list and the configuration of `raigm check` |
 | `doc/` | design notes and `design_review.rst` |
-| `tests/` | pytest suites, with `tests/cases/` for our own inputs |
+| `rules/` | the project's own layout rule (guard rings), a KLayout Python script |
+| `tests/` | pytest suites, with `tests/cases/` for our own inputs and `tests/faults/` for the planted faults |
 | `build/` | everything generated, ignored by git |
