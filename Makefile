@@ -8,11 +8,11 @@ TABLES = $(foreach c,$(TABLE_CORNERS),$(foreach d,$(TABLE_DEVICES),build/tables/
 # ngspice processes at once in the mismatch fit (default: every core this process may use)
 JOBS ?=
 
-.PHONY: all rectifier netlist layout rules picture tables test check signoff clean
+.PHONY: all rectifier netlist layout lef rules picture tables test check signoff clean
 
 all: rectifier tables
 
-rectifier: netlist layout
+rectifier: netlist layout lef
 
 netlist: build/$(CELL)/$(CELL).spice
 
@@ -23,6 +23,13 @@ layout: build/$(CELL)/$(CELL).gds
 
 build/$(CELL)/$(CELL).gds: build/$(CELL)/$(CELL).spice cells/$(CELL)/sizing.toml $(wildcard raigm/layout/*)
 	$(RAIGM) layout $(CELL)
+
+# Abstract for the level above; lef/CELL.lef is a committed copy that the sign-off holds to it
+lef: build/lef/$(CELL).lef
+
+build/lef/$(CELL).lef: build/$(CELL)/$(CELL).gds raigm/layout/lef.tcl
+	CELL=$(CELL) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc raigm/layout/lef.tcl > build/lef.log 2>&1 || { tail -20 build/lef.log; exit 1; }
+	test -s $@
 
 # Committed picture of the layout for the notes
 picture: doc/$(CELL)/layout.png
@@ -50,8 +57,10 @@ test: tables rectifier
 signoff:
 	$(RAIGM) signoff $(CELL)
 
+# The datasheet of this run goes to build/, because the committed one names the run it came from
 check: test rules
 	$(RAIGM) signoff $(CELL)
+	$(RAIGM) datasheet $(CELL) --name "this sign-off run" --out build/$(CELL)/datasheet
 
 clean:
 	rm -rf build

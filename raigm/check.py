@@ -38,6 +38,7 @@ class Row:
     statistic: str | None = None
     stretch: bool = False
     at: dict = field(default_factory=dict)
+    about: str = ""
 
 
 @dataclass
@@ -108,7 +109,7 @@ def row_of(spec, source):
     if not isinstance(at, dict):
         raise CheckError(f"row {name} of {source} has an at that is not a table")
     return Row(name, bench, printed, spec.get("min"), spec.get("max"), spec.get("unit", ""),
-               int(spec.get("samples", 0)), statistic, bool(spec.get("stretch", False)), at)
+               int(spec.get("samples", 0)), statistic, bool(spec.get("stretch", False)), at, spec.get("about", ""))
 
 
 # RUNS

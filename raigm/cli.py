@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import check, kit, pelgrom, schematic, signoff, sizing, spice, table
+from . import check, datasheet, kit, pelgrom, schematic, signoff, sizing, spice, table
 from .layout import LayoutError
 
 
@@ -42,6 +42,12 @@ def main(argv=None):
     one.add_argument("--out", help="folder of the runs and the report (default build/CELL/check)")
     one.add_argument("-j", "--jobs", type=int, default=None, help="cores for each signoff sim")
     one.add_argument("--reuse", action="store_true", help="report on the runs already in the folder, running none")
+    one = commands.add_parser("datasheet", help="write a cell's datasheet from a sign-off run")
+    one.add_argument("cell")
+    one.add_argument("--run", help="the sign-off's folder (default build/signoff/CELL)")
+    one.add_argument("--name", help="the run as the datasheet names it (default: the folder)")
+    one.add_argument("--config", help="sign-off configuration (default signoff/CELL.toml)")
+    one.add_argument("--out", help="folder of the datasheet and its plots (default doc/CELL)")
     args = parser.parse_args(argv)
 
     try:
@@ -52,6 +58,9 @@ def main(argv=None):
 
             print(build.layout(args.cell))
             print(area.report(args.cell))
+        elif args.command == "datasheet":
+            run = args.run or f"build/signoff/{args.cell}"
+            print(datasheet.write(args.cell, run, args.name or f"the sign-off in {run}", args.config, args.out))
         elif args.command == "signoff":
             return signoff.run(args.cell, rc=args.rc, only=args.only)
         elif args.command == "table":
@@ -78,7 +87,7 @@ def main(argv=None):
             print(text)
             return 0 if clean else 1
     except (check.CheckError, kit.KitError, sizing.SizingError, schematic.NetlistError, LayoutError, signoff.SignoffError,
-            table.TableError, pelgrom.PelgromError, spice.SpiceError) as error:
+            table.TableError, pelgrom.PelgromError, spice.SpiceError, datasheet.DatasheetError) as error:
         print(f"raigm: {error}", file=sys.stderr)
         return 1
     return 0
