@@ -16,7 +16,7 @@ rectifier: netlist layout
 
 netlist: build/$(CELL)/$(CELL).spice
 
-build/$(CELL)/$(CELL).spice: cells/$(CELL)/$(CELL).sch cells/$(CELL)/sizing.toml
+build/$(CELL)/$(CELL).spice: cells/$(CELL)/$(CELL).sch cells/$(CELL)/$(CELL).sym cells/$(CELL)/sizing.toml
 	$(RAIGM) netlist $(CELL)
 
 layout: build/$(CELL)/$(CELL).gds

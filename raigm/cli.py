@@ -10,6 +10,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     one = commands.add_parser("netlist", help="netlist a cell's schematic with its sizes")
     one.add_argument("cell")
+    one.add_argument("--testbench", action="store_true", help="netlist cells/CELL/CELL_tb.sch instead")
     one = commands.add_parser("layout", help="draw a cell from its schematic netlist and sizes")
     one.add_argument("cell")
     one = commands.add_parser("signoff", help="make what is stale, then run the sign-off of a cell")
@@ -46,7 +47,7 @@ def main(argv=None):
 
     try:
         if args.command == "netlist":
-            print(schematic.netlist(args.cell))
+            print((schematic.testbench if args.testbench else schematic.netlist)(args.cell))
         elif args.command == "layout":
             from .layout import area, build
 

@@ -41,12 +41,16 @@ python3 rules/guard_ring.py build/rectifier/rectifier.gds cells/rectifier/sizing
 
 It prints one line for each pair and exits with status 1 if a ring is missing, open, of the wrong implant, outside the n-well (PMOS), not covered and contacted on li1 and met1, or not on its rail (VSS for NMOS pairs, VDD for PMOS pairs). A missing or unreadable layout or record, or a pair that is not drawn, gives status 2. `make picture` redraws `doc/rectifier/layout.png` from the built layout with the kit's layer colours. The design note "Layout of the rectifier" in doc/ describes the placement, the model and the layout faults.
 
+## Views
+
+The symbol `cells/rectifier/rectifier.sym` is a plain box with the schematic's pins in the sign-off's port order (VDD VSS VIN IBIAS IOUT). Note that xschem takes the port order of the subcircuit from the symbol, so the symbol and `signoff/rectifier.toml` must change together. The testbench `cells/rectifier/rectifier_tb.sch` places the symbol with VDD at 1.2 V, the reference drawn out of IBIAS, IOUT held at 0.6 V and VIN fed from a sine source through 10 uF, and prints the rest output current of an operating point at tt (`iout_na`, about 65 nA). `raigm netlist rectifier --testbench` writes `build/rectifier/rectifier_tb.spice` with the sizes of the sizing file, as the cell's own netlist is written. raigm points the kit's `XSCHEM_USER_LIBRARY_PATH` at `cells/`, because xschem looks for symbols in its library path and not beside the schematic. `tests/test_symbol.py` compares the symbol's pins with the schematic's, checks the netlisted testbench against the cell's port list, runs it in ngspice with a sanity bound of 5 to 200 nA on the rest output, and makes sure that a missing or garbled symbol stops the netlist.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `raigm/` | the Python package |
-| `cells/rectifier/` | xschem schematic, sizing file and the parameters the benches read |
+| `cells/rectifier/` | xschem schematic, symbol and testbench, sizing file and the parameters the benches read |
 | `benches/rectifier/` | ngspice testbenches of the sign-off |
 | `signoff/` | sign-off configuration, the copied limits, the pending list and the configuration of `raigm check` |
 | `doc/` | design notes and `design_review.rst` |
