@@ -8,7 +8,7 @@ TABLES = $(foreach c,$(TABLE_CORNERS),$(foreach d,$(TABLE_DEVICES),build/tables/
 # ngspice processes at once in the mismatch fit (default: every core this process may use)
 JOBS ?=
 
-.PHONY: all rectifier netlist layout rules picture tables test check signoff clean
+.PHONY: all rectifier netlist layout rules picture tables models test check signoff clean
 
 all: rectifier tables
 
@@ -43,8 +43,18 @@ build/tables/%.npz: raigm/table.py raigm/spice.py raigm/kit.py
 build/tables/tt/pelgrom.json: raigm/pelgrom.py raigm/table.py raigm/spice.py raigm/kit.py
 	$(RAIGM) pelgrom --corner tt $(if $(JOBS),-j $(JOBS))
 
-# The tests read the tables and the cell's netlist and layout
-test: tables rectifier
+# Behavioural view, loaded by ngspice through OSDI. OpenVAF tunes for the build machine's own CPU
+# unless told otherwise, so the target is generic.
+OPENVAF ?= openvaf
+
+models: build/models/$(CELL).osdi
+
+build/models/%.osdi: models/%.va
+	@mkdir -p $(@D)
+	$(OPENVAF) --target_cpu generic $< -o $@
+
+# The tests read the tables, the cell's netlist and layout, and the compiled view
+test: tables rectifier models
 	$(PYTHON) -m pytest -q
 
 signoff:

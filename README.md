@@ -18,7 +18,7 @@ The design note "gm/ID tables and mismatch" in doc/ describes the tables, the lo
 
 ## Tools
 
-The project needs ngspice, xschem, Magic, Netgen, KLayout and the machine's sign-off command `signoff`, with sky130A under `$PDK_ROOT`. Sign-off is `signoff run signoff/rectifier.toml`, and `raigm signoff rectifier` makes what is stale and then runs that same command, ending with its last line and exit status (`--rc` extracts wire resistance as well as capacitance). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
+The project needs ngspice, OpenVAF, xschem, Magic, Netgen, KLayout and the machine's sign-off command `signoff`, with sky130A under `$PDK_ROOT`. Sign-off is `signoff run signoff/rectifier.toml`, and `raigm signoff rectifier` makes what is stale and then runs that same command, ending with its last line and exit status (`--rc` extracts wire resistance as well as capacitance). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
 
 Benches are run through the sign-off while designing, for example `signoff sim signoff/rectifier.toml halves --schematic --corner ss --at temp=-40 --at vdd=1.08`.
 
@@ -41,6 +41,10 @@ python3 rules/guard_ring.py build/rectifier/rectifier.gds cells/rectifier/sizing
 
 It prints one line for each pair and exits with status 1 if a ring is missing, open, of the wrong implant, outside the n-well (PMOS), not covered and contacted on li1 and met1, or not on its rail (VSS for NMOS pairs, VDD for PMOS pairs). A missing or unreadable layout or record, or a pair that is not drawn, gives status 2. `make picture` redraws `doc/rectifier/layout.png` from the built layout with the kit's layer colours. The design note "Layout of the rectifier" in doc/ describes the placement, the model and the layout faults.
 
+## Views
+
+The behavioural view `models/rectifier.va` is a Verilog-A model of the rectifier with R_in to a held node X, the rectified output with its trip offset and two half gains, the quiescent supply current and the reference diode at IBIAS, fitted to the extracted cell at tt, 27 C, 1.2 V. `make models` compiles it with OpenVAF for a generic CPU into `build/models/rectifier.osdi`, and `models/rectifier.spice` wraps it in a subcircuit `rectifier` with the inner node `x`, so that the benches run on it unchanged through `signoff sim signoff/rectifier_model.toml BENCH --schematic`. `tests/test_model.py` runs the transfer, halves and quiescent benches on the view and on the extracted cell at that point and holds every row within 10%, the mean rectified current and the supply current as ratios and the asymmetry within 10 points. The view is for hand-over to the blocks that the rectifier feeds, and no row is signed off on it.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -48,7 +52,8 @@ It prints one line for each pair and exits with status 1 if a ring is missing, o
 | `raigm/` | the Python package |
 | `cells/rectifier/` | xschem schematic, sizing file and the parameters the benches read |
 | `benches/rectifier/` | ngspice testbenches of the sign-off |
-| `signoff/` | sign-off configuration, the copied limits, the pending list and the configuration of `raigm check` |
+| `models/` | the behavioural Verilog-A view and its SPICE wrapper |
+| `signoff/` | sign-off configuration, the copied limits, the pending list and the configurations of `raigm check` and of the behavioural view |
 | `doc/` | design notes and `design_review.rst` |
 | `rules/` | the project's own layout rule (guard rings), a KLayout Python script |
 | `tests/` | pytest suites, with `tests/cases/` for our own inputs and `tests/faults/` for the planted faults |
