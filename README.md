@@ -18,7 +18,7 @@ The design note "gm/ID tables and mismatch" in doc/ describes the tables, the lo
 
 ## Tools
 
-The project needs ngspice, xschem, Magic, Netgen, KLayout and the machine's sign-off command `signoff`, with sky130A under `$PDK_ROOT`. Sign-off is `signoff run signoff/rectifier.toml`, and `raigm signoff rectifier` makes what is stale and then runs that same command, ending with its last line and exit status (`--rc` extracts wire resistance as well as capacitance). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
+The project needs ngspice, OpenVAF, xschem, Magic, Netgen, KLayout and the machine's sign-off command `signoff`, with sky130A under `$PDK_ROOT`. Sign-off is `signoff run signoff/rectifier.toml`, and `raigm signoff rectifier` makes what is stale and then runs that same command, ending with its last line and exit status (`--rc` extracts wire resistance as well as capacitance). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
 
 Benches are run through the sign-off while designing, for example `signoff sim signoff/rectifier.toml halves --schematic --corner ss --at temp=-40 --at vdd=1.08`.
 
@@ -45,6 +45,12 @@ It prints one line for each pair and exits with status 1 if a ring is missing, o
 
 The symbol `cells/rectifier/rectifier.sym` is a plain box with the schematic's pins in the sign-off's port order (VDD VSS VIN IBIAS IOUT). Note that xschem takes the port order of the subcircuit from the symbol, so the symbol and `signoff/rectifier.toml` must change together. The testbench `cells/rectifier/rectifier_tb.sch` places the symbol with VDD at 1.2 V, the reference drawn out of IBIAS, IOUT held at 0.6 V and VIN fed from a sine source through 10 uF, and prints the rest output current of an operating point at tt (`iout_na`, about 65 nA). `raigm netlist rectifier --testbench` writes `build/rectifier/rectifier_tb.spice` with the sizes of the sizing file, as the cell's own netlist is written. raigm points the kit's `XSCHEM_USER_LIBRARY_PATH` at `cells/`, because xschem looks for symbols in its library path and not beside the schematic. `tests/test_symbol.py` compares the symbol's pins with the schematic's, checks the netlisted testbench against the cell's port list, runs it in ngspice with a sanity bound of 5 to 200 nA on the rest output, and makes sure that a missing or garbled symbol stops the netlist.
 
+The behavioural view `models/rectifier.va` is a Verilog-A model of the rectifier with R_in to a held node X, the rectified output with its trip offset and two half gains, the quiescent supply current and the reference diode at IBIAS, fitted to the extracted cell at tt, 27 C, 1.2 V. `make models` compiles it with OpenVAF for a generic CPU into `build/models/rectifier.osdi`, and `models/rectifier.spice` wraps it in a subcircuit `rectifier` with the inner node `x`, so that the benches run on it unchanged through `signoff sim signoff/rectifier_model.toml BENCH --schematic`. `tests/test_model.py` runs the transfer, halves and quiescent benches on the view and on the extracted cell at that point and holds every row within 10%, the mean rectified current and the supply current as ratios and the asymmetry within 10 points. The view is for hand-over to the blocks that the rectifier feeds, and no row is signed off on it.
+
+`make lef` writes the abstract `build/lef/rectifier.lef` from the built layout with Magic (`lef write -hide`, so every shape but the five port pins on met3 is an obstruction), and `lef/rectifier.lef` is its committed copy. The sign-off's lef check judges the committed copy, and its rebuilt check holds it equal to the one just built.
+
+`raigm datasheet rectifier --run build/signoff/rectifier --name TEXT` writes `doc/rectifier/datasheet.md` and its plots from a sign-off run: the ports, every row with its limit, worst figure, place and run, the transfer and its error over the corners, and the histogram of the asymmetry over mismatch. The committed datasheet names the run it came from, and `make check` writes the datasheet of its own run under `build/rectifier/datasheet/`.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -52,7 +58,8 @@ The symbol `cells/rectifier/rectifier.sym` is a plain box with the schematic's p
 | `raigm/` | the Python package |
 | `cells/rectifier/` | xschem schematic, symbol and testbench, sizing file and the parameters the benches read |
 | `benches/rectifier/` | ngspice testbenches of the sign-off |
-| `signoff/` | sign-off configuration, the copied limits, the pending list and the configuration of `raigm check` |
+| `models/` | the behavioural Verilog-A view and its SPICE wrapper |
+| `signoff/` | sign-off configuration, the copied limits, the pending list and the configurations of `raigm check` and of the behavioural view |
 | `doc/` | design notes and `design_review.rst` |
 | `rules/` | the project's own layout rule (guard rings), a KLayout Python script |
 | `tests/` | pytest suites, with `tests/cases/` for our own inputs and `tests/faults/` for the planted faults |
