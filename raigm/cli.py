@@ -49,6 +49,8 @@ def main(argv=None):
     one.add_argument("--name", help="the run as the datasheet names it (default: the folder)")
     one.add_argument("--config", help="sign-off configuration (default signoff/CELL.toml)")
     one.add_argument("--out", help="folder of the datasheet and its plots (default doc/CELL)")
+    one.add_argument("--check", action="append", default=[], metavar="NAME=FOLDER",
+                     help="a raigm check folder whose rows the datasheet adds, with the name it gives the run")
     args = parser.parse_args(argv)
 
     try:
@@ -61,7 +63,11 @@ def main(argv=None):
             print(area.report(args.cell))
         elif args.command == "datasheet":
             run = args.run or f"build/signoff/{args.cell}"
-            print(datasheet.write(args.cell, run, args.name or f"the sign-off in {run}", args.config, args.out))
+            checks = [entry.split("=", 1) for entry in args.check]
+            if any(len(entry) != 2 for entry in checks):
+                raise datasheet.DatasheetError("--check takes NAME=FOLDER")
+            print(datasheet.write(args.cell, run, args.name or f"the sign-off in {run}", args.config, args.out,
+                                  checks=checks))
         elif args.command == "signoff":
             return signoff.run(args.cell, rc=args.rc, only=args.only)
         elif args.command == "table":

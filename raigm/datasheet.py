@@ -77,6 +77,11 @@ def transfer_points(run):
     return points
 
 
+def check_config(cell, root, config):
+    own = f"signoff/{cell}_check.toml"
+    return own if (Path(root) / own).is_file() else config
+
+
 def binding(runs, row):
     """The runs of a row that gave figures, with no sample."""
     return [run for run in runs if run.sample is None and not run.trouble and check.belongs(run, row)]
@@ -125,6 +130,32 @@ def run_of(row, where, runs, folder):
     if found and found[0].log is not None:
         return f"spec/{row.bench}/{found[0].log.parent.name}"
     return f"no run of {row.bench} in {folder}"
+
+
+def check_lines(checks, config, root):
+    """Worst figure of every row that each raigm check folder measured, named by the check."""
+    rows, _, corners = check.read_config(config, root)
+    lines = ["| check | row | limit | worst | unit | where |", "|---|---|---|---|---|---|"]
+    for name, folder in checks:
+        folder = Path(folder)
+        if not folder.is_dir():
+            raise DatasheetError(f"no raigm check folder {folder}")
+        found = 0
+        for bench in sorted(entry.name for entry in folder.iterdir() if (entry / "spec" / "values.csv").is_file()):
+            values = check.read_values(folder / bench / "spec" / "values.csv")
+            runs = check.read_runs(folder / bench, bench, corners)
+            for row in rows:
+                if row.bench != bench or not any(entry[0] == row.name for entry in values):
+                    continue
+                summary = check.summarise(row, values, runs)
+                worst = "none" if summary.worst is None else f"{summary.worst:.4g}"
+                state = f" ({summary.status})" if summary.status else ""
+                lines.append(f"| {name} | {row.name} | {check.limit_text(row)} | {worst}{state} | {row.unit} | "
+                             f"{summary.where} |")
+                found += 1
+        if not found:
+            raise DatasheetError(f"the raigm check folder {folder} holds no measured row")
+    return lines
 
 
 # PLOTS
@@ -186,7 +217,8 @@ def mismatch_figures(row, values, runs):
 
 
 # DATASHEET
-def write(cell, run, name, config=None, out=None, root=Path(".")):
+def write(cell, run, name, config=None, out=None, root=Path("."), checks=()):
+    """The datasheet from a sign-off run, with the rows of raigm check runs given as (name, folder)."""
     root = Path(root)
     run = Path(run)
     config = config or f"signoff/{cell}.toml"
@@ -215,6 +247,10 @@ def write(cell, run, name, config=None, out=None, root=Path(".")):
              f"runs lie under the sign-off's folder (build/signoff/{cell}) of that run.", "",
              "## Ports", "", *ports_table(root / "doc" / cell / "design.md"), "",
              "## Rows", "", *row_lines(rows, values, runs, pending, run), "",
+             *(["## Other corners and settings", "",
+                 "Worst figure of each row in runs of `raigm check` at corners and settings that the sign-off does "
+                 "not hold (Corners and crossings of the rectifier).", "",
+                 *check_lines(checks, check_config(cell, root, config), root), ""] if checks else []),
              "## Transfer", "",
              f"Mean rectified current and its error against 2|I_in|/pi at every tone, over the {len(transfer)} "
              "points of the rectified_error row (tt green, ss blue, ff red).", "",

@@ -1,5 +1,3 @@
-"""Agreement of the behavioural view with the extracted cell, from the values.csv of two signoff sim runs."""
-
 import csv
 import math
 import tomllib

@@ -134,3 +134,32 @@ def test_too_few_samples_fail(tmp_path):
     root = project(tmp_path, samples=(1.0,))
     with pytest.raises((datasheet.DatasheetError, check.CheckError)):
         write(root)
+
+
+# RAIGM CHECK RUNS
+def check_folder(root, errors):
+    folder = root / "check"
+    base = folder / "transfer" / "spec"
+    (base / "transfer" / "ss_temp_27_vdd_1.2").mkdir(parents=True)
+    (base / "transfer" / "ss_temp_27_vdd_1.2" / "run.log").write_text("\n".join(f"error_pct = {e}" for e in errors))
+    lines = ["row,where,value,unit,netlist"] + [f"rectified_error,ss temp=27 vdd=1.2,{e},%,layout" for e in errors]
+    (base / "values.csv").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+@pytest.mark.parametrize("errors, worst", [((-3.0, -9.5), "-9.5"), ((-9.5, -3.0), "-9.5")])
+def test_check_rows_give_their_worst_in_either_order(tmp_path, errors, worst):
+    root = project(tmp_path)
+    folder = check_folder(root, errors)
+    text = datasheet.write("demo", root / "run", "the demo run", config="demo.toml", out=root / "doc" / "demo",
+                           root=root, checks=[("slow corner", folder)]).read_text()
+    assert f"| slow corner | rectified_error | at least -10, at most 10 | {worst} | % | ss temp=27 vdd=1.2 |" in text
+
+
+def test_missing_or_empty_check_folder_fails(tmp_path):
+    root = project(tmp_path)
+    with pytest.raises(datasheet.DatasheetError, match="no raigm check folder"):
+        datasheet.check_lines([("gone", root / "gone")], "demo.toml", root)
+    (root / "empty").mkdir()
+    with pytest.raises(datasheet.DatasheetError, match="holds no measured row"):
+        datasheet.check_lines([("empty", root / "empty")], "demo.toml", root)
