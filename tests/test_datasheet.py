@@ -7,7 +7,7 @@ import pytest
 from raigm import check, cli, datasheet
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
-LOG = (CASES / "transfer_run.log").read_text()
+LOG = (CASES / "transfer_run.txt").read_text()
 
 
 def project(tmp_path, tt_errors=(-4.5, -3.0), ss_errors=(-8.0, -6.0), samples=(1.0, 3.0, 8.0)):

@@ -59,6 +59,7 @@ The behavioural view `models/rectifier.va` is a Verilog-A model of the rectifier
 | `cells/rectifier/` | xschem schematic, symbol and testbench, sizing file and the parameters the benches read |
 | `benches/rectifier/` | ngspice testbenches of the sign-off |
 | `models/` | the behavioural Verilog-A view and its SPICE wrapper |
+| `lef/` | the committed LEF abstract, written by `make lef` |
 | `signoff/` | sign-off configuration, the copied limits, the pending list and the configurations of `raigm check` and of the behavioural view |
 | `doc/` | design notes and `design_review.rst` |
 | `rules/` | the project's own layout rule (guard rings), a KLayout Python script |
