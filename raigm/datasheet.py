@@ -145,7 +145,9 @@ def check_lines(checks, config, root):
             values = check.read_values(folder / bench / "spec" / "values.csv")
             runs = check.read_runs(folder / bench, bench, corners)
             for row in rows:
-                if row.bench != bench or not any(entry[0] == row.name for entry in values):
+                # A row whose runs all failed has no values, and is listed with its failed runs
+                measured = any(entry[0] == row.name for entry in values)
+                if row.bench != bench or not (measured or any(check.belongs(run, row) for run in runs)):
                     continue
                 summary = check.summarise(row, values, runs)
                 worst = "none" if summary.worst is None else f"{summary.worst:.4g}"

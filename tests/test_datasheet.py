@@ -163,3 +163,12 @@ def test_missing_or_empty_check_folder_fails(tmp_path):
     (root / "empty").mkdir()
     with pytest.raises(datasheet.DatasheetError, match="holds no measured row"):
         datasheet.check_lines([("empty", root / "empty")], "demo.toml", root)
+
+
+def test_check_row_whose_runs_failed_is_listed(tmp_path):
+    root = project(tmp_path)
+    folder = check_folder(root, (-3.0,))
+    (folder / "transfer" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    (folder / "transfer" / "spec" / "transfer" / "ss_temp_27_vdd_1.2" / "run.log").write_text("Error: timestep too small\n")
+    text = "\n".join(datasheet.check_lines([("slow corner", folder)], "demo.toml", root))
+    assert "| slow corner | rectified_error | at least -10, at most 10 | none (failed: 1 runs gave no figure) |" in text

@@ -84,6 +84,8 @@ Worst figure of each row in runs of `raigm check` at corners and settings that t
 | crossing corners, extracted netlist, at 9a5fd78 | quiescent | at most 1.5 | 0.4501 | uA | fs temp=85 vdd=1.2 |
 | crossing corners, extracted netlist, at 9a5fd78 | quiescent_0v8 | at most 1.5 | 0.4401 | uA | fs temp=85 vdd=0.8 |
 | crossing corners, extracted netlist, at 9a5fd78 | startup | at most 2 | 0.5631 | % | fs temp=-40 vdd=1.08 |
+| crossing corners, extracted netlist, at 9a5fd78 | startup_small_coupling | at most 2 | none (failed: 1 runs gave no figure) | % |  |
+| crossing corners, extracted netlist, at 9a5fd78 | startup_kick | at most 2 | none (failed: 1 runs gave no figure) | % |  |
 | crossing corners, extracted netlist, at 9a5fd78 | overshoot | at most 20 | 0.6021 | % | ss-reslow temp=85 vdd=1.08 |
 | crossing corners, extracted netlist, at 9a5fd78 | rectified_error | at least -10, at most 10 | -9.52 | % | ff-reshigh temp=85 vdd=1.2 |
 | crossing corners, extracted netlist, at 9a5fd78 | rectified_error_0v8 | at least -10, at most 10 | 159.6 | % | sf temp=-40 vdd=0.8 |
