@@ -129,12 +129,11 @@ def predict(circuit, sizes, matched=None):
     width, height, channels, column = _shape(rows)
     cells = sum(part.width * part.height * _uses(plan, name) for name, part in parts.items())
     items = sum(item.width * item.height for _, row in rows for item in row)
-    placed = sum(_row_width(row) * max(item.height for item in row) for _, row in rows)
     widest = width - column
     rows_area = sum(widest * max(item.height for item in row) for _, row in rows)
     um2 = 1e-6
     return Area(total=width * height * um2, cells=cells * um2, rings=(items - cells) * um2,
-                rows=(rows_area - placed + placed - items) * um2, channels=channels * widest * um2,
+                rows=(rows_area - items) * um2, channels=channels * widest * um2,
                 column=column * height * um2, width=width / 1000, height=height / 1000)
 
 
