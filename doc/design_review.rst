@@ -1,7 +1,7 @@
 Design review of the rectifier
 ==============================
 
-The table holds every fault found in the plan of the rectifier and in its circuit, with the case that shows it. Rows 1 to 12 come from the review of the plan before any design was run. Rows 13 and 14 are the cases of the second review of the plan. Rows 15 to 18 were found in transient and operating-point runs of the schematic while the first sizing was made. Rows 19 to 26 come from a review of the changed circuit, made with the benches of this repository and DC operating points on the schematic. Row 27 was found in the first whole sign-off runs on the extracted netlist. Rows 28 and 29 come from the start-up analysis that settled row 27. Rows 30 to 35 come from a fresh review of the circuit after row 26 and of the start-up change, made with the benches of this repository and decks of its own. Rows 36 to 39 are the cases of the review of the stability plan, before the loop bench was written, and row 40 is its fifth case, which goes with the mend. Rows 41 to 48 come from a fresh review of the first version of the loop mend, and rows 49 to 56 from a second fresh review of the mend as built, both made with the benches of this repository and decks of their own. Row 57 is the port condition at VIN, found after the mend, and row 58 came up while the coupling range was set. Rows 59 to 65 are the cases of a fresh review of the coupling range, made with the same benches and copies of their decks. Row 66 came from a second probe of the loop, Tian's return ratio at the same break with the current injected on the load side, run between the loop bench's points, and row 67 from the sweep that the loop bench gained for it. Rows 68 to 72 come from the runs of ``raigm check`` on the schematic and at the crossings (Corners and crossings of the rectifier). Row 73 came from the two compactions of the layout that were tried and taken out (Layout of the rectifier, Compaction). A row whose fix is not built yet names the issue part that will build it, and a row whose figure is still unmet stands in ``signoff/pending``.
+The table holds every fault found in the plan of the rectifier and in its circuit, with the case that shows it. Rows 1 to 12 come from the review of the plan before any design was run. Rows 13 and 14 are the cases of the second review of the plan. Rows 15 to 18 were found in transient and operating-point runs of the schematic while the first sizing was made. Rows 19 to 26 come from a review of the changed circuit, made with the benches of this repository and DC operating points on the schematic. Row 27 was found in the first whole sign-off runs on the extracted netlist. Rows 28 and 29 come from the start-up analysis that settled row 27. Rows 30 to 35 come from a fresh review of the circuit after row 26 and of the start-up change, made with the benches of this repository and decks of its own. Rows 36 to 39 are the cases of the review of the stability plan, before the loop bench was written, and row 40 is its fifth case, which goes with the mend. Rows 41 to 48 come from a fresh review of the first version of the loop mend, and rows 49 to 56 from a second fresh review of the mend as built, both made with the benches of this repository and decks of their own. Row 57 is the port condition at VIN, found after the mend, and row 58 came up while the coupling range was set. Rows 59 to 65 are the cases of a fresh review of the coupling range, made with the same benches and copies of their decks. Row 66 came from a second probe of the loop, Tian's return ratio at the same break with the current injected on the load side, run between the loop bench's points, and row 67 from the sweep that the loop bench gained for it. Rows 68 to 72 come from the runs of ``raigm check`` on the schematic and at the crossings (Corners and crossings of the rectifier). Row 73 came from the two compactions of the layout that were tried and taken out (Layout of the rectifier, Compaction). Row 74 came from the crossing runs with the resistors' temperature coefficient. A row whose fix is not built yet names the issue part that will build it, and a row whose figure is still unmet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -377,3 +377,8 @@ The table holds every fault found in the plan of the rectifier and in its circui
      - costs a row
      - Both compactions were taken out, so the layout keeps one trunk column a net, with the ports first and the other nets by name, which holds G1 beside G2 and X away from G1. The sizing must draw the compensation that the loop needs as a device, with the wiring capacitance from the extraction (row 68). Until then a change of the placement or the trunk order must be run on the loop rows.
      - the loop rows (in ``signoff/pending``); Layout of the rectifier, Compaction.
+   * - 74
+     - With the coefficient X falls to 93 mV (ss, res low, 85 C), so M1 copies less than M6. Asymmetry 8.4%, rectified current +11.3%.
+     - costs a row
+     - None kept. Raising X starved Av1, failing the 2 mV tone.
+     - ``crossing_..._rtc``, ``asymmetry_rtc``

@@ -35,6 +35,69 @@ def sheet_expression(header):
     return cards[0]
 
 
+PASSIVES = ("low", "high")
+PASSIVE_FILES = [
+    (re.compile(r"(parameters_res_)(low|high|nom)(\.spice)"), "res parameter file"),
+    (re.compile(r"(parameters_cap_)(low|high|nom)(\.spice)"), "cap parameter file"),
+    (re.compile(r"(rescap/res_)(low|high|typical)(__cap_)(low|high|typical)(\.spice)"), "res and cap model file"),
+    (re.compile(r"(rescap/res_)(low|high|typical)(__cap_)(low|high|typical)(__lin\.spice)"), "linear res and cap model file"),
+]
+
+
+def crossed_passives(settings):
+    """low or high where the row sets res_low = 1 or res_high = 1, or None where it sets neither.
+
+    The sign-off writes a row's parameters as .param cards, so they are numbers, not words.
+    """
+    chosen = []
+    for name in PASSIVES:
+        value = settings.get(f"SIGNOFF_RES_{name.upper()}", "")
+        if not value:
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            number = None
+        if number not in (0.0, 1.0):
+            raise RtcError(f"res_{name} must be 0 or 1, not {value!r}")
+        if number == 1.0:
+            chosen.append(name)
+    if len(chosen) > 1:
+        raise RtcError("res_low and res_high are both set")
+    return chosen[0] if chosen else None
+
+
+def passives_header(header, passives, folder):
+    """A copy of the run header in folder whose res and cap corner is passives, low or high.
+
+    The crossing rows hold the transistors of one corner with the passives of another (ss with
+    res and cap low, ff with both high). The header's four includes that set res and cap are
+    pointed at the files of that corner, and each must be found once.
+    """
+    if passives not in PASSIVES:
+        raise RtcError(f"passives must be low or high, not {passives!r}")
+    header = Path(header)
+    if not header.is_file():
+        raise RtcError(f"run header {header} does not exist")
+    lines = header.read_text().split("\n")
+    for pattern, what in PASSIVE_FILES:
+        found = [index for index, line in enumerate(lines)
+                 if line.lower().startswith(".include") and pattern.search(line)]
+        if len(found) != 1:
+            raise RtcError(f"{header} includes {len(found)} {what}s, not one")
+        index = found[0]
+        if pattern.groups == 3:
+            lines[index] = pattern.sub(lambda m: f"{m[1]}{passives}{m[3]}", lines[index])
+        else:
+            lines[index] = pattern.sub(lambda m: f"{m[1]}{passives}{m[3]}{passives}{m[5]}", lines[index])
+        path = Path(lines[index].split(None, 1)[1].strip().strip("\"'"))
+        if not path.is_file():
+            raise RtcError(f"{what} {path} does not exist")
+    crossed = Path(folder) / "header_passives.spice"
+    crossed.write_text("\n".join(lines))
+    return crossed
+
+
 def coefficient_card(header, temp):
     """The card that follows the run header and scales the sheet resistance to temp.
 
@@ -111,8 +174,11 @@ def run(deck):
     cards = deck.read_text().split("\n") if deck.is_file() else []
     given = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in deck_parameters(cards)
              if os.environ.get(f"SIGNOFF_{name.upper()}")}
-    text = deck_text(deck, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), environment("SIGNOFF_TEMP"),
-                     given)
+    header = environment("SIGNOFF_HEADER")
+    passives = crossed_passives(os.environ)
+    if passives:
+        header = passives_header(header, passives, folder)
+    text = deck_text(deck, header, environment("SIGNOFF_NETLIST"), environment("SIGNOFF_TEMP"), given)
     try:
         output = spice.run(text, folder, spiceinit=False)
     except spice.SpiceError as error:

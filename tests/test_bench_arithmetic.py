@@ -74,6 +74,38 @@ def test_half_wave_asymmetry_follows_the_passed_half(simulate, case, expected):
     assert within(done.span("halves", "asymmetry_pct"), expected), done.text
 
 
+# HALVES IN STEADY STATE
+# The halves bench starts its tone at the phase that suits 25 kOhm. With 100 kOhm the charge on
+# Cin starts off its steady value and decays with 100 kOhm x Cin, so the measured eighth cycle
+# keeps a DC input that grows as Cin grows. For a linear RC, by hand (integrating the decaying
+# term over the eighth cycle), the input charges differ by -0.110% at 101.86 nF and -0.118% at
+# 96 nF; the bench, whose source steps in over one time step, reads -0.096% and -0.104%.
+def full_wave_through(folder, rin):
+    cell = folder / "rin.spice"
+    cell.write_text((CASES / "full_wave.spice").read_text().replace("Rin VIN x 25k", f"Rin VIN x {rin}"))
+    return cell
+
+
+def test_halves_input_charges_just_inside_the_limit_run(simulate, tmp_path):
+    done = simulate("halves", case=full_wave_through(tmp_path, "100k"), at=("coupling=101.86n",))
+    assert done.status == 0, done.text
+    imbalance = done.only("halves", "input_imbalance_pct")
+    assert -0.1 < imbalance < -0.11 * 0.8, done.text
+    assert within(done.span("halves", "asymmetry_pct"), imbalance, 0.01)
+
+
+def test_halves_input_charges_just_past_the_limit_fail(simulate, tmp_path):
+    done = simulate("halves", case=full_wave_through(tmp_path, "100k"), at=("coupling=96n",))
+    assert done.status != 0 and "DC input rides on the measured cycle" in done.text, done.text
+    assert "asymmetry_pct" not in done.figures.get("halves", {})
+
+
+def test_halves_through_the_port_coupling_carries_no_dc_input(simulate):
+    done = simulate("halves", case=CASES / "full_wave.spice")
+    assert done.status == 0, done.text
+    assert abs(done.only("halves", "input_imbalance_pct")) < 0.01
+
+
 # INPUT NODE THAT MOVES
 def test_current_lost_at_a_moving_input_counts_as_error(simulate):
     # Dividing by the measured input current would report no error here

@@ -178,3 +178,108 @@ def test_run_takes_the_deck_parameters_from_the_environment(signoff_run, monkeyp
     assert rtc.main([str(path)]) == 0
     value = float(capsys.readouterr().out.strip().split(" = ")[1])
     assert value == pytest.approx(3 * 2000 * HOT, rel=1e-4)
+
+
+# CROSSED PASSIVES
+# The kit's xhigh_po sheet is 2000 ohm nominal, 1700 low and 2300 high. At 85 C with res low, by
+# hand: tc1 = -1.47e-3 - 5e-7 * 1700 = -2.32e-3, so 1 - 2.32e-3 * 60 + 2.7e-6 * 3600 = 0.87052.
+@pytest.fixture(scope="module")
+def crossed_drops(tmp_path_factory):
+    found = {}
+    for name, temp, setting in [("nominal", 25, ()), ("low", 25, ("res_low=1",)), ("high", 25, ("res_high=1",)),
+                                ("low_hot", 85, ("res_low=1",))]:
+        done = signoff_sim(tmp_path_factory.mktemp(f"crossed_{name}"), "resistor_rtc",
+                           case=CASES / "resistor.spice", at=(f"temp={temp}", *setting))
+        assert done.status == 0, done.text
+        found[name] = done.only("resistor_rtc", "drop_mv")
+    return found
+
+
+def test_res_low_takes_the_low_sheet_resistance(crossed_drops):
+    assert crossed_drops["low"] / crossed_drops["nominal"] == pytest.approx(1700 / 2000, rel=1e-3)
+
+
+def test_res_high_takes_the_high_sheet_resistance(crossed_drops):
+    assert crossed_drops["high"] / crossed_drops["nominal"] == pytest.approx(2300 / 2000, rel=1e-3)
+
+
+def test_crossed_coefficient_follows_the_crossed_sheet(crossed_drops):
+    assert crossed_drops["low_hot"] / crossed_drops["nominal"] == pytest.approx(0.85 * 0.87052, rel=1e-3)
+
+
+def fake_kit(folder, res="high", cap="high", skip=None, twice=None):
+    """A run header in the kit's layout with its res and cap files, and every target file."""
+    (folder / "continuous").mkdir()
+    (folder / "rescap").mkdir()
+    for corner in ("low", "high"):
+        (folder / "continuous" / f"parameters_res_{corner}.spice").write_text(
+            f".param sw_sky130_fd_pr__res_xhigh_po_rs = {1700 if corner == 'low' else 2300}\n")
+        (folder / "continuous" / f"parameters_cap_{corner}.spice").write_text("* cap\n")
+        for tail in ("", "__lin"):
+            (folder / "rescap" / f"res_{corner}__cap_{corner}{tail}.spice").write_text("* rescap\n")
+    files = {"res": f"continuous/parameters_res_{res}.spice", "cap": f"continuous/parameters_cap_{cap}.spice",
+             "rescap": f"rescap/res_{res}__cap_{cap}.spice", "lin": f"rescap/res_{res}__cap_{cap}__lin.spice"}
+    lines = ["* ss res_low=1"]
+    for key, path in files.items():
+        if key != skip:
+            lines += [f".include {folder / path}"] * (2 if key == twice else 1)
+    lines += [".temp 85", ".param res_low=1"]
+    header = folder / "header.spice"
+    header.write_text("\n".join(lines) + "\n")
+    return header
+
+
+def test_crossed_header_points_every_res_and_cap_file_at_the_corner(tmp_path):
+    crossed = rtc.passives_header(fake_kit(tmp_path), "low", tmp_path)
+    text = crossed.read_text()
+    for path in ("parameters_res_low.spice", "parameters_cap_low.spice", "res_low__cap_low.spice",
+                 "res_low__cap_low__lin.spice"):
+        assert text.count(path) == 1, text
+    assert "high" not in text
+    assert "1700" in rtc.coefficient_card(crossed, 85)
+
+
+def test_crossed_header_keeps_a_corner_that_already_matches(tmp_path):
+    header = fake_kit(tmp_path, res="low", cap="low")
+    original = header.read_text()
+    (tmp_path / "crossed").mkdir()
+    assert rtc.passives_header(header, "low", tmp_path / "crossed").read_text() == original
+
+
+@pytest.mark.parametrize("skip, twice, message", [
+    ("res", None, "0 res parameter files"), ("cap", None, "0 cap parameter files"),
+    ("rescap", None, "0 res and cap model files"), ("lin", None, "0 linear res and cap model files"),
+    (None, "res", "2 res parameter files"), (None, "lin", "2 linear res and cap model files"),
+])
+def test_header_without_exactly_one_of_each_file_fails(tmp_path, skip, twice, message):
+    with pytest.raises(RtcError, match=message):
+        rtc.passives_header(fake_kit(tmp_path, skip=skip, twice=twice), "low", tmp_path)
+
+
+def test_crossed_file_that_is_missing_fails(tmp_path):
+    header = fake_kit(tmp_path)
+    (tmp_path / "rescap" / "res_low__cap_low__lin.spice").unlink()
+    with pytest.raises(RtcError, match="does not exist"):
+        rtc.passives_header(header, "low", tmp_path)
+
+
+def test_unknown_passives_corner_fails(tmp_path):
+    with pytest.raises(RtcError, match="low or high"):
+        rtc.passives_header(fake_kit(tmp_path), "typical", tmp_path)
+
+
+@pytest.mark.parametrize("settings, expected", [
+    ({}, None), ({"SIGNOFF_RES_LOW": "0"}, None), ({"SIGNOFF_RES_LOW": "1"}, "low"),
+    ({"SIGNOFF_RES_HIGH": "1.0"}, "high"), ({"SIGNOFF_RES_LOW": "0", "SIGNOFF_RES_HIGH": "1"}, "high"),
+])
+def test_row_settings_choose_the_passives(settings, expected):
+    assert rtc.crossed_passives(settings) == expected
+
+
+@pytest.mark.parametrize("settings, message", [
+    ({"SIGNOFF_RES_LOW": "2"}, "must be 0 or 1"), ({"SIGNOFF_RES_HIGH": "yes"}, "must be 0 or 1"),
+    ({"SIGNOFF_RES_LOW": "1", "SIGNOFF_RES_HIGH": "1"}, "both set"),
+])
+def test_garbled_or_doubled_passives_setting_fails(settings, message):
+    with pytest.raises(RtcError, match=message):
+        rtc.crossed_passives(settings)

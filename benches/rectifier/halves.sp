@@ -1,6 +1,6 @@
 rectifier half-cycle asymmetry
 .include ../../cells/rectifier/rectifier.params.spice
-.param iout_v=0 iout_top=0 amp=10m
+.param iout_v=0 iout_top=0 amp=10m coupling=62n
 
 * The operating point skips direct Newton iteration and goes straight to source stepping. Direct
 * Newton overflowed the kit's resistor body model in some corners and samples, and dynamic gmin
@@ -19,13 +19,17 @@ Ibias IBIAS 0 {ibias}
 Vout IOUT 0 {iout_v > 0 ? iout_v : (iout_top > 0 ? vdd - iout_top : vdd/2)}
 
 * INPUT
-* The tone starts at 0.25 ms with its first half cycle at half amplitude, so the charge that it
-* leaves on Cin has no mean and no DC input rides on the tone. The full cycle after that first
-* half is measured.
-Benv ENV 0 V = time < 0.25m ? 0 : (time < 0.75m ? 0.5 : 1)
-Btone SOURCE 0 V = {amp} * v(env) * sin(6.283185307179586e3 * (time - 0.25m))
+* VIN takes the tone through `coupling`, 62 nF by default, the least capacitance of the port's
+* range, and the eighth full cycle is measured, when the charge on Cin has settled to the tone. The
+* mean level of X moves once the tone runs, and a Cin that has not settled to it carries a DC
+* input into the measured cycle, which moves charge from one half to the other. The tone starts
+* at 0.25 ms at the phase where, for an R_in of 25 kOhm, the steady current peaks and the AC
+* voltage on Cin is zero, so Cin starts near its steady charge. The control part fails the run
+* if the input charges of the two halves of the measured cycle differ by more than 0.1%.
+.param lead = {atan(1 / (6.283185307179586e3 * 25k * coupling))}
+Btone SOURCE 0 V = time < 0.25m ? 0 : {amp} * sin(6.283185307179586e3 * (time - 0.25m) + 1.5707963267948966 - lead)
 Vtone SOURCE TONE 0
-Cin TONE VIN 10u
+Cin TONE VIN {coupling}
 
 Xdut VDD VSS VIN IBIAS IOUT rectifier
 .include nodeset.spice
@@ -44,7 +48,7 @@ Xdut VDD VSS VIN IBIAS IOUT rectifier
 * the point again on resuming: the 2 mV tone then read 0.35 points and the 0.3 mV tone 2.2 points
 * apart at tt, 27 C, 1.2 V.
 stop after 2
-tran 0.01p 1.8m 0 3u
+tran 0.01p 8.25m 0 3u
 let points = length(time)
 if points ne 2
   echo "Error: the transient paused after $&points points, not after its first time step"
@@ -56,7 +60,7 @@ if start le 0 or start ge v(vdd)[0] or idle lt 1n or idle gt 1u
   echo "Retried: X rested at $&start V and the output at $&idle A"
   reset
   option gminsteps=1
-  tran 0.01p 1.8m 0 3u
+  tran 0.01p 8.25m 0 3u
 else
   resume
 end
@@ -73,7 +77,7 @@ if offset gt 1u or start le 0 or start ge v(vdd)[0] or idle lt 1n or idle gt 1u
   echo "Retried: X started at $&start V and the output at $&idle A"
   reset
   option gminsteps=1
-  tran 0.01p 1.8m 0 3u
+  tran 0.01p 8.25m 0 3u
   let iout = -i(vout)
   let offset = abs(v(vin)[0] - v(xdut.x)[0])
   let start = v(xdut.x)[0]
@@ -91,9 +95,21 @@ let rest = restint / 0.15m
 let excess = iout - rest
 let positive = excess * (iin gt 0)
 let negative = excess * (iin lt 0)
-meas tran qpos integ positive from=0.75m to=1.75m
-meas tran qneg integ negative from=0.75m to=1.75m
-let asymmetry = 100 * (qpos - qneg) / ((qpos + qneg) / 2)
-echo "asymmetry_pct = $&asymmetry"
+meas tran qpos integ positive from=7.25m to=8.25m
+meas tran qneg integ negative from=7.25m to=8.25m
+
+* INPUT CHARGE IN EACH HALF: the measured cycle must carry no DC input
+let inpos = iin * (iin gt 0)
+let inneg = -iin * (iin lt 0)
+meas tran qinpos integ inpos from=7.25m to=8.25m
+meas tran qinneg integ inneg from=7.25m to=8.25m
+let imbalance = 100 * (qinpos - qinneg) / ((qinpos + qinneg) / 2)
+echo "input_imbalance_pct = $&imbalance"
+if abs(imbalance) gt 0.1
+  echo "Error: the input charges of the two halves differ by $&imbalance%, more than 0.1%, so a DC input rides on the measured cycle"
+else
+  let asymmetry = 100 * (qpos - qneg) / ((qpos + qneg) / 2)
+  echo "asymmetry_pct = $&asymmetry"
+end
 .endc
 .end

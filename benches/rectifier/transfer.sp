@@ -26,10 +26,12 @@ Vout IOUT 0 {iout_v > 0 ? iout_v : (iout_top > 0 ? vdd - iout_top : vdd/2)}
 * the amplitude of the tone, opposite in sign at the start and the end of a half cycle, and a
 * charge away from that level decays by carry = exp(-0.5 ms / (R_in Cin)) over a half cycle. The
 * first half cycle of each tone therefore runs at (new + carry old) / (1 + carry), which lands Cin
-* on the charge of the new tone, so no DC input rides on the measured cycle. With 10 uF that is
-* the mean of the two amplitudes within 0.05% of the step. R_in is taken as 25 kOhm here: at the
-* 62 nF of the coupling row, an ideal cell with an R_in of 18.27 or 33.4 kOhm reads within 0.15
-* points of a steady tone.
+* on the charge of the new tone. With 10 uF that is the mean of the two amplitudes within 0.05% of
+* the step. R_in is taken as 25 kOhm here: at the 62 nF of the coupling row, an ideal cell with an
+* R_in of 18.27 or 33.4 kOhm reads within 0.15 points of a steady tone. The mean level of X still
+* moves with the tone, which leaves a DC input of about 1% of the tone on the measured cycle
+* through 10 uF. That moves the halves apart but the mean rectified current only in the second
+* order, a few thousandths of a percent.
 .param carry = {exp(-0.5m / (25k * coupling))}
 Venv ENV 0 PWL(0m 0 0.5m 0 0.5001m {2m/(1+carry)} 1m {2m/(1+carry)} 1.0001m 2m 2m 2m
 + 2.0001m {(3m+carry*2m)/(1+carry)} 2.5m {(3m+carry*2m)/(1+carry)} 2.5001m 3m 3.5m 3m

@@ -12,7 +12,16 @@ The sign-off holds the rectifier at tt, ss and ff with their own res and cap cor
 | IOUT at 0.3 V | `raigm check rectifier --netlist --corners tt,ss,ff --mc 0 --benches transfer,halves --at iout_v=0.3 --at temp=-40,27,85 --at vdd=1.08,1.2` |
 | IOUT at VDD - 0.3 V | the same with `--at iout_top=0.3` |
 
-The crossing runs took the benches transfer, transfer_low, halves, quiescent, step, startup, equilibria, loop and headroom at the crossing corners, and transfer, halves, quiescent, startup, loop and headroom with the reference off. The `_rtc` benches were not run at the crossings. Slow and cold (ss, -40 C) and fast and hot at 1.08 V (ff, 85 C) are points of the sign-off's own table, so their figures on the extracted netlist are those of the sign-off.
+The crossing runs took the benches transfer, transfer_low, halves, quiescent, step, startup, equilibria, loop and headroom at the crossing corners, and transfer, halves, quiescent, startup, loop and headroom with the reference off. Those runs held the xhigh_po resistors still over temperature, and their halves figures come from the bench that measured the first cycle through 10 uF, which reads the asymmetry about a point low (Rectifier testbenches, Measurements). Slow and cold (ss, -40 C) and fast and hot at 1.08 V (ff, 85 C) are points of the sign-off's own table, so their figures on the extracted netlist are those of the sign-off.
+
+The sign-off itself holds the two corners where passives cross the transistors with the kit's temperature coefficient, in the rows `crossing_rectified_error_rtc_ss_reslow`, `crossing_asymmetry_rtc_ss_reslow`, `crossing_rectified_error_rtc_ff_reshigh` and `crossing_asymmetry_rtc_ff_reshigh`, at -40 and 85 C and both supplies. On the extracted netlist of the same cell (`signoff sim signoff/rectifier.toml transfer_rtc --corner ss,ff --samples 0 -j 2`, and `halves halves_rtc --samples 40 -j 3` for the asymmetry, with the steady-state halves bench) they read:
+
+| row | limit | ss, res and cap low | ff, res and cap high |
+|---|---|---|---|
+| rectified current with the coefficient | within 10% | +11.28% (85 C, 1.08 V, 50 mV), 4 of 28 figures outside | -6.98% (-40 C, 1.08 V) |
+| asymmetry with the coefficient | within 5% | 8.36% (85 C, 1.08 V) and 8.05% (85 C, 1.2 V) | 3.38% (-40 C, 1.2 V) |
+
+At 85 C RX has lost about 14% and X rests at 93 mV at ss with res low, 1.08 V, where M1 copies less than M6 (design review row 74). The two rows of ss with res low stand in `signoff/pending`.
 
 ## Crossing corners
 
@@ -31,7 +40,7 @@ The crossing runs took the benches transfer, transfer_low, halves, quiescent, st
 | loop_gain_margin | at least 10 dB | 9.79 | fs, -40 C, 1.2 V |
 | asymmetry_full_scale | within 5% | 19.7% | ss-reslow, 85 C, 1.2 V |
 
-The rows met in the sign-off's table are met here too, with less room: the rectified current comes to within 0.5 points of its limit at ff-reshigh, where R_in is largest against the fastest transistors. The loop rows and `asymmetry_full_scale` miss here as they do at the binding corners (`signoff/pending`). Of the stretch rows, `asymmetry_0v8` reads -6.07% at sf, -40 C, 0.8 V, against 3.44% at worst in the sign-off. Two start-up runs gave no figure:
+Without the coefficient the rows met in the sign-off's table are met here too, with less room: the rectified current comes to within 0.5 points of its limit at ff-reshigh, where R_in is largest against the fastest transistors. With it, ss-reslow misses both the rectified-current and the asymmetry row at 85 C (above). The loop rows and `asymmetry_full_scale` miss here as they do at the binding corners (`signoff/pending`). Of the stretch rows, `asymmetry_0v8` reads -6.07% at sf, -40 C, 0.8 V, against 3.44% at worst in the sign-off. Two start-up runs gave no figure:
 
 - `startup_kick` at sf, 27 C, 1.08 V. The operating point of the kick case put the output at 11.5 uA with X at 0.134 V, both with source stepping and with gmin stepping, so the bench voided the run. The cold starts at the same point settle within 0.56%, and the quiescent bench's operating point there is right. This is design review row 70, not analysed.
 - `startup_small_coupling` at ss-reslow, 27 C, 1.08 V stopped on a time step too small. The 10 pF load is already listed as unmet.

@@ -56,7 +56,7 @@ The reference enters the PMOS diode MPB. MPX and MPT copy it into the NMOS diode
 - From an empty coupling capacitor of 270 nF the cell takes up to 91 ms to wake, and after a cold start X settles slowly once M2 has fired in the power-up, which a held input shows as up to 0.6% at the end of the start-up window (Start-up and states of the rectifier).
 - Tones below 1 kHz lose more in the coupling than the 1% that sets the least capacitance (42% at 100 Hz through 62 nF). A dip of the supply with the source at VDD drives VIN about 1 V below VSS, which no run holds yet (design review rows 61 and 63).
 - At 100 mV the positive half gains up to 17% at ff, 85 C, where M1 is near triode with X low (design review rows 21 and 45).
-- ngspice holds the xhigh_po resistors constant over temperature with the kit's combined models (row 22). With the kit's coefficient applied by the `_rtc` rows, the asymmetry at ff, 85 C reads 5.5% against 5% on the extracted netlist.
+- ngspice holds the xhigh_po resistors constant over temperature with the kit's combined models (row 22). With the kit's coefficient applied by the `_rtc` rows, RX falls about 14% from 25 to 85 C and X with it, to 93 mV at ss with res and cap low, 85 C, 1.08 V. M1, whose drain is X, then copies less than M6, and on the extracted netlist the 10 mV asymmetry reads 6.9% at ff, 85 C, 1.08 V and 8.4% at ss with res and cap low, where the rectified current reads +11.3% at 50 mV (rows `asymmetry_rtc` and `crossing_..._rtc`, design review row 74). Raising X mends the copy but leaves Av1 too little room between X and G1, and the 2 mV tone then fails its 10% at ss, 85 C, most with the reference 30% high.
 - With VIN on 10 pF, far below the port's 62 nF, the loop is unstable and the cell relaxes (row 31).
 - On the schematic the gain margin at rest is 9.2 dB at ff, 27 C, 1.2 V, through the gate-drain capacitance of MAT into the bias (Stability of the rectifier, The mend). The row on the extracted netlist reads 16.5 dB or more at rest, with the layout's wiring.
 - The loop is weakest at the hand-over, between the bench's points: 43.8 degrees at -0.8 nA at tt, -40 C, 1.2 V (design review row 49).

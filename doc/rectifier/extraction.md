@@ -26,6 +26,6 @@ signoff sim signoff/rectifier.toml transfer halves --corner tt --at temp=27 --at
 | at 100 mV | -0.327 | -0.337 | -0.01 |
 | `halves.asymmetry_pct` at 10 mV | 3.148 | 3.574 | +0.43 |
 
-Every figure moves by less than 1 percentage point, so no row of the design review table was opened. The difference falls as the tone grows, so it acts like a fixed current lost near rest rather than a drop in a wire that carries signal current. We have not traced it to a net. The C netlist is optimistic by 0.9 points at 2 mV. A design that brings the 2 mV tone close to its limit must be checked on the R+C netlist at that corner.
+The halves bench of these runs measured the first cycle through 10 uF, where a DC input reads the asymmetry about a point low (Rectifier testbenches, Measurements). The comparison is of the two netlists under the same bench, so it stands. Every figure moves by less than 1 percentage point, so no row of the design review table was opened. The difference falls as the tone grows, so it acts like a fixed current lost near rest rather than a drop in a wire that carries signal current. We have not traced it to a net. The C netlist is optimistic by 0.9 points at 2 mV. A design that brings the 2 mV tone close to its limit must be checked on the R+C netlist at that corner.
 
 The transfer run took 35 s on the C netlist and 1323 s on the R+C netlist, and the halves run 13 s and 378 s, in wall time on a machine shared with other runs.

@@ -69,6 +69,8 @@ The predicted sigma reads 5 to 6% above the measured one at both temperatures, s
 
 ## A first scale-up, on the schematic
 
+The halves figures of both scale-ups come from the bench that measured the first cycle through 10 uF, which reads the asymmetry about a point low (Rectifier testbenches, Measurements).
+
 To see what the larger mirrors do to the rest of the table before the sizing trades them, the sizes of the first rectifier were changed by hand in a scratch copy (not committed) and run on the schematic at tt, 27 C, 1.2 V (`signoff sim signoff/rectifier.toml BENCH --schematic --corner tt --at temp=27 --at vdd=1.2`, 2026-12-23): M1, M6, MN2, M2 and M5 at 20 x 16 um (four 5 um fingers), M3, M4 and M4D at 40 x 20 um (eight), the bias PMOS MPB, MPX, MPT, MPA and MPL2 at 20 x 20 um and MPIB and MPL2B at 10 x 20 um, MN2X at 0.42 x 16 um (a trip offset near 2.1% of MN2, as now); every other device as drawn. `raigm.size.asymmetry_sigma` with the same currents puts the sigma of the asymmetry at 2.01% at -40 C and 1.75% at 27 C (terms of 0.8 to 1.2% each), against 8.54% and 7.44% before, near the 1.9% the Monte Carlo row needs; it was not run over mismatch.
 
 | figure | first rectifier | scaled |
