@@ -9,7 +9,7 @@ The rectifier follows our reading of section 3.1 of "A current mode feed-forward
 | VDD | supply | 1.2 V nominal, 1.08 V lowest binding |
 | VSS | supply | ground, the substrate |
 | VIN | input | input voltage, through R_in to the node X, AC-coupled by the system through 62 to 270 nF, tolerance included, from a source of at most 180 ohm whose DC level lies anywhere from VSS to VDD (Coupling range) |
-| IBIAS | input | 40 nA reference drawn out of the pin by the bias generator, which must sink it down to 0.3 V (the pin sits one PMOS gate-source voltage below VDD) |
+| IBIAS | input | 40 nA reference drawn out of the pin by the bias generator, which must sink it down to 0.3 V from a 1.08 V supply up (the pin sits one PMOS gate-source voltage below VDD) |
 | IOUT | output | rectified current sunk into the block, I_rest + \|I_in\|, for IOUT between 0.45 V and VDD - 0.15 V |
 
 The coupling range sets the least capacitance by the tone and the largest by the wake-up time, and the stability bound of design review row 31 lies below both (Coupling range).
@@ -20,7 +20,7 @@ The IOUT range is part of the interface. A load that lets IOUT fall below 0.45 V
 
 X is held by the loop, so the coupling capacitor C_in and R_in form a high-pass in front of it, and the current that reaches X is Vpk / R_in times w R_in C_in / sqrt(1 + (w R_in C_in)^2). R_in runs from 20.9 kOhm (ff) to 28.3 kOhm (ss) in the transfer runs of the mend's whole sign-off, which hold the resistors still over temperature (design review row 22), and from 18.27 kOhm at ff, 85 C to 33.38 kOhm at ss, -40 C in its `transfer_rtc` runs, which apply the kit's coefficient. The range is worked out with the latter.
 
-- Least capacitance. The tone stays within 1% of its amplitude where w R_in C_in / sqrt(1 + (w R_in C_in)^2) >= 0.99, that is w R_in C_in >= 0.99 / sqrt(1 - 0.99^2) = 7.02. At 1 kHz and the smallest R_in, C_in >= 7.02 / (2 pi x 1 kHz x 18.27 kOhm) = 61.1 nF, so the port takes at least 62 nF. With 62 nF the tone loses 0.97% at ff, 85 C with the coefficient, 0.74% at the 20.9 kOhm of ff in ngspice and 0.41% at ss. The bound holds at 1 kHz and above. A tone at f loses 1% where C_in is 61.1 nF x 1 kHz / f, so 270 nF keeps it down to 226 Hz, while 62 nF loses 42% at 100 Hz. A system that needs 100 Hz within 10% must use at least 180 nF (w R_in C_in of 2.07), and 1% at 100 Hz (611 nF) lies beyond the wake-up bound below.
+- Least capacitance. The tone stays within 1% of its amplitude where w R_in C_in / sqrt(1 + (w R_in C_in)^2) >= 0.99, that is w R_in C_in >= 0.99 / sqrt(1 - 0.99^2) = 7.02. At 1 kHz and the smallest R_in, C_in >= 7.02 / (2 pi x 1 kHz x 18.27 kOhm) = 61.1 nF, so the port takes at least 62 nF. With 62 nF the tone loses 0.97% at ff, 85 C with the coefficient, 0.74% at the 20.9 kOhm of ff in ngspice and 0.41% at ss. The coupling bound holds at 1 kHz and above. A tone at f loses 1% where C_in is 61.1 nF x 1 kHz / f, so 270 nF keeps it down to 226 Hz, while 62 nF loses 42% at 100 Hz. A system that needs 100 Hz within 10% must use at least 180 nF (w R_in C_in of 2.07), and 1% at 100 Hz (611 nF) lies beyond the wake-up bound below.
 - Largest capacitance. From an empty capacitor the input starts at (X - V_source) / R_in, and once the loop holds X it decays as exp(-t / (R_in C_in)). The output is awake, within the 2% of the start-up row, when the input has fallen to 0.02 I_rest: t_wake = R_in C_in ln(|X - V_source| / (0.02 I_rest R_in)). It is longest with the source at VDD at ss, -40 C, 1.2 V. With the kit's coefficient, R_in is 33.38 kOhm, I_rest 62.95 nA and X rests at 0.188 V (the reference run of the wake-up bench), so |X - V_source| = 1.012 V against 0.02 x 62.95 nA x 33.38 kOhm = 42.0 uV, and ln(24 080) = 10.09. A wake-up within 100 ms therefore needs C_in <= 100 ms / (10.09 x 33.38 kOhm) = 297 nF, so the port takes at most 270 nF, 90.9 ms by this estimate and 91.2 ms in the run of `startup_wake_rtc`. The bound is on the capacitance itself, so a part's tolerance and ageing must stay inside it: 270 nF plus 10% (297 nF) wakes in 100.4 ms.
 - The wake-up time. The gain control that the rectifier feeds releases in 100 ms, and its envelope filter sets that with a corner of 3 Hz, a time constant of 53 ms ("A current mode feed-forward gain control system for a 0.8 V CMOS hearing aid", section 2.2). While the capacitor charges, the cell reports an input of up to 30 uA, seven times the full scale, which the gain control takes for a loud sound and then releases. A wake-up within 100 ms therefore brings the system up in about 0.2 s, which is what the 3 Hz filter needs on its own to come within 2% from empty (4 time constants, 0.21 s).
 - The source. Its resistance adds to R_in, so at most 180 ohm (1% of the smallest R_in) keeps the tone's extra loss under 1% and lengthens the wake-up by 0.5%. The benches drive VIN from an ideal source.
@@ -58,5 +58,7 @@ The reference enters the PMOS diode MPB. MPX and MPT copy it into the NMOS diode
 - At 100 mV the positive half gains up to 17% at ff, 85 C, where M1 is near triode with X low (design review rows 21 and 45).
 - ngspice holds the xhigh_po resistors constant over temperature with the kit's combined models (row 22). With the kit's coefficient applied by the `_rtc` rows, RX falls about 14% from 25 to 85 C and X with it, to 93 mV at ss with res and cap low, 85 C, 1.08 V. M1, whose drain is X, then copies less than M6, and on the extracted netlist the 10 mV asymmetry reads 6.9% at ff, 85 C, 1.08 V and 8.4% at ss with res and cap low, where the rectified current reads +11.3% at 50 mV (rows `asymmetry_rtc` and `crossing_..._rtc`, design review row 74). Raising X mends the copy but leaves Av1 too little room between X and G1, and the 2 mV tone then fails its 10% at ss, 85 C, most with the reference 30% high.
 - With VIN on 10 pF, far below the port's 62 nF, the loop is unstable and the cell relaxes (row 31).
+- The 0.8 V stretch rows are met only with the resistors held still over temperature and an ideal reference sink. With the kit's coefficient the 0.8 V asymmetry fails 5% at 85 C, and the IBIAS pin sits far below 0.3 V.
+- The transfer is specified at the 1 kHz test tone. Above it, small tones fail the 10% of the rectified-current row.
 - On the schematic the gain margin at rest is 9.2 dB at ff, 27 C, 1.2 V, through the gate-drain capacitance of MAT into the bias (Stability of the rectifier, The mend). The row on the extracted netlist reads 16.5 dB or more at rest, with the layout's wiring.
 - The loop is weakest at the hand-over, between the bench's points: 43.8 degrees at -0.8 nA at tt, -40 C, 1.2 V (design review row 49).
