@@ -47,7 +47,7 @@ These rows hold the range:
 
 ## Bias
 
-The reference enters the PMOS diode MPB. MPX and MPT copy it into the NMOS diodes MBA and MBT, whose sources meet at XB. RX holds XB near 0.15 V, and because MA matches MBA, X sits at about the level of XB. MBT is narrow, so VBT is about 0.15 V above VBA and the node between MA and MAT sits about 0.1 V above X. MNS mirrors MBA into the narrow PMOS diode MPBC, which makes VBPC for every PMOS cascode.
+The reference enters the PMOS diode MPB. MPX and MPT copy it into the NMOS diodes MBA and MBT, whose sources meet at XB. RX holds XB near 0.16 V. MA carries the current of MBA on half its width, so X rests about 22 mV below XB (0.138 against 0.160 V at tt, 27 C, 1.2 V, from an operating point of the extracted cell). MBT is narrow, so VBT is about 0.15 V above VBA and the node between MA and MAT sits about 0.1 V above X. MNS mirrors MBA into the narrow PMOS diode MPBC, which makes VBPC for every PMOS cascode.
 
 ## Known weaknesses
 
