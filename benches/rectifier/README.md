@@ -19,7 +19,7 @@ Every bench holds VDD at `{vdd}`, draws the reference `{ibias}` out of IBIAS wit
 The output between 0.1 and 0.45 ms (0.05 and 0.2 ms in the halves bench) is the rest output of the same run. The tones follow it at 1 kHz with time steps of at most 3 us (2 us in the transfer_low bench). In the transfer benches the first half cycle of each tone runs at the mean of the amplitude before and after it (half the amplitude for the first tone), so the charge that the tone itself leaves on Cin has no mean. The mean level of X still moves with the tone, and the charge that this leaves on 10 uF puts a DC input of about 1% of the tone on the measured cycle. That moves the halves apart but changes the mean rectified current only in the second order, a few thousandths of a percent. In the transfer bench that mean is weighted by what is left after a half cycle of a charge on Cin through 25 kOhm, exp(-0.5 ms / (25 kOhm x Cin)), as (new + carry x old) / (1 + carry). With 10 uF it is the plain mean within 0.05% of the step and moved no figure at tt, 27 C, 1.2 V by more than 2e-4 points. With 62 nF a plain mean leaves a DC input on the measured cycle, and on an ideal cell the tones read up to 0.5 points below a steady tone (an integration of the RC alone, run once and not kept). The weighted mean reads within 0.15 points of a steady tone for an R_in of 18.27 or 33.4 kOhm (`tests/test_bench_arithmetic.py`). The full cycle after that half cycle is measured. The transfer bench runs its seven tones one after the other in a single run, 1.5 ms each, and the halves bench runs its one tone from 0.25 ms. Against the earlier benches, which ran each tone, and each polarity of the halves tone, from its own operating point and measured the second cycle, this moved no figure by more than 0.06 points at tt, 27 C, 1.2 V on the extracted netlist. Steps of 3 us instead of 2 us moved no figure by more than 0.03 points at tt, 27 C, 1.2 V, ss, -40 C, 1.2 V and ff, -40 C, 1.08 V, nor the halves figure at five more points and samples. Together with the retry of false operating points (Guards) they cut a halves run from 5.4 to 2.1 CPU seconds and a transfer run from 18.3 to 7.9 at tt, 27 C, 1.2 V, timed on one core of an idle machine. Checking the operating point on the paused transient proper instead of a separate transient (Guards) then cut a halves run from 1.84 to 1.58 CPU seconds, a transfer run from 7.40 to 6.49 and a transfer_low run from 7.21 to 6.68, each pair timed one after the other on one core while a CI run held two others; this machine's speed changes from hour to hour, so only figures timed together compare. The transfer_low bench still runs each tone from its own operating point, because the output at rest moves by about 1% on the extracted netlist (Start-up and states of the rectifier) and a 0.3 mV tone read 0.8 points apart when it followed another tone. Note that a 5 us limit is not safe: at ss, -40 C, 1.2 V the 20 mV tone then left the rest state and read +5972%. Averages are integrals over the window divided by its length, because `meas avg` runs past the end of its window.
 
 - The transfer error compares the mean output less the rest output with 2 Vpk / (pi R_in). Vpk is half the peak-to-peak of V(VIN), and R_in is the ratio of the integrals of |V(VIN) - V(X)| and |I_in| over the measured cycle. We do not divide by the measured input current, because the current lost when X moves would then go uncounted. `source_error_pct` takes Vpk from the source in front of Cin instead, so that the part of the tone that the coupling capacitor takes counts as error. With 10 uF the two agree within 0.01 points.
-- The halves bench splits the output charge less its rest value by the sign of the current in Cin and prints (Q+ - Q-) / ((Q+ + Q-) / 2). The measured cycle must carry no DC input, because a DC input moves charge from one half to the other. The mean level of X moves once the tone runs, and through 10 uF the rest charge then stays on Cin for about 0.2 s, so the first cycle after the tone began, which this bench measured before, carried a DC input of -1.0 to -1.4% of the tone and read the asymmetry about a point low (4.22% from the half gains against 3.25% at ff, 27 C, 1.08 V). The bench therefore drives VIN through 62 nF, the least capacitance of the port's range, where the charge on Cin settles with R_in Cin, 1.1 to 2.1 ms, and measures the eighth full cycle. The tone starts at 0.25 ms at the phase where, for an R_in of 25 kOhm, the steady current peaks and the AC voltage on Cin is zero. The bench also prints `input_imbalance_pct`, the difference of the input charges of the two halves of the measured cycle in percent of their mean, and fails the run where it exceeds 0.1%. On the extracted netlist it read 0.09% at the sixth cycle at ff with res and cap high, 85 C, 1.08 V, and 0.03% at the eighth. On an ideal full-wave cell with 100 kOhm in place of R_in, so that the start misses its phase, the bench reads -0.096% at 101.86 nF and -0.104% at 96 nF, against -0.110% and -0.118% by integrating the decaying term of a plain RC over the eighth cycle (`tests/test_bench_arithmetic.py`). Through 270 nF, the top of the port's range, Cin settles 4.4 times more slowly, and at ff, 85 C, 1.08 V the imbalance of the eighth cycle reads -0.074% (`--at coupling=2.7e-7`), close to the guard, with the asymmetry at 4.23% against 4.31% through 62 nF. The bench is meant for 62 nF, and because no DC flows through Cin in steady state, that capacitance stands for the whole range. A halves run takes 8.25 ms of simulated time, about four times the 1.8 ms of the first-cycle bench, so the 720 Monte Carlo runs of `asymmetry_mc` alone take about an hour of CPU time more than before, which breaks the plan's budget of about 2 s a Monte Carlo run.
+- The halves bench splits the output charge less its rest value by the sign of the current in Cin and prints (Q+ - Q-) / ((Q+ + Q-) / 2). The measured cycle must carry no DC input, because a DC input moves charge from one half to the other. The mean level of X moves once the tone runs, and through 10 uF the rest charge then stays on Cin for about 0.2 s, so the first cycle after the tone began, which this bench measured before, carried a DC input of -1.0 to -1.4% of the tone and read the asymmetry about a point low (4.22% from the half gains against 3.25% at ff, 27 C, 1.08 V). The bench therefore drives VIN through 62 nF, the least capacitance of the port's range, where the charge on Cin settles with R_in Cin, 1.1 to 2.1 ms, and measures the eighth full cycle. The tone starts at 0.25 ms at the phase where, for an R_in of 25 kOhm, the steady current peaks and the AC voltage on Cin is zero. The bench also prints `input_imbalance_pct`, the difference of the input charges of the two halves of the measured cycle in percent of their mean, and fails the run where it exceeds 0.1%. On the extracted netlist it read 0.09% at the sixth cycle at ff with res and cap high, 85 C, 1.08 V, and 0.03% at the eighth. On an ideal full-wave cell with 100 kOhm in place of R_in, so that the start misses its phase, the bench reads -0.096% at 101.86 nF and -0.104% at 96 nF, against -0.110% and -0.118% by integrating the decaying term of a plain RC over the eighth cycle (`tests/test_bench_arithmetic.py`). Through 270 nF, the top of the port's range, Cin settles 4.4 times more slowly, and at ff, 85 C, 1.08 V the imbalance of the eighth cycle reads -0.074% (`--at coupling=2.7e-7`), close to the guard, with the asymmetry at 4.23% against 4.31% through 62 nF. The bench is meant for 62 nF, and because no DC flows through Cin in steady state, that capacitance stands for the whole range. Eight cycles are not enough everywhere: at the crossing corner ff with res and cap high, 85 C, 1.08 V with the reference at 52 nA, which no row of the sign-off holds, the eighth cycle still carried -0.129% and the run failed (Corners and crossings of the rectifier). A halves run takes 8.25 ms of simulated time, about four times the 1.8 ms of the first-cycle bench, so the 720 Monte Carlo runs of `asymmetry_mc` alone take about an hour of CPU time more than before, which breaks the plan's budget of about 2 s a Monte Carlo run.
 - The quiescent figure is the current from VDD alone. The reference drawn out of IBIAS already comes from VDD through MPB.
 - The start-up bench powers the cell from 0 V with no starting guess, for supply ramps of 1 us and 1 ms and IBIAS on 20 us before, with, or 100 us after the supply. VIN sits on 270 nF, the largest capacitance of the port's range, charged to the rest level of X and held there by a source until 200 us after both are up, and the last 0.5 ms of the next 1 ms are compared with a reference run whose VIN stays on an ideal copy of X with 1 pF. The rest level is the mean of X over the reference run's window. `settle_error_pct` is the largest distance from that rest current, in percent of it. A copy of X through the switch's 1 ohm, the hold used with 10 uF, lags X by 0.27 us on 270 nF, which puts about -11 pF on X, and the held cell then oscillated (Start-up and states of the rectifier, Coupling range).
 - With `empty = 1` the start-up bench wakes the cell with a free 270 nF: empty in front of a source at VSS, empty in front of a source at VDD, and charged to the rest level of X in front of VSS, which the unpowered cell drains before the supply comes up. The supply ramps in 1 us after IBIAS, and VIN is free from the start. The run goes on for 120 ms after the supply is up, and `wake_ms` is the time from then to the last time step on which the output lies more than 2% from rest. An output still out at the end prints 120 and says so.

@@ -40,7 +40,7 @@ At 85 C RX has lost about 14% and X rests at 93 mV at ss with res low, 1.08 V, w
 | loop_gain_margin | at least 10 dB | 9.79 | fs, -40 C, 1.2 V |
 | asymmetry_full_scale | within 5% | 19.7% | ss-reslow, 85 C, 1.2 V |
 
-Without the coefficient the rows met in the sign-off's table are met here too, with less room: the rectified current comes to within 0.5 points of its limit at ff-reshigh, where R_in is largest against the fastest transistors. With it, ss-reslow misses both the rectified-current and the asymmetry row at 85 C (above). The loop rows and `asymmetry_full_scale` miss here as they do at the binding corners (`signoff/pending`). Of the stretch rows, `asymmetry_0v8` reads -6.07% at sf, -40 C, 0.8 V, against 3.44% at worst in the sign-off. Two start-up runs gave no figure:
+Without the coefficient the rectified-current rows met in the sign-off's table are met here too, with less room: the rectified current comes to within 0.5 points of its limit at ff-reshigh, where R_in is largest against the fastest transistors. The asymmetry is not. The steady-state halves bench, run again at the four crossing corners on the extracted netlist (`signoff sim signoff/rectifier_check.toml halves --corner ss-reslow,ff-reshigh,sf,fs --samples 0 -j 4`), reads 5.27% at ss-reslow, 85 C, 1.08 V (2 of its 6 points over 5%, and the same with IOUT at either end of its range), where the first-cycle bench read 4.05%. sf, fs and ff-reshigh read 3.30 to 3.74% at worst. In the same runs the halves bench failed its own guard at ff-reshigh, 85 C, 1.08 V with the reference at 52 nA (an input imbalance of -0.129% on the eighth cycle), so that point has no figure. With the coefficient, ss-reslow misses both the rectified-current and the asymmetry row at 85 C (above). The loop rows and `asymmetry_full_scale` miss here as they do at the binding corners (`signoff/pending`). Of the stretch rows, `asymmetry_0v8` reads 5.99% at ss-reslow, 85 C, 0.8 V and 5.09% at sf, 27 C, 0.8 V with the steady-state bench, against 4.65% at worst in the sign-off. Two start-up runs gave no figure:
 
 - `startup_kick` at sf, 27 C, 1.08 V. The operating point of the kick case put the output at 11.5 uA with X at 0.134 V, both with source stepping and with gmin stepping, so the bench voided the run. The cold starts at the same point settle within 0.56%, and the quiescent bench's operating point there is right. This is design review row 70, not analysed.
 - `startup_small_coupling` at ss-reslow, 27 C, 1.08 V stopped on a time step too small. The 10 pF load is already listed as unmet.
